@@ -1,0 +1,114 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766232000
+<< nwell >>
+rect -38 261 590 582
+<< pwell >>
+rect 0 -17 552 203
+<< scnmos >>
+rect 87 49 117 173
+rect 229 49 259 173
+rect 321 49 351 173
+rect 397 49 427 173
+<< scpmoshvt >>
+rect 229 300 259 495
+rect 397 300 427 495
+<< ndiff >>
+rect 29 49 87 173
+rect 117 49 229 173
+rect 259 49 321 173
+rect 351 49 397 173
+rect 427 49 485 173
+<< pdiff >>
+rect 171 300 229 495
+rect 259 300 397 495
+rect 427 300 485 495
+<< ndiffc >>
+rect 39 94 73 128
+rect 273 129 307 163
+rect 441 94 475 128
+<< pdiffc >>
+rect 181 323 215 357
+rect 181 425 215 459
+rect 273 323 307 357
+rect 273 425 307 459
+rect 441 323 475 357
+rect 441 425 475 459
+<< poly >>
+rect 87 23 117 49
+rect 229 23 259 49
+rect 321 23 351 49
+rect 397 23 427 49
+rect 87 173 117 197
+rect 229 173 259 197
+rect 321 173 351 197
+rect 397 173 427 197
+rect 23 197 117 267
+rect 171 197 351 267
+rect 397 197 499 267
+rect 229 267 259 300
+rect 397 267 427 300
+rect 229 495 259 521
+rect 397 495 427 521
+<< polycont >>
+rect 35 215 69 249
+rect 183 215 217 249
+rect 453 215 487 249
+<< locali >>
+rect 0 -17 552 17
+rect 39 17 73 146
+rect 441 17 475 146
+rect 111 55 397 89
+rect 111 89 145 197
+rect 363 89 397 197
+rect 35 197 145 267
+rect 363 197 487 267
+rect 183 197 217 267
+rect 255 129 325 163
+rect 273 163 307 477
+rect 181 305 215 527
+rect 441 305 475 527
+rect 0 527 552 561
+<< viali >>
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+<< metal1 >>
+rect 0 -48 552 48
+rect 0 496 552 592
+<< labels >>
+flabel locali s 183 215 217 249 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel locali s 35 215 69 249 0 FreeSans 200 0 0 0 B
+port 2 nsew signal input
+flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
+port 3 nsew ground bidirectional abutment
+flabel pwell s 29 60 63 94 0 FreeSans 200 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 29 450 63 484 0 FreeSans 200 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel metal1 s 29 527 63 561 0 FreeSans 200 0 0 0 VPWR
+port 6 nsew power bidirectional abutment
+flabel locali s 273 215 307 249 0 FreeSans 200 0 0 0 Y
+port 7 nsew signal output
+<< properties >>
+string FIXED_BBOX 0 0 552 544
+string LEFclass CORE
+string LEFsite unithd
+string LEFsymmetry X Y R90
+string MASKHINTS_NSDM 0 -38 552 203
+string MASKHINTS_PSDM 0 271 552 582
+string MASKHINTS_HVTP 0 250 552 544
+string MASKHINTS_NPC 0 195 552 269
+string MASKHINTS_STDCELL 0 0 552 544
+<< end >>

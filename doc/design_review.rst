@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second set of cases (S1 to S3) was read from the plan and the specification later. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - A 1.0 um p finger and a 0.65 um n finger do not fit the 2.72 um row with the gate contact between them at rule plus margin (2.775 um needed).
+     - The vertical stack is budgeted once in the template. The unit widths are n = 0.62 um and p = 0.975 um, as drawn in inv_2.
+     - ``signoff run`` drc and lvs on inv_2 and nand2_1 (widths matched to the CDL). The margin count comes with ``plan:checker:margin``.
+   * - R2
+     - high
+     - One tie cell per tile cannot reach every spare input on li1, because each gate's output strip blocks li1.
+     - A tiehilo_1 between the gates it ties, with each input pad on the side facing its tie.
+     - Not built. ``plan:tile:tile``, ``plan:tile:array``.
+   * - R3
+     - medium
+     - Netgen merges parallel devices but not series ones, so a nand2 drawn as two unit A-B stacks does not match a CDL with one double-width stack.
+     - The CDL describes the two stacks as drawn.
+     - ``signoff run`` lvs on nand2_1 (6 devices match).
+   * - R4
+     - medium
+     - Magic's tech has no npc rule, and the NPC band encloses the gate contacts by exactly the kit's 0.10 um, so an npc margin can be neither checked nor met.
+     - npc carries no margin, and the shortfall is recorded as unmet.
+     - ``plan:margin:npc``. The table entry comes with ``plan:checker:margin``.
+   * - R5
+     - high
+     - Two contacts drawn as one 0.17 x 0.51 um area are cut at exactly the kit spacing, which a raised licon.2 in Magic does not see.
+     - Each contact is drawn as its own 0.17 um square, and the margin checker flags any larger contact area.
+     - All five cells draw single squares. The checker case comes with ``plan:checker:margin``.
+   * - R6
+     - medium
+     - The effort-width fault patched in the .mag alone makes ``signoff extract`` refuse the layout, so the fit crashes instead of catching the fault.
+     - The patch changes .mag and .cdl together, and a missing netlist stops the fit with its own error.
+     - Not built. ``plan:fault:effort_width``.
+   * - R7
+     - medium
+     - With decap cells as the only filler, gaps of one to three sites leave n-wells closer than 1.27 um.
+     - fill_1 and fill_2 are built with tap_1, in the first set of cells.
+     - fill_1 and fill_2 pass drc and abutment in ``signoff run``. The routed block's drc comes with ``scsparefab:routed``.
+   * - R8
+     - medium
+     - Magic in batch mode exits 0 after a Tcl error and creates an empty cell for a missing .mag, so a script can pass having checked nothing.
+     - Every Magic script catches errors and exits 1, checks each file before loading it, and ends with a cell count that must equal the cells asked for.
+     - ``make unit``: the GDS script fails on a missing and on a garbled .mag (``tests/gds.test``).
+   * - R9
+     - medium
+     - ngspice's default gmin of 1e-12 S overstates leakage many times over at tt, and a decap's DC current is numerical noise.
+     - gmin is 1e-15 S in every deck and in sign-off's ``[spice] options``. The diode bench uses 1e-18 S and the decap bench adds the n-well junction.
+     - ``[spice] options`` in ``signoff/scsparefab.toml``. The leakage arcs come with ``scsparefab:arcs``, the benches with ``plan:bench:decap`` and ``plan:bench:diode``.
+   * - R10
+     - medium
+     - Tying every spare input low is not the low-leakage state of inv_2 at ss, because its nfet is standard threshold and its pfet is hvt.
+     - Each input is tied by the gate's measured leakage at the slow corner.
+     - Not built. ``plan:tile:array``.
+   * - R11
+     - medium
+     - Flip-flop constraints on 7 x 7 tables take past the CI budget.
+     - 3 x 3 constraint tables, one process per table.
+     - Not built. ``plan:cell:dfxtp_1``.
+   * - R12
+     - high
+     - Magic grows implants, HVTP and NPC only around the shapes that need them, so its GDS fails hvtp.2, nsdm.1, psdm.1 and npc.2 beside kit cells.
+     - NSDM, PSDM, HVTP, NPC and 81/4 are full-width mask-hint bands at exactly the kit's edges (the tap takes the kit tap's bands).
+     - ``signoff run`` drc and abutment on every cell; ``make unit`` checks that 81/4 covers every written cell.
+   * - S1
+     - high
+     - A cross-coupled tie pair with a DC load on both outputs can power up with HI = 0 and LO = 1 and stay there, since both devices then have zero gate drive. A DC bench that converges on the good state passes it.
+     - Each output device is gated from an internal node held by a diode-connected device, apart from HI and LO, and the tie bench ramps VPWR from zero with both loads connected.
+     - Not built. ``plan:cell:tiehilo_1``, ``plan:bench:tie``.
+   * - S2
+     - high
+     - A li1 cut inside the tile cell frees that gate in all 16 placed copies, and the array has no signal port, so no metal-only change can free one spare gate.
+     - An ECO step copies the chosen tile under a new name, cuts its ties and exposes the freed pins in layout, LEF and CDL, and one such ECO is run through DRC and LVS.
+     - Not built. ``plan:tile:eco``.
+   * - S3
+     - medium
+     - Gate contacts end at y = 1.245 um and the PSDM band starts at 1.355 um, 0.110 um apart. That is licon.9 exactly, against 0.130 um at rule plus margin, while Magic checks only the contact to p-diffusion (0.235 um) and passes it.
+     - None possible in the template. The contact position is fixed by the NPC band and the band edges by abutment with kit cells (R12), so the shortfall is recorded as an unmet margin.
+     - ``plan:margin:gate_contact_psdm``, measured on the GDS of inv_2 and nand2_1 by ``tests/gds.test``. The margin checker must measure it too (``plan:checker:margin``).

@@ -1,0 +1,125 @@
+# Shared by gds.tcl and lef.tcl, sourced inside Magic
+
+# Arguments after the script
+# Magic passes its whole command line in argv, so we look for the script
+# there and take what follows it.
+proc script_arguments {script} {
+    set target [file normalize $script]
+    set index 0
+    foreach word $::argv {
+        if {[file normalize $word] eq $target} {
+            return [lrange $::argv [expr {$index + 1}] end]
+        }
+        incr index
+    }
+    error "cannot find $script on the command line"
+}
+
+# Path relative to the repository, for messages and headers
+set repository_root [file dirname [file dirname [file normalize [info script]]]]
+
+proc repository_path {path} {
+    set root $::repository_root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Magic's messages during one command
+# Magic prints through Tcl's standard channels, so a channel transform can
+# collect what it says. The text is printed again afterwards for the log.
+namespace eval capture {
+    variable text ""
+
+    proc transform {command channel args} {
+        variable text
+        switch -- $command {
+            initialize {
+                return {initialize finalize write}
+            }
+            write {
+                append text [lindex $args 0]
+            }
+        }
+        return ""
+    }
+}
+
+proc capture_output {script} {
+    set capture::text ""
+    chan push stdout capture::transform
+    chan push stderr capture::transform
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stderr
+        chan pop stdout
+        puts -nonewline $capture::text
+    }
+    return $capture::text
+}
+
+# Load one cell and refuse what Magic would accept quietly
+# Magic creates an empty cell for a missing file, and again for a file that
+# fails to parse (keeping whatever it read before the fault), and reports
+# neither as a Tcl error.
+proc load_cell {mag} {
+    set cell [file rootname [file tail $mag]]
+    set shown [repository_path $mag]
+
+    if {[file extension $mag] ne ".mag"} {
+        error "$cell: $shown is not a .mag file"
+    }
+    if {![file isfile $mag]} {
+        error "$cell: $shown is missing"
+    }
+
+    set channel [open $mag r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} {
+        error "$cell: $shown is not a Magic layout (its first line is not \"magic\")"
+    }
+    if {[lsearch -exact $lines "tech [tech name]"] < 0} {
+        error "$cell: $shown is not drawn in tech [tech name]"
+    }
+    if {[lindex $lines end] ne "<< end >>"} {
+        error "$cell: $shown is truncated (no \"<< end >>\" line)"
+    }
+
+    set said [split [capture_output {load [file rootname [file normalize $mag]]}] \n]
+    set fault [lsearch -glob $said "*contained format error*"]
+    if {$fault >= 0 || [lsearch -exact $said "Creating new cell"] >= 0} {
+        set reason [string trim [lindex $said [expr {$fault - 1}]]]
+        error "$cell: Magic could not parse $shown ($reason)"
+    }
+    if {[cellname list window] ne $cell} {
+        error "$cell: $shown did not load (Magic shows [cellname list window])"
+    }
+
+    select top cell
+    select area
+    set paint [lindex [what -list] 0]
+    select clear
+    if {[llength $paint] == 0} {
+        error "$cell: $shown has no geometry"
+    }
+
+    set bbox [property FIXED_BBOX]
+    if {[llength $bbox] != 4} {
+        error "$cell: $shown has no FIXED_BBOX property"
+    }
+    foreach value $bbox {
+        if {![regexp {^-?[0-9]+$} $value]} {
+            error "$cell: $shown has an unreadable FIXED_BBOX ($bbox)"
+        }
+    }
+    lassign $bbox left bottom right top
+    if {$right <= $left || $top <= $bottom} {
+        error "$cell: $shown has an empty FIXED_BBOX ($bbox)"
+    }
+
+    return $cell
+}

@@ -1,0 +1,24 @@
+// scsparefab__fill_2: rails and wells, no devices
+`timescale 1ns / 1ps
+`celldefine
+module scsparefab__fill_2 (
+`ifdef USE_POWER_PINS
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+endmodule
+`endcelldefine

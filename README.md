@@ -1,0 +1,32 @@
+# scsparefab
+
+scsparefab is a SKY130 standard-cell library and the spare-logic and decap tile built from it. The cells sit on the 2.72 um rows of sky130_fd_sc_hd and abut its cells, so a designer can drop the tile array into spare area of a sky130A shuttle chip and later rewire its spare gates with a metal-only change. Every layout is a hand-placed Magic `.mag` file, and every schematic is a CDL written apart from the layout.
+
+The library guide is `doc/library.rst`, and the design review of the plan is kept in `doc/design_review.rst`.
+
+## Cells
+
+| cell | function | width (sites) |
+|---|---|---|
+| scsparefab__tap_1 | n-well tie to VPWR, substrate tie to VGND | 1 |
+| scsparefab__fill_1 | rails and wells | 1 |
+| scsparefab__fill_2 | rails and wells | 2 |
+| scsparefab__inv_2 | Y = !A | 4 |
+| scsparefab__nand2_1 | Y = !(A & B) | 6 |
+
+The cells still to come are listed in `signoff/pending`.
+
+## Building and testing
+
+    make        # GDS and LEF of every cell into build/
+    make test   # unit tests, then sign-off, then the pending list
+
+`make views` copies the rebuilt LEF into `lef/`, where it is committed. CI runs `.ci/run`, which installs what is missing and calls `make test`.
+
+## Tools
+
+The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, and the sky130A PDK under `$PDK_ROOT`. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
+
+## Open items
+
+`signoff/pending` is the one list of what is not met. It holds the sign-off items that fail now, each with its reason, and every cell, bench, fault and study of the specification that is not built yet. No release is made while it holds a row.
