@@ -76,7 +76,7 @@ The plan was reviewed before any cell was drawn, by reviewers who had no part in
      - high
      - A cross-coupled tie pair with a DC load on both outputs can power up with HI = 0 and LO = 1 and stay there, since both devices then have zero gate drive. A DC bench that converges on the good state passes it.
      - Each output device is gated from an internal node held by a diode-connected device, apart from HI and LO, and the tie bench ramps VPWR from zero with both loads connected.
-     - Not built. ``plan:cell:tiehilo_1``, ``plan:bench:tie``.
+     - Not built. ``plan:cell:tiehilo_1``, ``plan:bench:tie``. The case holds for the planned pair: ``ngspice -b tests/cases/tie_powerup/cross_coupled.sp``, run from ``$PDK_ROOT/sky130A/libs.tech/combined`` at tt, ends with HI at 2.4 uV and LO at 1.80 V.
    * - S2
      - high
      - A li1 cut inside the tile cell frees that gate in all 16 placed copies, and the array has no signal port, so no metal-only change can free one spare gate.
@@ -86,4 +86,4 @@ The plan was reviewed before any cell was drawn, by reviewers who had no part in
      - medium
      - Gate contacts end at y = 1.245 um and the PSDM band starts at 1.355 um, 0.110 um apart. That is licon.9 exactly, against 0.130 um at rule plus margin, while Magic checks only the contact to p-diffusion (0.235 um) and passes it.
      - None possible in the template. The contact position is fixed by the NPC band and the band edges by abutment with kit cells (R12), so the shortfall is recorded as an unmet margin.
-     - ``plan:margin:gate_contact_psdm``, measured on the GDS of inv_2 and nand2_1 by ``tests/gds.test``. The margin checker must measure it too (``plan:checker:margin``).
+     - ``plan:margin:gate_contact_psdm``. ``make unit`` measures 0.110 um on the GDS of inv_2 and nand2_1 (``tests/contact_psdm.test``), and the test against 0.130 um is a listed known miss. The margin checker must measure it too (``plan:checker:margin``).
