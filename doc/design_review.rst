@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second set of cases (S1 to S3) was read from the plan and the specification later. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second set of cases (S1 to S3) was read from the plan and the specification later. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

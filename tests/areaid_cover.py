@@ -2,7 +2,7 @@
 
 import sys
 
-import klayout.db as kdb
+from gds_layers import read_top, region
 
 STANDARDC = (81, 4)
 
@@ -10,20 +10,8 @@ STANDARDC = (81, 4)
 BOUNDARY = (235, 4)
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def check(path):
-    layout = kdb.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{len(tops)} top cells, expected one")
-    top = tops[0]
+    layout, top = read_top(path)
 
     boundary = region(layout, top, BOUNDARY)
     if boundary.is_empty():

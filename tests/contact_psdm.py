@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as kdb
 
+from gds_layers import read_top, region
+
 LICON = (66, 44)
 POLY = (66, 20)
 PSDM = (94, 20)
@@ -12,21 +14,9 @@ PSDM = (94, 20)
 SEARCH_UM = 2.0
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def gap(path):
     """Returns (cell name, least gap in um, or a reason why there is none)."""
-    layout = kdb.Layout()
-    layout.read(path)
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ValueError(f"{len(tops)} top cells, expected one")
-    top = tops[0]
+    layout, top = read_top(path)
 
     contacts = region(layout, top, LICON) & region(layout, top, POLY)
     if contacts.is_empty():

@@ -6,13 +6,16 @@ import sys
 import klayout.db as kdb
 
 
-def write(folder, name, gap_nm=None, overlap=False, contact=True):
+def new_cell(name):
     layout = kdb.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(name)
-    poly = layout.layer(66, 20)
-    licon = layout.layer(66, 44)
-    psdm = layout.layer(94, 20)
+    layers = [layout.layer(66, 20), layout.layer(66, 44), layout.layer(94, 20)]
+    return layout, cell, layers
+
+
+def write(folder, name, gap_nm=None, overlap=False, contact=True):
+    layout, cell, (poly, licon, psdm) = new_cell(name)
 
     # Gate contact pad at the row's position, y = 1.075 to 1.245 um
     cell.shapes(poly).insert(kdb.Box(115, 985, 405, 1335))
@@ -27,12 +30,7 @@ def write(folder, name, gap_nm=None, overlap=False, contact=True):
 
 def write_pair(folder, name, gaps_nm):
     """Two gate contacts under two PSDM pieces, each piece at its own gap."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(name)
-    poly = layout.layer(66, 20)
-    licon = layout.layer(66, 44)
-    psdm = layout.layer(94, 20)
+    layout, cell, (poly, licon, psdm) = new_cell(name)
     for offset, gap_nm in zip((0, 1000), gaps_nm):
         cell.shapes(poly).insert(kdb.Box(offset + 115, 985, offset + 405, 1335))
         cell.shapes(licon).insert(kdb.Box(offset + 175, 1075, offset + 345, 1245))
