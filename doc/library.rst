@@ -104,7 +104,7 @@ n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact a
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit COMMIT_OF_RUN. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit 4d09efd. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
