@@ -13,14 +13,15 @@ proc logic_gds {} {
     return $files
 }
 
+# One measurement of the library serves both tests below
+lassign [run [python] tests/contact_psdm.py $limit {*}[logic_gds]] library_code library_output
+
 test contact_psdm-1.1 {every gate contact keeps rule plus margin from PSDM} -body {
-    lassign [run [python] tests/contact_psdm.py $limit {*}[logic_gds]] code output
-    list $code [lines_with "contact_psdm: error" $output] [llength [lines_with contact_psdm: $output]]
+    list $library_code [lines_with "contact_psdm: error" $library_output] [llength [lines_with contact_psdm: $library_output]]
 } -result [list 0 {} [llength [logic_gds]]]
 
 test contact_psdm-1.2 {the gap is 0.110 um, licon.9 exactly, in inv_2 and nand2_1} -body {
-    lassign [run [python] tests/contact_psdm.py $limit {*}[logic_gds]] code output
-    lmap line [lines_with contact_psdm: $output] {
+    lmap line [lines_with contact_psdm: $library_output] {
         regexp -inline {[0-9.]+ um} $line
     }
 } -result {{{0.110 um}} {{0.110 um}}}
