@@ -22,13 +22,13 @@ Cell template
    * - n-well
      - y = 1.305 to 2.91 um, 0.19 um past each side edge
    * - NSDM, PSDM, HVTP, NPC bands
-     - NSDM -0.19 to 1.015, PSDM 1.355 to 2.91, HVTP 1.25 to 2.72, NPC 0.975 to 1.345 (um), full width, by ``MASKHINTS_*`` properties
+     - NSDM -0.19 to 1.015, PSDM 1.375 to 2.91, HVTP 1.25 to 2.72, NPC 0.975 to 1.345 (um), full width, by ``MASKHINTS_*`` properties
    * - 81/4 (areaid.standardc)
      - the whole cell, by ``MASKHINTS_STDCELL``
    * - ports
      - as the kit: signals, then VGND, VNB, VPB, VPWR; VNB is labelled on pwell and VPB on the n-well
 
-The band edges are the kit's own. Magic grows implants, HVTP and NPC only around the shapes that need them, and at any other band edge our cells fail nsdm.1, psdm.1, hvtp.2 or npc.2 beside kit cells. tap_1 takes the kit tap's bands instead (PSDM 0.19 to 0.975 and 2.53 to 2.91, NSDM -0.19 to 0.19 and 1.395 to 2.53), which keep 0.38 um to the neighbours' bands of the same implant. Fill cells carry NSDM, PSDM and HVTP but no NPC, as the kit's fill cells do.
+The NSDM, HVTP and NPC band edges are the kit's own. Magic grows implants, HVTP and NPC only around the shapes that need them, and at other edges of those bands our cells fail nsdm.1, hvtp.2 or npc.2 beside kit cells. The PSDM band starts 0.02 um above the kit's (1.375 against 1.355 um), so that every gate contact keeps licon.9 plus margin (0.130 um) from PSDM. That edge passes drc and abutment with the kit's cells. tap_1 takes the kit tap's bands instead (PSDM 0.19 to 0.975 and 2.53 to 2.91, NSDM -0.19 to 0.19 and 1.395 to 2.53), which keep 0.38 um to the neighbours' bands of the same implant. Fill cells carry NSDM, PSDM and HVTP but no NPC, as the kit's fill cells do.
 
 Yield rules
 -----------
@@ -67,12 +67,12 @@ Shapes that are not shared across the cell edge keep half of their spacing plus 
 
 Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
-Two margins cannot be met in this template, and both are on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``). The gate contact ends at y = 1.245 um and the PSDM band starts at 1.355 um, so the contact sits 0.110 um from PSDM, which is licon.9 exactly (``plan:margin:gate_contact_psdm``). Both follow from the kit's band edges, which abutment with kit cells fixes.
+One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM (``tests/contact_psdm.test`` measures it on the written GDS).
 
 Row stack as drawn
 ------------------
 
-Every logic cell keeps to this vertical stack, which has no slack. The unit inverter is n = 0.62 um and p = 0.975 um, the widest pair that fits, against the kit's 0.65 and 1.0 um.
+Every logic cell keeps to this vertical stack, which has no slack. The unit inverter is n = 0.62 um and p = 0.965 um, the widest pair that fits, against the kit's 0.65 and 1.0 um. The p-diffusion starts at 1.51 um, so that PSDM (from 1.375 um) encloses it by psdm.5a plus margin (0.135 um).
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Every logic cell keeps to this vertical stack, which has no slack. The unit inve
      - 1.075
      - 1.245
    * - p-diffusion
-     - 1.50
+     - 1.51
      - 2.475
    * - poly, top end
      -

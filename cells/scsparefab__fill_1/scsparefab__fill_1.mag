@@ -30,7 +30,7 @@ string LEFclass CORE SPACER
 string LEFsite unithd
 string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 92 203
-string MASKHINTS_PSDM 0 271 92 582
+string MASKHINTS_PSDM 0 275 92 582
 string MASKHINTS_HVTP 0 250 92 544
 string MASKHINTS_STDCELL 0 0 92 544
 << end >>

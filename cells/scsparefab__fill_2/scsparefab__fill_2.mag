@@ -32,7 +32,7 @@ string LEFclass CORE SPACER
 string LEFsite unithd
 string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 184 203
-string MASKHINTS_PSDM 0 271 184 582
+string MASKHINTS_PSDM 0 275 184 582
 string MASKHINTS_HVTP 0 250 184 544
 string MASKHINTS_STDCELL 0 0 184 544
 << end >>

@@ -3,6 +3,6 @@
 *.PININFO A:I VGND:I VNB:I VPB:I VPWR:I Y:O
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
 XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.975 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.975 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
 .ENDS

@@ -10,16 +10,16 @@ rect 0 -17 368 203
 rect 135 49 165 173
 rect 227 49 257 173
 << scpmoshvt >>
-rect 135 300 165 495
-rect 227 300 257 495
+rect 135 302 165 495
+rect 227 302 257 495
 << ndiff >>
 rect 77 49 135 173
 rect 165 49 227 173
 rect 257 49 315 173
 << pdiff >>
-rect 77 300 135 495
-rect 165 300 227 495
-rect 257 300 315 495
+rect 77 302 135 495
+rect 165 302 227 495
+rect 257 302 315 495
 << ndiffc >>
 rect 87 94 121 128
 rect 179 94 213 128
@@ -37,8 +37,8 @@ rect 227 23 257 49
 rect 135 173 165 197
 rect 227 173 257 197
 rect 23 197 257 267
-rect 135 267 165 300
-rect 227 267 257 300
+rect 135 267 165 302
+rect 227 267 257 302
 rect 135 495 165 521
 rect 227 495 257 521
 << polycont >>
@@ -84,7 +84,7 @@ string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 368 203
-string MASKHINTS_PSDM 0 271 368 582
+string MASKHINTS_PSDM 0 275 368 582
 string MASKHINTS_HVTP 0 250 368 544
 string MASKHINTS_NPC 0 195 368 269
 string MASKHINTS_STDCELL 0 0 368 544

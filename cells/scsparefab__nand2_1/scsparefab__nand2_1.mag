@@ -12,8 +12,8 @@ rect 229 49 259 173
 rect 321 49 351 173
 rect 397 49 427 173
 << scpmoshvt >>
-rect 229 300 259 495
-rect 397 300 427 495
+rect 229 302 259 495
+rect 397 302 427 495
 << ndiff >>
 rect 29 49 87 173
 rect 117 49 229 173
@@ -21,9 +21,9 @@ rect 259 49 321 173
 rect 351 49 397 173
 rect 427 49 485 173
 << pdiff >>
-rect 171 300 229 495
-rect 259 300 397 495
-rect 427 300 485 495
+rect 171 302 229 495
+rect 259 302 397 495
+rect 427 302 485 495
 << ndiffc >>
 rect 39 94 73 128
 rect 273 129 307 163
@@ -47,8 +47,8 @@ rect 397 173 427 197
 rect 23 197 117 267
 rect 171 197 351 267
 rect 397 197 499 267
-rect 229 267 259 300
-rect 397 267 427 300
+rect 229 267 259 302
+rect 397 267 427 302
 rect 229 495 259 521
 rect 397 495 427 521
 << polycont >>
@@ -107,7 +107,7 @@ string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 552 203
-string MASKHINTS_PSDM 0 271 552 582
+string MASKHINTS_PSDM 0 275 552 582
 string MASKHINTS_HVTP 0 250 552 544
 string MASKHINTS_NPC 0 195 552 269
 string MASKHINTS_STDCELL 0 0 552 544
