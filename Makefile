@@ -47,7 +47,14 @@ $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 views: $(LEF)
 	cp $(LEF) lef/
 
-unit: all
+# Extracted netlists that the unit tests simulate
+EXTRACTED = build/extracted/scsparefab__tiehilo_1.spice
+
+.SECONDEXPANSION:
+build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.cdl signoff/scsparefab.toml
+	signoff extract signoff/scsparefab.toml $*
+
+unit: all $(EXTRACTED)
 	tclsh tests/all.tcl
 
 signoff: all
