@@ -125,10 +125,12 @@ class Cell:
         of radius (width - WIRE)/2. The growth is taken 1 nm short, so that a
         channel of exactly the width keeps a 2 nm strip of centre line; every
         drawn edge is on the 5 nm grid, so a channel one step narrower still
-        closes. The whole channel stays inside the cell in y (the rail strips
-        are other nets and bound it there), and it reaches a side where its
-        centre line touches x = 0 or x = width of the cell. The wire joins the
-        pad where its body touches the pin's own li1, which it may cross.
+        closes. Past a corner, where the distance is not on the grid, the line
+        may come up to 1 nm closer than the spacing. The whole channel stays
+        inside the cell in y (the rail strips are other nets and bound it
+        there), and it reaches a side where its centre line touches x = 0 or x
+        = width of the cell. The wire joins the pad where its body touches the
+        pin's own li1, which it may cross.
         """
         half = SCALE * WIRE // 2
         radius = SCALE * (width - WIRE) // 2 - SCALE
