@@ -46,7 +46,7 @@ def write(folder, name, li1, label="pad", rails=True, boundary=True, extra=(), m
     layout.write(os.path.join(folder, name + ".gds"))
 
 
-def channel(left_open, width_nm, pad_x=1300):
+def channel(left_open, width_nm):
     """A pad in a channel of the width given, open on one side only.
 
     Two bars bound the channel and a wall 0.19 um past the pad closes the
@@ -55,11 +55,11 @@ def channel(left_open, width_nm, pad_x=1300):
     half = width_nm // 2
     below = MIDDLE - half
     above = MIDDLE + (width_nm - half)
-    pad = (pad_x, PAD_BOTTOM, pad_x + 170, PAD_TOP)
+    pad = (1300, PAD_BOTTOM, 1470, PAD_TOP)
     if left_open:
-        wall = pad_x + 170 + 190
+        wall = 1470 + 190
         return [pad, (0, 300, wall + 170, below), (0, above, wall + 170, 2400), (wall, below, wall + 170, above)]
-    wall = pad_x - 190 - 170
+    wall = 1300 - 190 - 170
     return [pad, (wall, 300, WIDTH, below), (wall, above, WIDTH, 2400), (wall, below, wall + 170, above)]
 
 
@@ -105,7 +105,8 @@ def main(folder):
     write(folder, "own_net", channel(True, 550) + [bar], extra=gate)
     write(folder, "other_net", channel(True, 550) + [bar])
 
-    # A route that exists only through the rail strip, or below the cell
+    # A channel bounded by the VGND strip, or by the cell's bottom edge where
+    # there is no rail, 0.55 um wide or one step less
     low_pad = (1300, 300, 1470, 470)
     for width in (550, 545):
         top = 85 + width
