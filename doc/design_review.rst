@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second set of cases (S1 to S3) was read from the plan and the specification later. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan went through a design review before any cell was drawn, by reviewers wh
    * - R1
      - high
      - A 1.0 um p finger and a 0.65 um n finger do not fit the 2.72 um row with the gate contact between them at rule plus margin (2.775 um needed).
-     - The vertical stack is budgeted once in the template. The unit widths are n = 0.62 um and p = 0.975 um, as drawn in inv_2.
-     - ``signoff run`` drc and lvs on inv_2 and nand2_1 (widths matched to the CDL). The margin count comes with ``plan:checker:margin``.
+     - The vertical stack is budgeted once in the template. The unit widths are n = 0.62 um and p = 0.965 um (0.975 um before R15), as drawn in inv_2.
+     - ``signoff run`` drc and lvs on every logic cell (widths matched to the CDL). The margin count comes with ``plan:checker:margin``.
    * - R2
      - high
      - One tie cell per tile cannot reach every spare input on li1, because each gate's output strip blocks li1.
@@ -26,7 +26,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Netgen merges parallel devices but not series ones, so a nand2 drawn as two unit A-B stacks does not match a CDL with one double-width stack.
      - The CDL describes the two stacks as drawn.
-     - ``signoff run`` lvs on nand2_1 (6 devices match).
+     - ``signoff run`` lvs on nand2_1 (6 devices match) and aoi21_1 (11 devices match).
    * - R4
      - medium
      - Magic's tech has no npc rule, and the NPC band encloses the gate contacts by exactly the kit's 0.10 um, so an npc margin can be neither checked nor met.
@@ -36,7 +36,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - Two contacts drawn as one 0.17 x 0.51 um area are cut at exactly the kit spacing, which a raised licon.2 in Magic does not see.
      - Each contact is drawn as its own 0.17 um square, and the margin checker flags any larger contact area.
-     - All five cells draw single squares. The checker case comes with ``plan:checker:margin``.
+     - Every cell draws single squares. The checker case comes with ``plan:checker:margin``.
    * - R6
      - medium
      - The effort-width fault patched in the .mag alone makes ``signoff extract`` refuse the layout, so the fit crashes instead of catching the fault.
@@ -75,8 +75,8 @@ The plan went through a design review before any cell was drawn, by reviewers wh
    * - S1
      - high
      - A cross-coupled tie pair with a DC load on both outputs can power up with HI = 0 and LO = 1 and stay there, since both devices then have zero gate drive. A DC bench that converges on the good state passes it.
-     - Each output device is gated from an internal node held by a diode-connected device, apart from HI and LO, and the tie bench ramps VPWR from zero with both loads connected.
-     - Not built. ``plan:cell:tiehilo_1``, ``plan:bench:tie``. The case holds for the planned pair: ``ngspice -b tests/cases/tie_powerup/cross_coupled.sp``, run from ``$PDK_ROOT/sky130A/libs.tech/combined`` at tt, ends with HI at 2.4 uV and LO at 1.80 V.
+     - Each output device of tiehilo_1 is gated from an internal node held by a diode-connected device, apart from HI and LO, and the tie bench ramps VPWR from zero with both loads connected.
+     - Spec rows tie_hi_drop and tie_lo_level in ``signoff run`` at tt and ss. ``tests/tie.test`` keeps the rejected pair (``tests/cases/tie_powerup/cross_coupled.sp``), which still ends with HI at 2.4 uV and LO at 1.80 V.
    * - S2
      - high
      - A li1 cut inside the tile cell frees that gate in all 16 placed copies, and the array has no signal port, so no metal-only change can free one spare gate.
@@ -85,5 +85,30 @@ The plan went through a design review before any cell was drawn, by reviewers wh
    * - S3
      - medium
      - Gate contacts end at y = 1.245 um and the PSDM band starts at 1.355 um, 0.110 um apart. That is licon.9 exactly, against 0.130 um at rule plus margin, while Magic checks only the contact to p-diffusion (0.235 um) and passes it.
-     - None possible in the template. The contact position is fixed by the NPC band and the band edges by abutment with kit cells (R12), so the shortfall is recorded as an unmet margin.
-     - ``plan:margin:gate_contact_psdm``. ``make unit`` measures 0.110 um on the GDS of inv_2 and nand2_1 (``tests/contact_psdm.test``), and the test against 0.130 um is a listed known miss. The margin checker must measure it too (``plan:checker:margin``).
+     - See R15.
+     - See R15.
+   * - R13
+     - high
+     - nand2_1's A pad was boxed in on li1 by B's U strap, the VPWR strip and Y, so A could never be tied in the tile or freed by an ECO.
+     - Every input pad opens onto a side of its cell through a li1 channel of at least 0.55 um. nand2_1 was redrawn with its p devices on the right-hand gates, so A rises into the free upper left, and pin B is the right gate pad.
+     - ``tests/pad_access.test`` on every logic cell, with a boxed-in case and a channel one grid step short of 0.55 um, both of which fail. The tile's own reachability test comes with ``plan:tile:tile``.
+   * - R14
+     - medium
+     - The ECO array has signal ports, so sign-off's logic check needs its Verilog model.
+     - The ECO script also writes the changed array's Verilog.
+     - Not built. ``plan:tile:eco``.
+   * - R15
+     - medium
+     - With the PSDM band at the kit's 1.355 um, every gate contact was 0.110 um from PSDM (case S3), and the stack line "0.235 + 0.02" had put one margin on two rules.
+     - PSDM band from 1.375 um, p-diffusion from 1.51 um, unit p 0.965 um.
+     - ``tests/contact_psdm.test`` measures 0.130 um on the written GDS of inv_2 and nand2_1. drc and abutment pass on every cell in ``signoff run``.
+   * - R16
+     - medium
+     - Leakage limits taken from the kit's Liberty at ss are about 1000 times what the kit's combined models give, so decap and array limits of 100 pA and 400 nA could never fail.
+     - Limits restated against our own ngspice figures in the locked specification (decap_4 2 pA, decap_8 4 pA, diode 10 pA, array 200 pA).
+     - Spec row decap4_leakage at tt and ss. The decap_8, diode and array rows are pending with their cells (``scsparefab:spec:decap8_leakage``, ``scsparefab:spec:diode_leakage``, ``scsparefab:spec:array_leakage``).
+   * - R17
+     - low
+     - Sign-off drops a deck's own ``.include`` of kit model files, and its combined library has no n-well diode, so a decap bench that includes that model card from the kit fails.
+     - The n-well diode model comes in through ``[spice] include``, or a copy in ``tests/fixtures/`` with a 'tool:' row.
+     - DECAP_R17_PLACEHOLDER

@@ -169,9 +169,11 @@ Two unit fingers share the output strip in the middle. The gate pad lies left of
 nand2_1
 ~~~~~~~
 
-The pull-down is two A-B stacks of unit nfets, drawn as GND, B, n0, A, Y, A, n1, B, GND along one diffusion, with the series nodes n0 and n1 left uncontacted. The pull-up is one unit pfet per input, on the columns of the left A gate and the right B gate, with the output strip between them. The CDL lists the six devices exactly as drawn.
+The pull-down is two A-B stacks of unit nfets, drawn as GND, B, n0, A, Y, A, n1, B, GND along one diffusion, with the series nodes n0 and n1 left uncontacted. The pull-up is one unit pfet per input, on the columns of the right A gate and the right B gate (x 1.605 and 2.065 um), so the p diffusion runs only from x 1.295 to 2.505 um and the upper left of the cell holds no li1. The CDL lists the six devices exactly as drawn.
 
-The two B gates sit at the ends of the diffusion, so they are joined on li1 by a U that runs under the output contact, 0.19 um above the VGND rail strip. The output contact is therefore placed at the top of its n strip, and its li1 is widened in x so that the U clears it. Pin B is the left gate pad, and the right pad is on the same li1. Pin A is a single contact left of the output strip. A second A contact does not fit inside the U at rule plus margin in six sites, so A has one contact.
+Every input pad opens onto a side of the cell on li1, so that a tie wire can reach it in the spare tile. The two B gates sit at the ends of the diffusion and are joined on li1 by a U under the output contact, 0.19 um above the VGND rail strip. Pin B is the right gate pad, with two contacts, and opens to the right. The left B pad is on the same li1 and opens to the left. Pin A is a single gate contact left of the output strip, and its li1 rises into the free upper left and opens to the left above B's left pad. The output's li1 jogs right at y 1.435 to 1.605 um, over B's right strap, to the p drain. The left VPWR strip's contacts sit higher than the row's usual (1.805 to 1.975 and 2.165 to 2.335 um), to keep 0.19 um above the jog.
+
+A and the left B pad have one gate contact each. B's left strap must keep 0.19 um from the VGND strip, A's pad 0.19 um from the strap, and the output contact 0.19 um from A, so a second A contact pushes everything to its right 0.36 um further out, past six sites.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +193,74 @@ The two B gates sit at the ends of the diffusion, so they are joined on li1 by a
    * - VPB, VNB
      - well, substrate
      - n-well, pwell label
+
+aoi21_1
+~~~~~~~
+
+Y = !((A1 & A2) | B1). The pull-down is two A1-A2 stacks of unit nfets and one unit nfet for B1, drawn as GND, A2, n0, A1, Y, A1, n1, A2, GND, B1, Y along one diffusion. The pull-up is two unit pfets for each input: the A1 and A2 fingers in parallel from VPWR to the internal node sp, and the two B1 fingers from sp to Y. Netgen merges the parallel fingers but never the series stacks, so the CDL lists all 11 devices as drawn. From the drawn widths, the hand logical effort is 2.00 for A1 and A2 and 1.61 for B1.
+
+The sp strips lie on both sides of the output strip, and li1 cannot join them across it, so sp is joined on an internal met1 wire (LEF OBS on met1 at y 2.035 to 2.285 um). The sp and VPWR p contacts sit at 1.895 to 2.065 and 2.255 to 2.425 um, so that the A2 strap fits under them, and the VGND n contacts sit at 0.295 to 0.465 um, so that A1's channel fits below the pads.
+
+A1 and A2 open to the left and B1 to the right. A2 has two gate pads, joined by a li1 strap, with one contact each, because neither poly pad has room for a second. The sp strips have one mcon each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - pad x (um)
+     - contacts
+     - opens to
+   * - A1
+     - 0.845 to 1.555
+     - 2
+     - left
+   * - A2
+     - 0.135 to 0.485 and 1.745 to 2.095
+     - 1 per pad
+     - left
+   * - B1
+     - 2.875 to 3.585
+     - 2
+     - right
+   * - Y
+     - li1 spine at 2.515 to 2.685
+     -
+     - output
+
+tiehilo_1
+~~~~~~~~~
+
+HI comes from a pfet whose gate (hi_gate) is held low by a diode-connected nfet, and LO from an nfet whose gate (lo_gate) is held high by a diode-connected pfet. No gate is wired to a rail, HI or LO. A cross-coupled pair, in which each output gates the other half's device, was rejected because it can power up with HI = 0 and LO = 1 under a DC load and stay there (design review case S1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - drain, gate, source
+   * - XMN0
+     - nfet_01v8, diode
+     - 0.62 / 0.15
+     - hi_gate, hi_gate, VGND
+   * - XMP0
+     - pfet_01v8_hvt, HI output
+     - 0.965 / 0.15
+     - HI, hi_gate, VPWR
+   * - XMP1
+     - pfet_01v8_hvt, diode
+     - 0.965 / 0.15
+     - lo_gate, lo_gate, VPWR
+   * - XMN1
+     - nfet_01v8, LO output
+     - 0.62 / 0.15
+     - LO, lo_gate, VGND
+
+The devices are unit size because the width is set by the two contacted gates at 0.46 um pitch, so smaller devices save no area, and smaller diode devices leave their node further from its rail. HI opens to the left on li1 and LO to the right, because the rail contact columns block the other sides. A spare to the left of a tie can therefore only be tied to HI unless the tie is mirrored.
+
+The tie bench (``benches/tie.sp``) ramps VPWR from 0 V to vdd in 1 us with both loads already connected. Each load is a resistor that draws 1 uA with its output 50 mV from the rail, because a current source would drive the outputs beyond the rails while VPWR is still low. The levels are read 2 us after the ramp. The diode-held gates keep discharging slowly after that, so this reading is the worse one. The same bench on sky130_fd_sc_hd__conb_1 (``benches/tie_conb.sp``) is run only by ``signoff sim``, as a comparison.
+
+TIE_TABLE_PLACEHOLDER
 
 tap_1
 ~~~~~
