@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+<< nwell >>
+rect 0 0 200 400
+rect 300 0 500 400
+<< end >>
