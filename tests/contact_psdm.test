@@ -6,7 +6,7 @@ set limit 0.130
 proc logic_gds {} {
     set files {}
     foreach cell [listed_cells] {
-        if {$cell in {scsparefab__inv_2 scsparefab__nand2_1}} {
+        if {$cell in {scsparefab__inv_2 scsparefab__nand2_1 scsparefab__decap_4}} {
             lappend files build/gds/$cell.gds
         }
     }
@@ -20,11 +20,11 @@ test contact_psdm-1.1 {every gate contact keeps rule plus margin from PSDM} -bod
     list $library_code [lines_with "contact_psdm: error" $library_output] [llength [lines_with contact_psdm: $library_output]]
 } -result [list 0 {} [llength [logic_gds]]]
 
-test contact_psdm-1.2 {the gap is 0.130 um, licon.9 plus margin, in inv_2 and nand2_1} -body {
+test contact_psdm-1.2 {the gap is 0.130 um, licon.9 plus margin, in inv_2, nand2_1 and decap_4} -body {
     lmap line [lines_with contact_psdm: $library_output] {
         regexp -inline {[0-9.]+ um} $line
     }
-} -result {{{0.130 um}} {{0.130 um}}}
+} -result {{{0.130 um}} {{0.130 um}} {{0.130 um}}}
 
 # Small GDS cases, written by KLayout for the rest of this file
 set cases [scratch contact_psdm]
