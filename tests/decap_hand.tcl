@@ -1,11 +1,5 @@
-# Hand values of the decap bench's figures, compared with what ngspice printed
-#
-#   tclsh decap_hand.tcl capacitance NETLIST CORNER MEASURED_FF [MODELS]
-#   tclsh decap_hand.tcl leakage MAG DIODE_CARD TEMP_C MEASURED_FA
-#
-# MODELS is the kit's combined model folder (default under $PDK_ROOT).
-# Exit 0 when measured over hand lies in 0.75 to 1.33, 1 when it does not,
-# and 2 when an input is missing or cannot be read.
+# Hand values of the decap bench's figures: tclsh decap_hand.tcl capacitance NETLIST CORNER MEASURED_FF [MODELS]
+# or tclsh decap_hand.tcl leakage MAG DIODE_CARD TEMP_C MEASURED_FA; exit 2 on an input it cannot read
 
 set lowest 0.75
 set highest 1.33
