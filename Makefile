@@ -16,13 +16,28 @@ $(error PDK_ROOT is not set)
 endif
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+CORNERS = tt_025C_1v80 ss_100C_1v60
+TYPICAL = tt_025C_1v80
+
 MAGS = $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
+CDLS = $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBERTY = $(CORNERS:%=build/lib/scsparefab__%.lib)
+VERILOG = $(CELLS:%=build/verilog/%.v)
+CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.limits.toml
 
-.PHONY: all views unit signoff test clean
+# Parallel characterisation jobs in make test
+CHAR_JOBS ?= $(shell nproc)
 
-all: $(GDS) $(LEF)
+.PHONY: all layout extract char lib verilog views unit signoff test clean
+
+all: layout char
+
+layout: $(GDS) $(LEF)
+
+char: lib verilog
 
 # Magic views
 # The .mag files are prerequisites only when they exist, so that a missing
@@ -43,9 +58,36 @@ $(GDS) &: $(wildcard $(MAGS)) scripts/gds.tcl scripts/magic_common.tcl
 $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 	$(call magic_view,lef)
 
+# Netlists to characterise, the same that sign-off simulates
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(wildcard $(MAGS)) $(wildcard $(CDLS)) signoff/scsparefab.toml
+	signoff extract signoff/scsparefab.toml $(CELLS)
+
+# One ngspice process per cell and corner
+# and one Liberty per corner
+define char_corner
+build/char/$(1)/%.result: build/extracted/%.spice char/char.tcl $(CHAR_COMMON)
+	tclsh char/char.tcl $$* $(1)
+
+build/lib/scsparefab__$(1).lib: $(CELLS:%=build/char/$(1)/%.result) $(LEF) char/liberty.tcl $(CHAR_COMMON)
+	tclsh char/liberty.tcl $(1) $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call char_corner,$(corner))))
+
+lib: $(LIBERTY)
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/scsparefab__$(TYPICAL).lib char/verilog.tcl $(CHAR_COMMON)
+	tclsh char/verilog.tcl $< build/verilog
+
 # Committed copies
-views: $(LEF)
+views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 unit: all
 	tclsh tests/all.tcl
@@ -58,10 +100,12 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build unit signoff; do \
+	for stage in build char unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
-	        $(MAKE) --no-print-directory all || failed="$$failed $$stage"; \
+	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
+	    elif [ $$stage = char ]; then \
+	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    else \
