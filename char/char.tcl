@@ -162,6 +162,10 @@ proc char::simulate {deck log} {
             lappend problems [string trim $line]
         }
     }
+    set stop [lsearch -inline -glob $problems "measurement failed in case *"]
+    if {$stop ne ""} {
+        error "ngspice failed on $deck: $stop (log: $log)"
+    }
     if {[llength $problems] > 0} {
         error "ngspice failed on $deck: [join [lrange $problems 0 4] {; }] (log: $log)"
     }
@@ -175,7 +179,7 @@ proc char::simulate {deck log} {
 }
 
 proc char::value {text deck} {
-    if {![string is double -strict $text] || abs($text) > 1e90} {
+    if {![char::is_number $text] || abs($text) > 1e90} {
         error "$deck: a measurement gave '$text', not a figure"
     }
     return $text

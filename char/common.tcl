@@ -101,7 +101,7 @@ proc char::add_corner {corners corner path} {
         error "$path: corner $name has an unknown process [dict get $corner process]"
     }
     foreach key {vdd temp} {
-        if {![string is double -strict [dict get $corner $key]]} {
+        if {![char::is_number [dict get $corner $key]]} {
             error "$path: corner $name has a $key that is no number"
         }
     }
@@ -225,7 +225,7 @@ proc char::slowest {measured} {
                 error "entry $point is not a delay, transition and energy: $entry"
             }
             foreach value $entry {
-                if {![string is double -strict $value]} {
+                if {![char::is_number $value]} {
                     error "entry $point holds a value that is no number: $entry"
                 }
             }
@@ -298,6 +298,11 @@ proc char::lef_area {path} {
         error "$path has no SIZE line"
     }
     return [expr {$width * $height}]
+}
+
+# A plain decimal number; Tcl's own test also takes NaN and Inf
+proc char::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 proc char::read_file {path} {
@@ -416,7 +421,7 @@ proc char::liberty_table {body where} {
             foreach argument [lindex $item 2] {
                 foreach word [split $argument ","] {
                     set word [string trim $word]
-                    if {![string is double -strict $word]} {
+                    if {![char::is_number $word]} {
                         error "$where: '$word' in [lindex $item 1] is no number"
                     }
                     lappend numbers $word

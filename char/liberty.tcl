@@ -8,7 +8,7 @@ namespace eval liberty {
 }
 
 proc liberty::number {value} {
-    if {![string is double -strict $value]} {
+    if {![char::is_number $value]} {
         error "'$value' is no number"
     }
     set text [format %.6g $value]
@@ -30,7 +30,7 @@ proc liberty::table {name template values where} {
         error "$where: $name has [llength $values] entries, $rows x $columns wanted"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![char::is_number $value]} {
             error "$where: $name has an entry that is no number: '$value'"
         }
     }

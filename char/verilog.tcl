@@ -135,7 +135,7 @@ proc verilog::main {arguments} {
     set slew [dict get $options --slew]
     set load [dict get $options --load]
     foreach value [list $slew $load] {
-        if {![string is double -strict $value]} {
+        if {![char::is_number $value]} {
             error "'$value' is no number"
         }
     }

@@ -1,0 +1,257 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root char common.tcl]
+
+set typical tt_025C_1v80
+set inv scsparefab__inv_2
+
+proc run_char {name netlist} {
+    set folder [scratch char_$name]
+    run tclsh char/char.tcl $::inv $::typical --netlist $netlist --out $folder
+}
+
+# Corners
+test char-1.1 {corners come from the locked limits file} -body {
+    dict get [char::corners] ss_100C_1v60
+} -result {process ss vdd 1.6 temp 100}
+
+test char-1.2 {corners are read past comments and other tables} -body {
+    set corners [char::corners tests/cases/char/corners.toml]
+    list [dict keys $corners] [dict get $corners ss_100C_1v60 vdd]
+} -result {{tt_025C_1v80 ss_100C_1v60} 1.6}
+
+test char-1.3 {a corner line that cannot be read is an error} -body {
+    char::corners tests/cases/char/corner_unread.toml
+} -returnCodes error -match glob -result {*corner_unread.toml:8: cannot read this line of a corner*}
+
+test char-1.4 {a corner without vdd is an error} -body {
+    char::corners tests/cases/char/corner_no_vdd.toml
+} -returnCodes error -match glob -result {*corner has no vdd}
+
+test char-1.5 {a corner missing from the limits file stops the run} -body {
+    lassign [run tclsh char/char.tcl $inv ff_nokit] code output
+    list $code [string match "*corner ff_nokit is not in*" $output]
+} -result {1 1}
+
+# Cells
+test char-2.1 {a listed cell without an entry is an error} -setup {
+    set saved $::env(CELLS)
+    set ::env(CELLS) "$inv scsparefab__nokit_1"
+} -body {
+    char::listed_cells
+} -cleanup {
+    set ::env(CELLS) $saved
+} -returnCodes error -result {scsparefab__nokit_1 has no entry in char/cells.tcl}
+
+test char-2.2 {every listed cell has an entry} -body {
+    expr {[llength [char::listed_cells]] == [llength [listed_cells]]}
+} -result 1
+
+test char-2.3 {nand2_1 switches A only with B high} -body {
+    lmap case [char::cases scsparefab__nand2_1] {
+        list [dict get $case pin] [dict get $case edge] [dict get $case side] [dict get $case out]
+    }
+} -result {{A rise {B 1} fall} {A fall {B 1} rise} {B rise {A 1} fall} {B fall {A 1} rise}}
+
+test char-2.4 {aoi21_1 switches B1 at three states of A1 and A2} -body {
+    set sides {}
+    foreach case [char::cases scsparefab__aoi21_1] {
+        if {[dict get $case pin] eq "B1" && [dict get $case edge] eq "rise"} {
+            lappend sides [char::when [dict get $case side]]
+        }
+    }
+    list $sides [char::sense [char::cases scsparefab__aoi21_1] B1]
+} -result {{!A1&!A2 !A1&A2 A1&!A2} negative_unate}
+
+test char-2.5 {functions evaluate as Liberty reads them} -body {
+    set function [char::function scsparefab__aoi21_1 Y]
+    lmap state [char::states {A1 A2 B1}] {char::evaluate $function $state}
+} -result {1 0 1 0 1 0 0 0}
+
+test char-2.6 {tiehilo_1 has constant outputs and no inputs} -body {
+    list [char::pins scsparefab__tiehilo_1 input] [char::function scsparefab__tiehilo_1 HI] \
+        [char::function scsparefab__tiehilo_1 LO]
+} -result {{} 1 0}
+
+# Side states: the slowest per point, with its own transition and energy
+test char-3.1 {the slowest side state is taken per point, first order} -body {
+    char::slowest {{{1 10 100} {3 30 300}} {{2 20 200} {1 11 111}}}
+} -result {{2 20 200} {3 30 300}}
+
+test char-3.2 {the slowest side state is taken per point, other order} -body {
+    char::slowest {{{2 20 200} {1 11 111}} {{1 10 100} {3 30 300}}}
+} -result {{2 20 200} {3 30 300}}
+
+test char-3.3 {a side state with a missing entry is refused} -body {
+    char::slowest {{{1 10 100} {3 30 300}} {{2 20 200}}}
+} -returnCodes error -result {side states have tables of different sizes}
+
+# Netlists and ngspice
+test char-4.1 {a missing netlist stops the run} -body {
+    lassign [run_char missing build/tests/char_missing/none.spice] code output
+    list $code [string match "*no netlist at*none.spice*" $output]
+} -result {1 1}
+
+test char-4.2 {a netlist cut short stops the run} -body {
+    lassign [run_char garbled tests/cases/char/garbled.spice] code output
+    list $code [string match "*garbled.spice has no .ends line*" $output]
+} -result {1 1}
+
+test char-4.3 {a netlist with other ports stops the run} -body {
+    lassign [run_char ports tests/cases/char/wrong_ports.spice] code output
+    list $code [string match "*wrong_ports.spice has ports*" $output]
+} -result {1 1}
+
+test char-4.4 {an ngspice error stops the run with the deck's name} -body {
+    lassign [run_char model tests/cases/char/unknown_model.spice] code output
+    list $code [string match "*ngspice failed on *char_model/$inv.sp*" $output] \
+        [file exists build/tests/char_model/$inv.result]
+} -result {1 1 0}
+
+test char-4.5 {a failed measurement stops the run with the deck's name} -body {
+    lassign [run_char stuck tests/cases/char/stuck.spice] code output
+    set log [char::read_file build/tests/char_stuck/$inv.spice.log]
+    list $code [string match "*ngspice failed on *char_stuck/$inv.sp*measurement failed in case 0*" $output] \
+        [regexp -line {^point } $log] [file exists build/tests/char_stuck/$inv.result]
+} -result {1 1 0 0}
+
+# Liberty writer
+proc synthetic_result {} {
+    set table [lrepeat 49 0.01]
+    set arc [dict create pin A output Y sense negative_unate]
+    foreach name {cell_rise rise_transition rise_power cell_fall fall_transition fall_power} {
+        dict set arc $name $table
+    }
+    return [dict create cell $::inv vdd 1.8 process tt temp 25 \
+        leakage {!A 0.001 A 0.005} leakage_average 0.003 \
+        arcs [list $arc] capacitance {A {rise 0.0045 fall 0.0044}} corner $::typical]
+}
+
+proc write_result {folder result} {
+    set lines {}
+    dict for {key value} $result {
+        lappend lines [list $key $value]
+    }
+    char::write_file [file join $folder $::inv.result] "[join $lines \n]\n"
+}
+
+proc run_liberty {folder} {
+    set saved $::env(CELLS)
+    set ::env(CELLS) $::inv
+    try {
+        return [run tclsh char/liberty.tcl $::typical $folder/out.lib --results $folder]
+    } finally {
+        set ::env(CELLS) $saved
+    }
+}
+
+test char-5.1 {the Liberty writer takes complete tables} -body {
+    set folder [scratch char_liberty_good]
+    write_result $folder [synthetic_result]
+    lassign [run_liberty $folder] code output
+    list $code [file exists $folder/out.lib]
+} -result {0 1}
+
+test char-5.2 {the Liberty writer refuses a table with a missing entry} -body {
+    set folder [scratch char_liberty_missing]
+    set result [synthetic_result]
+    set arc [lindex [dict get $result arcs] 0]
+    dict set arc cell_fall [lrange [dict get $arc cell_fall] 0 end-1]
+    dict set result arcs [list $arc]
+    write_result $folder $result
+    lassign [run_liberty $folder] code output
+    list $code [string match "*cell_fall has 48 entries, 7 x 7 wanted*" $output] [file exists $folder/out.lib]
+} -result {1 1 0}
+
+test char-5.3 {the Liberty writer refuses an entry that is no number} -body {
+    set folder [scratch char_liberty_word]
+    set result [synthetic_result]
+    set arc [lindex [dict get $result arcs] 0]
+    dict set arc rise_power [lreplace [dict get $arc rise_power] 10 10 nan]
+    dict set result arcs [list $arc]
+    write_result $folder $result
+    lassign [run_liberty $folder] code output
+    list $code [string match "*rise_power has an entry that is no number*" $output]
+} -result {1 1}
+
+test char-5.4 {each built Liberty names its generator first and has every listed cell} -body {
+    set wrong {}
+    foreach path [glob build/lib/*.lib] {
+        set text [char::read_file $path]
+        if {![string match "/\* Generated by char/liberty.tcl *" $text]} {
+            lappend wrong "$path: first line"
+        }
+        foreach cell [listed_cells] {
+            if {[string first "cell (\"$cell\")" $text] < 0} {
+                lappend wrong "$path: no $cell"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Verilog specify writer
+proc run_verilog {name args} {
+    set folder [scratch char_verilog_$name]
+    run tclsh char/verilog.tcl build/lib/scsparefab__$::typical.lib $folder {*}$args
+}
+
+test char-6.1 {the specify writer takes the ends of the index range} -body {
+    list [lindex [run_verilog low --slew [lindex $grid::slews 0] --load [lindex $grid::loads 0]] 0] \
+        [lindex [run_verilog high --slew [lindex $grid::slews end] --load [lindex $grid::loads end]] 0]
+} -result {0 0}
+
+test char-6.2 {the specify writer refuses a slew just below the table} -body {
+    lassign [run_verilog slew --slew 0.0099] code output
+    list $code [string match "*slew 0.0099 is outside the table's range 0.01 to 1.5*" $output]
+} -result {1 1}
+
+test char-6.3 {the specify writer refuses a load just above the table} -body {
+    lassign [run_verilog load --load 0.1601] code output
+    list $code [string match "*load 0.1601 is outside the table's range 0.0005 to 0.16*" $output]
+} -result {1 1}
+
+test char-6.4 {interpolation between the four neighbours} -body {
+    set table {index_1 {1 2} index_2 {10 20} values {1 2 3 5}}
+    list [char::interpolate $table 1.5 15 t] [char::interpolate $table 2 20 t]
+} -result {2.75 5.0}
+
+test char-6.5 {each specify delay is the tt table entry at slew 0.05 ns and load 0.005 pF} -body {
+    set library [char::read_liberty build/lib/scsparefab__$typical.lib]
+    set row [lsearch -exact -real $grid::slews 0.05]
+    set column [lsearch -exact -real $grid::loads 0.005]
+    set wrong {}
+    foreach {arguments cell} [char::liberty_groups [lindex $library 2] cell] {
+        set name [lindex $arguments 0]
+        foreach {-> pin} [char::liberty_groups $cell pin] {
+            foreach {-> timing} [char::liberty_groups $pin timing] {
+                set input [char::liberty_attribute $timing related_pin]
+                set pair {}
+                foreach table {cell_rise cell_fall} {
+                    set values [dict get [char::liberty_table \
+                        [lindex [char::liberty_groups $timing $table] 1] $name] values]
+                    lappend pair [format %.3f [lindex $values [expr {$row * 7 + $column}]]]
+                }
+                set verilog [char::read_file build/verilog/$name.v]
+                if {![regexp "\\($input => \[A-Z0-9\]+\\) = \\(([join $pair {, }])\\);" $verilog]} {
+                    lappend wrong "$name $input: $pair"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test char-6.6 {each Verilog model names its generator and Liberty first} -body {
+    set wrong {}
+    foreach cell [listed_cells] {
+        set channel [open build/verilog/$cell.v r]
+        set first [gets $channel]
+        close $channel
+        if {$first ne "// Generated by char/verilog.tcl from build/lib/scsparefab__$typical.lib; do not edit"} {
+            lappend wrong $cell
+        }
+    }
+    set wrong
+} -result {}
+
+cleanupTests
