@@ -1,5 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root char common.tcl]
+source [file join $root char char.tcl]
 
 set typical tt_025C_1v80
 set inv scsparefab__inv_2
@@ -71,6 +71,28 @@ test char-2.6 {tiehilo_1 has constant outputs and no inputs} -body {
     list [char::pins scsparefab__tiehilo_1 input] [char::function scsparefab__tiehilo_1 HI] \
         [char::function scsparefab__tiehilo_1 LO]
 } -result {{} 1 0}
+
+# Decks
+test char-2.7 {a constant cell's deck measures leakage only} -body {
+    set deck [char::deck scsparefab__tiehilo_1 [char::corner $typical] none.spice \
+        {HI LO VGND VNB VPB VPWR}]
+    list [regexp -all -line {^op$} $deck] [regexp -all -line {^\s*tran } $deck] \
+        [regexp -all -line {^cload } $deck]
+} -result {1 0 0}
+
+test char-2.8 {aoi21_1's deck runs ten cases over the grid and eight leakage states} -body {
+    set deck [char::deck scsparefab__aoi21_1 [char::corner $typical] none.spice \
+        {A1 A2 B1 VGND VNB VPB VPWR Y}]
+    list [regexp -all -line {^\* case \d+:} $deck] [regexp -all -line {^op$} $deck] \
+        [regexp -all -line {^\s*tran } $deck]
+} -result {10 8 10}
+
+test char-2.9 {the deck takes the corner's models, temperature and supply} -body {
+    set deck [char::deck $inv [char::corner ss_100C_1v60] none.spice {A VGND VNB VPB VPWR Y}]
+    list [regexp -line {^\.lib ".*/sky130A/libs.tech/combined/sky130.lib.spice" ss$} $deck] \
+        [regexp -line {^\.temp 100$} $deck] [regexp -line {^vsrc_vpwr VPWR 0 1.6$} $deck] \
+        [regexp -line {^\.option gmin=1e-15$} $deck] [regexp -line {^set num_threads=1$} $deck]
+} -result {1 1 1 1 1}
 
 # Side states: the slowest per point, with its own transition and energy
 test char-3.1 {the slowest side state is taken per point, first order} -body {
