@@ -105,6 +105,9 @@ proc char::deck {cell corner netlist ports} {
             }
             set from [expr {[dict get $case edge] eq "rise" ? 0 : $vdd}]
             set to [expr {[dict get $case edge] eq "rise" ? $vdd : 0}]
+            # Each run lasts 2 ns plus 200 kohm times the load after the ramp, over ten
+            # time constants of the weakest pull-up at ss, so that the energy integral is
+            # complete. The end check catches a cell that is still moving.
             lappend lines "let row = 0"
             lappend lines "while row < [llength $grid::slews]"
             lappend lines "  let column = 0"
@@ -203,7 +206,6 @@ proc char::results {cell corner text deck} {
     set result [dict create cell $cell vdd $vdd \
         process [dict get $corner process] temp [dict get $corner temp]]
     set sum 0.0
-    set index 0
     set whens {}
     foreach state $states power $leakage {
         set sum [expr {$sum + $power}]

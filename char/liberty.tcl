@@ -197,7 +197,6 @@ proc liberty::cell {cell result area} {
         }
         lappend lines "        max_capacitance : [liberty::number [lindex $grid::loads end]];"
         foreach input [char::pins $cell input] {
-            set found [lsearch -all -inline -index 1 $arcs $input]
             set arc ""
             foreach candidate $arcs {
                 if {[dict get $candidate pin] eq $input && [dict get $candidate output] eq $pin} {
