@@ -156,8 +156,17 @@ proc char::deck {cell corner netlist ports} {
 }
 
 # Runs ngspice and returns its log, failing on any error it printed
+# ngspice runs in the deck's folder, where any side file it writes belongs
 proc char::simulate {deck log} {
-    set code [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set code [catch {exec ngspice -b $deck > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
     set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
     set problems {}
     foreach line [split $text \n] {
