@@ -56,7 +56,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - ngspice's default gmin of 1e-12 S overstates leakage many times over at tt, and a decap's DC current is numerical noise.
      - gmin is 1e-15 S in every deck and in sign-off's ``[spice] options``. The diode bench uses 1e-18 S and the decap bench adds the n-well junction.
-     - ``[spice] options`` in ``signoff/scsparefab.toml``. The leakage arcs come with ``scsparefab:arcs``, the benches with ``plan:bench:decap`` and ``plan:bench:diode``.
+     - ``[spice] options`` in ``signoff/scsparefab.toml`` and every characterisation deck. The leakage states of every logic cell pass ``arcs`` in ``signoff run``. The decap4 bench adds the n-well junction and states that tunnelling is not modelled. The diode bench comes with ``plan:bench:diode``.
    * - R10
      - medium
      - Tying every spare input low is not the low-leakage state of inv_2 at ss, because its nfet is standard threshold and its pfet is hvt.
@@ -111,4 +111,4 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - low
      - Sign-off drops a deck's own ``.include`` of kit model files, and its combined library has no n-well diode, so a decap bench that includes that model card from the kit fails.
      - The n-well diode model comes in through ``[spice] include``, or a copy in ``tests/fixtures/`` with a 'tool:' row.
-     - DECAP_R17_PLACEHOLDER
+     - The decap4 bench in every ``signoff run``, with the kit's ps2nw model card in ``[spice] include``. Sign-off loads it from the kit, so no copy and no 'tool:' row are needed.

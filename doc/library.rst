@@ -104,7 +104,7 @@ n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact a
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit 4d09efd. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit 008e5e6. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -124,6 +124,21 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - 6
      - sky130_fd_sc_hd__nand2_1
      - 1.38
+   * - scsparefab__aoi21_1
+     - 3.68
+     - 8
+     - sky130_fd_sc_hd__a21oi_1
+     - 1.84
+   * - scsparefab__tiehilo_1
+     - 1.84
+     - 4
+     - sky130_fd_sc_hd__conb_1
+     - 1.38
+   * - scsparefab__decap_4
+     - 1.84
+     - 4
+     - sky130_fd_sc_hd__decap_4
+     - 1.84
    * - scsparefab__tap_1
      - 0.46
      - 1
@@ -140,7 +155,161 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - sky130_fd_sc_hd__fill_2
      - 0.92
 
-Our logic cells are wider than the kit's because the margins set the contacted poly pitch to 0.46 um and because nand2_1 draws its double-width series devices as two stacks of unit devices.
+Our logic cells are wider than the kit's because the margins set the contacted poly pitch to 0.46 um, and because nand2_1 and aoi21_1 draw their double-width series devices as stacks of unit devices. aoi21_1 cannot be narrower than 8 sites, because its p row alone holds six contacted gates (3.32 um).
+
+Timing and power
+----------------
+
+Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib`` and ``lib/scsparefab__ss_100C_1v60.lib``, by our own characteriser (``char/``). It simulates the netlist that ``signoff extract`` writes, the same one that sign-off simulates, with the kit's combined models and gmin of 1e-15 S. Each cell and corner is one ngspice process that runs every table point in one ``.control`` loop, and ``make -j`` runs as many as there are cores. aoi21_1 is the longest, at about 36 s per corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - input slews (20 to 80 %)
+     - 0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5 ns
+   * - loads
+     - 0.0005, 0.0015, 0.005, 0.012, 0.03, 0.07, 0.16 pF
+   * - thresholds
+     - delay 50 %, slew 20 to 80 %
+   * - input waveform
+     - straight ramp, full swing in slew / 0.6
+   * - side inputs
+     - every state that sensitises the arc is simulated, and each table point takes the state with the longest delay, with that state's transition and energy
+   * - internal energy
+     - supply energy of the edge (VPWR and VPB), less leakage, less C V\ :sup:`2` of the load when the output rises
+   * - pin capacitance
+     - charge drawn from the input source over the swing, at 0.05 ns and 0.005 pF, largest over the side states
+   * - leakage
+     - one ``leakage_power`` group per input state, and their mean as ``cell_leakage_power``
+
+A measurement that fails stops the cell's run with the name of its deck, and nothing is written in its place. The Verilog models (``verilog/``) are generated from the tt Liberty. Each specify delay is the table entry at 0.05 ns and 0.005 pF, rounded to 1 ps, and each file says so. Input pins have no ``internal_power`` group, so the energy of an input edge that leaves the output still is not characterised (``plan:char:input_power``).
+
+The table compares our logic cells with the kit's at tt, at an input slew of 0.05 ns and a load of 0.005 pF, which is a point of our grid. The figures come from ``tclsh char/point.tcl LIBERTY 0.05 0.005 CELL ...`` at commit 008e5e6, on our tt Liberty and on the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``, whose tables are interpolated there. Kit leakage is the kit's Liberty figure, and ours is our own ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - rise (ps)
+     - fall (ps)
+     - rise transition (ps)
+     - fall transition (ps)
+     - input cap (fF)
+     - leakage (pW)
+     - area (um2)
+   * - scsparefab__inv_2
+     - A
+     - 54.9
+     - 33.1
+     - 37.8
+     - 20.7
+     - 4.59
+     - 2.88
+     - 5.00
+   * - sky130_fd_sc_hd__inv_2
+     - A
+     - 49.9
+     - 32.7
+     - 32.3
+     - 20.2
+     - 4.46
+     - 4.25
+     - 3.75
+   * - scsparefab__nand2_1
+     - A
+     - 85.0
+     - 41.8
+     - 74.5
+     - 30.3
+     - 3.56
+     - 1.53
+     - 7.51
+   * -
+     - B
+     - 107.1
+     - 46.1
+     - 91.6
+     - 28.6
+     - 4.01
+     -
+     -
+   * - sky130_fd_sc_hd__nand2_1
+     - A
+     - 69.6
+     - 57.4
+     - 57.6
+     - 45.7
+     - 2.31
+     - 2.12
+     - 3.75
+   * -
+     - B
+     - 77.1
+     - 60.9
+     - 63.4
+     - 45.4
+     - 2.32
+     -
+     -
+   * - scsparefab__aoi21_1
+     - A1
+     - 118.3
+     - 54.8
+     - 87.5
+     - 39.9
+     - 4.50
+     - 2.91
+     - 10.01
+   * -
+     - A2
+     - 139.5
+     - 58.6
+     - 103.5
+     - 40.0
+     - 4.81
+     -
+     -
+   * -
+     - B1
+     - 107.5
+     - 51.3
+     - 103.3
+     - 44.9
+     - 3.64
+     -
+     -
+   * - sky130_fd_sc_hd__a21oi_1
+     - A1
+     - 150.7
+     - 67.4
+     - 131.7
+     - 55.0
+     - 2.35
+     - 1.65
+     - 5.00
+   * -
+     - A2
+     - 168.7
+     - 71.8
+     - 149.2
+     - 55.0
+     - 2.32
+     -
+     -
+   * -
+     - B1
+     - 142.8
+     - 46.2
+     - 149.2
+     - 35.8
+     - 2.32
+     -
+     -
+
+Our nand2_1 and aoi21_1 fall faster than the kit's because their series nfets are twice the unit width, and their inputs load the driver more for the same reason. Their rising edges are slower than the kit's nand2_1 because our outputs carry more drain and wiring capacitance. In nand2_1, B is slower than A because B's devices sit next to VGND, so a rising output also charges the middle nodes of the n stacks.
 
 inv_2
 ~~~~~
@@ -260,7 +429,58 @@ The devices are unit size because the width is set by the two contacted gates at
 
 The tie bench (``benches/tie.sp``) ramps VPWR from 0 V to vdd in 1 us with both loads already connected. Each load is a resistor that draws 1 uA with its output 50 mV from the rail, because a current source would drive the outputs beyond the rails while VPWR is still low. The levels are read 2 us after the ramp. The diode-held gates keep discharging slowly after that, so this reading is the worse one. The same bench on sky130_fd_sc_hd__conb_1 (``benches/tie_conb.sp``) is run only by ``signoff sim``, as a comparison.
 
-TIE_TABLE_PLACEHOLDER
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - sky130_fd_sc_hd__conb_1, tt
+     - sky130_fd_sc_hd__conb_1, ss
+   * - HI drop (mV), limit 50
+     - 5.85
+     - 7.87
+     - 0.0053
+     - 0.0069
+   * - LO (mV), limit 50
+     - 2.00
+     - 3.17
+     - 0.0053
+     - 0.0069
+
+Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop and tie_lo_level) and the kit's from ``signoff sim signoff/scsparefab.toml tie_conb``, both at commit 008e5e6. conb_1 ties its outputs through short poly resistors of about 5 ohm, so its drop is far smaller. The bench's HI drop at tt matches 1 uA times the HI pfet's on-resistance from a DC sweep (5.74 kohm) within 2 %, and LO matches the LO nfet's (1.95 kohm) within 3 % (``tests/tie.test``). Those are lower than the 7.5 and 2.4 mV that the design review expected, and its setup is not recorded well enough to say why.
+
+decap_4
+~~~~~~~
+
+One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND, each with L = 0.96 um. Each device has source and drain diffusion on one side of its gate only, because a gate contact pad must keep 0.23 um of poly spacing from the other device's gate, and two-sided devices at full width would limit both gates to L = 0.77 um (about 11.2 fF, below the specification's 11.8 fF). Each gate has one contact, because a second would cost 0.36 um of L on the other device and take the cell below 11.8 fF. The transistor model still counts gate overlap on the missing side, so the capacitance below is about 0.2 fF (1.5 %) high. The LEF class is ``CORE SPACER``, as the kit's decaps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - scsparefab__decap_4
+     - sky130_fd_sc_hd__decap_4
+   * - nfet W / L (um)
+     - 0.62 / 0.96
+     - 0.55 / 1.05
+   * - pfet W / L (um)
+     - 0.965 / 0.96
+     - 0.87 / 1.05
+   * - gate area (um2)
+     - 1.522
+     - 1.491
+   * - capacitance tt / ss (fF), limit 11.8
+     - 13.44 / 13.22
+     - 13.36 / 13.15
+   * - leakage tt / ss (fA), limit 2000
+     - 0.039 / 594
+     - 0.025 / 594
+
+The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else.
+
+The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that (``tests/decap.test``). At ss the leakage equals the junction's js A + jsw P at 100 C. At tt the junction carries only 0.023 fA and the cell's own supply current is ngspice rounding residue of about 0.014 fA, so the tt figure is not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). The n-well's own capacitance is not in the figure, as it is not in the kit's.
+
 
 tap_1
 ~~~~~
