@@ -342,19 +342,9 @@ proc char::ordered {state inputs} {
 }
 
 proc char::main {arguments} {
-    set options [dict create --netlist "" --out ""]
-    set positional {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[dict exists $options $word]} {
-            dict set options $word [lindex $arguments [incr index]]
-        } else {
-            lappend positional $word
-        }
-    }
-    if {[llength $positional] != 2} {
-        error "usage: tclsh char/char.tcl CELL CORNER \[--netlist PATH\] \[--out FOLDER\]"
-    }
+    set usage "usage: tclsh char/char.tcl CELL CORNER \[--netlist PATH\] \[--out FOLDER\]"
+    set defaults [dict create --netlist "" --out ""]
+    lassign [char::arguments $arguments $defaults 2 $usage] options positional
     lassign $positional cell corner_name
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"

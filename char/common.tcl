@@ -484,3 +484,24 @@ proc char::bracket {index value} {
     }
     return $last
 }
+
+# Options with a value each, given as a dict of defaults, and a count of
+# positional arguments. Returns the options and the positional arguments.
+proc char::arguments {arguments options count usage} {
+    set positional {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {[dict exists $options $word]} {
+            if {$index + 1 >= [llength $arguments]} {
+                error "$word needs a value; $usage"
+            }
+            dict set options $word [lindex $arguments [incr index]]
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] != $count} {
+        error $usage
+    }
+    return [list $options $positional]
+}

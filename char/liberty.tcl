@@ -262,19 +262,9 @@ proc liberty::read_result {path cell corner_name} {
 }
 
 proc liberty::main {arguments} {
-    set options [dict create --results "" --lef ""]
-    set positional {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[dict exists $options $word]} {
-            dict set options $word [lindex $arguments [incr index]]
-        } else {
-            lappend positional $word
-        }
-    }
-    if {[llength $positional] != 2} {
-        error "usage: tclsh char/liberty.tcl CORNER OUTPUT \[--results FOLDER\] \[--lef FOLDER\]"
-    }
+    set usage "usage: tclsh char/liberty.tcl CORNER OUTPUT \[--results FOLDER\] \[--lef FOLDER\]"
+    set defaults [dict create --results "" --lef ""]
+    lassign [char::arguments $arguments $defaults 2 $usage] options positional
     lassign $positional corner_name output
     set corner [char::corner $corner_name]
     set results [dict get $options --results]

@@ -118,19 +118,9 @@ proc verilog::module {cell delays source corner slew load} {
 }
 
 proc verilog::main {arguments} {
-    set options [dict create --slew $verilog::slew --load $verilog::load]
-    set positional {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[dict exists $options $word]} {
-            dict set options $word [lindex $arguments [incr index]]
-        } else {
-            lappend positional $word
-        }
-    }
-    if {[llength $positional] != 2} {
-        error "usage: tclsh char/verilog.tcl LIBERTY FOLDER \[--slew NS\] \[--load PF\]"
-    }
+    set usage "usage: tclsh char/verilog.tcl LIBERTY FOLDER \[--slew NS\] \[--load PF\]"
+    set defaults [dict create --slew $verilog::slew --load $verilog::load]
+    lassign [char::arguments $arguments $defaults 2 $usage] options positional
     lassign $positional path folder
     set slew [dict get $options --slew]
     set load [dict get $options --load]

@@ -32,6 +32,16 @@ test char-1.5 {a corner missing from the limits file stops the run} -body {
     list $code [string match "*corner ff_nokit is not in*" $output]
 } -result {1 1}
 
+test char-1.6 {an option with no value stops the run} -body {
+    lassign [run tclsh char/char.tcl $inv $typical --out] code output
+    list $code [string match "*--out needs a value*" $output]
+} -result {1 1}
+
+test char-1.7 {a missing argument stops the run with the usage} -body {
+    lassign [run tclsh char/char.tcl $inv] code output
+    list $code [string match "*usage: tclsh char/char.tcl CELL CORNER*" $output]
+} -result {1 1}
+
 # Cells
 test char-2.1 {a listed cell without an entry is an error} -setup {
     set saved $::env(CELLS)
