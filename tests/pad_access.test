@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Pads that a tie or an ECO wire must reach on li1, per cell
 # tiehilo_1's HI and LO are outputs, but the tile ties its neighbours' inputs
-# from them. A cell not yet in CELLS is left out.
+# from them.
 set pads {
     scsparefab__inv_2 {A}
     scsparefab__nand2_1 {A B}
@@ -65,6 +65,13 @@ test pad_access-1.2 {every input pin of the library is in the pad list} -body {
         }
     }
     set missing
+} -result {}
+
+test pad_access-1.4 {every cell of the pad list is in the library} -body {
+    lmap cell [dict keys $pads] {
+        if {$cell in [listed_cells]} continue
+        set cell
+    }
 } -result {}
 
 # Hand values for nand2_1, in um, with the wire body (0.085 past its centre
