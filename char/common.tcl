@@ -413,6 +413,16 @@ proc char::liberty_attribute {body name} {
 }
 
 # Index and values of a table group, as {index_1 index_2 rows}
+# Body of one cell group of a library body
+proc char::liberty_cell {library cell} {
+    foreach {arguments body} [char::liberty_groups $library cell] {
+        if {[lindex $arguments 0] eq $cell} {
+            return $body
+        }
+    }
+    error "$cell is not in the Liberty"
+}
+
 proc char::liberty_table {body where} {
     set table [dict create]
     foreach item $body {

@@ -5,15 +5,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval point {}
 
-proc point::cell_body {library cell} {
-    foreach {arguments body} [char::liberty_groups $library cell] {
-        if {[string trim [lindex $arguments 0] {"}] eq $cell} {
-            return $body
-        }
-    }
-    error "$cell is not in the Liberty"
-}
-
 proc point::number {body name where} {
     set value [char::liberty_attribute $body $name]
     if {![char::is_number $value]} {
@@ -35,7 +26,7 @@ proc point::leakage_scale {library} {
 # One row per timing arc: cell, input, delays and transitions in ps,
 # input capacitance in fF, leakage in pW, area in um2
 proc point::rows {library cell slew load} {
-    set body [point::cell_body $library $cell]
+    set body [char::liberty_cell $library $cell]
     set area [point::number $body area $cell]
     set leakage [expr {[point::number $body cell_leakage_power $cell] * [point::leakage_scale $library]}]
 

@@ -20,16 +20,7 @@ proc verilog::expression {function} {
 
 # Rise and fall delays of every arc of a cell, in ns
 proc verilog::delays {library cell slew load} {
-    set cells [char::liberty_groups [lindex $library 2] cell]
-    set body ""
-    foreach {arguments group} $cells {
-        if {[lindex $arguments 0] eq $cell} {
-            set body $group
-        }
-    }
-    if {$body eq ""} {
-        error "$cell is not in the Liberty"
-    }
+    set body [char::liberty_cell [lindex $library 2] $cell]
     set delays {}
     foreach {arguments pin} [char::liberty_groups $body pin] {
         set output [lindex $arguments 0]

@@ -7,24 +7,20 @@ set netlist build/extracted/$inv.spice
 # Entry of a table of the tt Liberty at slew 0.05 ns and load 0.005 pF
 proc table_entry {cell pin table} {
     set library [char::read_liberty build/lib/scsparefab__tt_025C_1v80.lib]
-    foreach {arguments body} [char::liberty_groups [lindex $library 2] cell] {
-        if {[lindex $arguments 0] ne $cell} {
+    set body [char::liberty_cell [lindex $library 2] $cell]
+    foreach {name group} [char::liberty_groups $body pin] {
+        if {[lindex $name 0] ne $pin} {
             continue
         }
-        foreach {name group} [char::liberty_groups $body pin] {
-            if {[lindex $name 0] ne $pin} {
-                continue
-            }
-            if {$table eq "capacitance"} {
-                return [char::liberty_attribute $group capacitance]
-            }
-            foreach kind {timing internal_power} {
-                foreach {-> inner} [char::liberty_groups $group $kind] {
-                    set found [char::liberty_groups $inner $table]
-                    if {[llength $found] == 2} {
-                        set parsed [char::liberty_table [lindex $found 1] $cell]
-                        return [char::interpolate $parsed 0.05 0.005 $cell]
-                    }
+        if {$table eq "capacitance"} {
+            return [char::liberty_attribute $group capacitance]
+        }
+        foreach kind {timing internal_power} {
+            foreach {-> inner} [char::liberty_groups $group $kind] {
+                set found [char::liberty_groups $inner $table]
+                if {[llength $found] == 2} {
+                    set parsed [char::liberty_table [lindex $found 1] $cell]
+                    return [char::interpolate $parsed 0.05 0.005 $cell]
                 }
             }
         }
