@@ -31,7 +31,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout extract char lib verilog views unit signoff test clean
+.PHONY: all layout margin-check extract char lib verilog views unit signoff test clean
 
 all: layout char
 
@@ -57,6 +57,24 @@ $(GDS) &: $(wildcard $(MAGS)) scripts/gds.tcl scripts/magic_common.tcl
 
 $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 	$(call magic_view,lef)
+
+# Margin check
+# Magic with the margin table's rules raised, then the gate contact to PSDM
+# gap on the GDS, which Magic cannot see. Its limit is licon.9 (0.11 um)
+# plus the 0.02 um spacing margin.
+TAP = scsparefab__tap_1
+PSDM_LIMIT = 0.130
+
+margin-check: $(GDS)
+	@mkdir -p build/magic build/margin
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
+	    $(abspath $(MAGS)) < /dev/null > margin_check.log 2>&1; \
+	status=$$?; grep '^margin:' margin_check.log; \
+	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_check.log"; fi; \
+	cd $(CURDIR) && $(PYTHON_EXE) scripts/contact_psdm.py $(PSDM_LIMIT) $(GDS) || status=1; \
+	exit $$status
 
 # Netlists to characterise, the same that sign-off simulates
 extract: $(EXTRACTED)
@@ -100,10 +118,12 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build char unit signoff; do \
+	for stage in build margin-check char unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
+	    elif [ $$stage = margin-check ]; then \
+	        $(MAKE) --no-print-directory margin-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = char ]; then \
 	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \

@@ -1,4 +1,4 @@
-# Shared by gds.tcl and lef.tcl, sourced inside Magic
+# Shared by the Magic scripts, sourced inside Magic
 
 # Arguments after the script
 # Magic passes its whole command line in argv, so we look for the script

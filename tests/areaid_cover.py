@@ -1,7 +1,9 @@
 """Checks that areaid.standardc (81/4) covers the cell boundary in each GDS file."""
 
 import sys
+from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from gds_layers import read_top, region
 
 STANDARDC = (81, 4)

@@ -14,7 +14,7 @@ proc logic_gds {} {
 }
 
 # One measurement of the library serves both tests below
-lassign [run [python] tests/contact_psdm.py $limit {*}[logic_gds]] library_code library_output
+lassign [run [python] scripts/contact_psdm.py $limit {*}[logic_gds]] library_code library_output
 
 test contact_psdm-1.1 {every gate contact keeps rule plus margin from PSDM} -body {
     list $library_code [lines_with "contact_psdm: error" $library_output] [llength [lines_with contact_psdm: $library_output]]
@@ -34,41 +34,41 @@ test contact_psdm-2.1 {the case files are written} -body {
 } -result {0 {}}
 
 test contact_psdm-2.2 {a gap one grid step short of the limit fails} -body {
-    lassign [run [python] tests/contact_psdm.py $limit $cases/gap_125.gds] code output
+    lassign [run [python] scripts/contact_psdm.py $limit $cases/gap_125.gds] code output
     list $code [lines_with contact_psdm: $output]
 } -result {1 {{contact_psdm: gap_125: 0.125 um from gate contact to PSDM, below 0.130}}}
 
 test contact_psdm-2.3 {a gap at the limit passes} -body {
-    lassign [run [python] tests/contact_psdm.py $limit $cases/gap_130.gds] code output
+    lassign [run [python] scripts/contact_psdm.py $limit $cases/gap_130.gds] code output
     list $code [lines_with contact_psdm: $output]
 } -result {0 {{contact_psdm: gap_130: 0.130 um from gate contact to PSDM, meets 0.130}}}
 
 test contact_psdm-2.4 {a contact under PSDM fails} -body {
-    lassign [run [python] tests/contact_psdm.py $limit $cases/overlap.gds] code output
+    lassign [run [python] scripts/contact_psdm.py $limit $cases/overlap.gds] code output
     set code
 } -result 1
 
 test contact_psdm-2.5 {the least gap is taken, whichever contact comes first} -body {
-    lassign [run [python] tests/contact_psdm.py $limit $cases/near_first.gds $cases/near_second.gds] code output
+    lassign [run [python] scripts/contact_psdm.py $limit $cases/near_first.gds $cases/near_second.gds] code output
     list $code [lmap line [lines_with contact_psdm: $output] {regexp -inline {[0-9.]+ um} $line}]
 } -result {1 {{{0.125 um}} {{0.125 um}}}}
 
 test contact_psdm-2.6 {a cell with no gate contact passes} -body {
-    lassign [run [python] tests/contact_psdm.py $limit $cases/no_contact.gds] code output
+    lassign [run [python] scripts/contact_psdm.py $limit $cases/no_contact.gds] code output
     list $code [lines_with contact_psdm: $output]
 } -result {0 {{contact_psdm: no_contact: no gate contact}}}
 
 test contact_psdm-2.7 {a garbled or missing GDS fails} -body {
     set codes {}
     foreach name {garbled absent} {
-        lassign [run [python] tests/contact_psdm.py $limit $cases/$name.gds] code output
+        lassign [run [python] scripts/contact_psdm.py $limit $cases/$name.gds] code output
         lappend codes $code [llength [lines_with "contact_psdm: error" $output]]
     }
     set codes
 } -result {2 1 2 1}
 
 test contact_psdm-2.8 {a limit that is no number fails} -body {
-    lindex [run [python] tests/contact_psdm.py 0.13x $cases/gap_130.gds] 0
+    lindex [run [python] scripts/contact_psdm.py 0.13x $cases/gap_130.gds] 0
 } -result 2
 
 cleanupTests

@@ -2,9 +2,11 @@
 
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from gds_layers import read_top, region
 
 BOUNDARY = (235, 4)

@@ -1,0 +1,293 @@
+# Margin table, pending keys and the raised tech copy; plain Tcl
+
+# Table rows as a dict: rules {rule {kind kit margin what} ...}, unmet {name reason row ...}
+# The table is sourced in its own interpreter so that it cannot touch ours.
+proc read_margin_table {path} {
+    if {![file isfile $path]} {
+        error "margin table $path is missing"
+    }
+    set sandbox [interp create -safe]
+    try {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[catch {$sandbox eval $text} message]} {
+            error "margin table $path does not read as Tcl: $message"
+        }
+        foreach name {margin_rules unmet_margins} {
+            if {![$sandbox eval [list info exists $name]]} {
+                error "margin table $path does not set $name"
+            }
+        }
+        set rows [$sandbox eval {set margin_rules}]
+        set unmet [$sandbox eval {set unmet_margins}]
+    } finally {
+        interp delete $sandbox
+    }
+
+    if {[catch {llength $rows}] || [llength $rows] == 0 || [llength $rows] % 5 != 0} {
+        error "margin table $path: margin_rules is not a list of rows of rule, kind, kit, margin and what"
+    }
+    set rules [dict create]
+    foreach {rule kind kit margin what} $rows {
+        if {[dict exists $rules $rule]} {
+            error "margin table $path: $rule is listed twice"
+        }
+        if {$kind ni {spacing enclosure}} {
+            error "margin table $path: $rule has kind \"$kind\", not spacing or enclosure"
+        }
+        foreach {label value} [list kit $kit margin $margin] {
+            if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0} {
+                error "margin table $path: $rule has $label \"$value\", not a positive number of um"
+            }
+        }
+        dict set rules $rule [list $kind $kit $margin $what]
+    }
+
+    if {[catch {llength $unmet}] || [llength $unmet] % 3 != 0} {
+        error "margin table $path: unmet_margins is not a list of rows of name, reason and pending row"
+    }
+    foreach {name reason row} $unmet {
+        if {$reason eq "" || $row eq ""} {
+            error "margin table $path: unmet margin $name has no reason or no pending row"
+        }
+    }
+    return [dict create rules $rules unmet $unmet]
+}
+
+# First word of every row of a pending list
+proc pending_keys {path} {
+    if {![file isfile $path]} {
+        error "pending list $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set keys {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        lappend keys [lindex [regexp -inline {^\S+} $line] 0]
+    }
+    return $keys
+}
+
+# Rule name of a DRC statement: the last parentheses in its message
+proc rule_name {statement} {
+    if {[regexp {\(([^()]*)\)"?\s*$} $statement -> name]} {
+        return $name
+    }
+    return ""
+}
+
+# Where the distances sit in each kind of DRC statement, by word
+# edge4way has a corner distance besides its distance, and both grow.
+set raisable {
+    spacing     {kind spacing   words 3}
+    cifspacing  {kind spacing   words 3}
+    widespacing {kind spacing   words 4}
+    edge4way    {kind spacing   words {3 6}}
+    surround    {kind enclosure words 3}
+}
+
+# Writes a copy of a Magic tech file with every DRC statement of each table
+# rule raised by the rule's margin. Distances in Magic's sky130A DRC section
+# are in nm (scalefactor 10 on a 10 nm lambda), which the kit column confirms.
+# Returns rule -> list of "line N: old -> new" in table order.
+proc write_raised_tech {tech copy rules} {
+    global raisable
+    if {![file isfile $tech]} {
+        error "tech file $tech is missing"
+    }
+    set channel [open $tech r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # DRC section
+    set first [lsearch -regexp $lines {^drc\s*$}]
+    if {$first < 0} {
+        error "tech file $tech has no drc section"
+    }
+    set last [lsearch -regexp -start $first $lines {^end\s*$}]
+    if {$last < 0} {
+        error "tech file $tech has no end to its drc section"
+    }
+    set scale [lsearch -regexp -inline [lrange $lines $first $last] {^\s*scalefactor\s}]
+    if {[lindex $scale 1] ne "10"} {
+        error "tech file $tech: the drc section's scalefactor is \"[lindex $scale 1]\", not 10 (nm)"
+    }
+
+    # Statements, with their continuation lines joined
+    set statements {}
+    set index $first
+    while {$index < $last} {
+        set start $index
+        set text [lindex $lines $index]
+        while {[string index $text end] eq "\\" && $index + 1 < $last} {
+            incr index
+            set text "[string range $text 0 end-1] [string trim [lindex $lines $index]]"
+        }
+        lappend statements $start $index $text
+        incr index
+    }
+
+    set changes [dict create]
+    dict for {rule row} $rules {
+        dict set changes $rule {}
+    }
+    set found [dict create]
+    foreach {start end text} $statements {
+        set rule [rule_name $text]
+        if {![dict exists $rules $rule]} {
+            continue
+        }
+        lassign [dict get $rules $rule] kind kit margin
+        set line [expr {$start + 1}]
+        if {![regexp {^(\s*)([^"]*?)\s*(".*)$} $text -> indent body message]} {
+            error "tech file $tech line $line: cannot read the $rule statement"
+        }
+        set words [regexp -all -inline {\S+} $body]
+        set keyword [lindex $words 0]
+        if {![dict exists $raisable $keyword]} {
+            error "tech file $tech line $line: $rule is a $keyword statement, which has no $kind distance to raise"
+        }
+        if {[dict get $raisable $keyword kind] ne $kind} {
+            error "tech file $tech line $line: $rule is a $keyword statement, but the table calls it $kind"
+        }
+        set step [expr {round($margin * 1000)}]
+        set old {}
+        set new {}
+        foreach position [dict get $raisable $keyword words] {
+            set value [lindex $words $position]
+            if {![string is integer -strict $value]} {
+                error "tech file $tech line $line: $rule has \"$value\" where its distance should be"
+            }
+            if {$value == 0 && $position != [lindex [dict get $raisable $keyword words] 0]} {
+                continue
+            }
+            lappend old $value
+            lappend new [expr {$value + $step}]
+            lset words $position [expr {$value + $step}]
+        }
+        dict lappend found $rule [lindex $old 0]
+        dict lappend changes $rule "line $line: $keyword [join $old /] -> [join $new /]"
+
+        # One joined line in place of the statement
+        lset lines $start "$indent[join $words] $message"
+        for {set blank [expr {$start + 1}]} {$blank <= $end} {incr blank} {
+            lset lines $blank ""
+        }
+    }
+
+    # Every rule found, at the value that the table gives
+    dict for {rule row} $rules {
+        lassign $row kind kit
+        if {![dict exists $found $rule]} {
+            error "rule $rule of the margin table is not in tech file $tech"
+        }
+        set values [lsort -integer -unique [dict get $found $rule]]
+        if {[expr {round($kit * 1000)}] ni $values} {
+            error "rule $rule: the margin table gives kit $kit um, and tech file $tech has [join $values {, }] nm"
+        }
+    }
+
+    set channel [open $copy w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    return $changes
+}
+
+# Contact types that join li1 to what is below or above it (licon and mcon),
+# with every alias that the types section gives them
+proc contact_types {tech} {
+    set channel [open $tech r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set contacts {}
+    set section ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$section eq "" && [llength $words] == 1} {
+            set section [lindex $words 0]
+            continue
+        }
+        if {[lindex $words 0] eq "end"} {
+            set section ""
+            continue
+        }
+        if {$section eq "contact" && "locali" in [lrange $words 1 end]} {
+            lappend contacts [lindex $words 0]
+        }
+    }
+
+    set types [dict create]
+    set section ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {$section eq "" && [llength $words] == 1} {
+            set section [lindex $words 0]
+            continue
+        }
+        if {[lindex $words 0] eq "end"} {
+            set section ""
+            continue
+        }
+        if {$section eq "types" && [llength $words] == 2} {
+            set names [split [lindex $words 1] ,]
+            foreach name $names {
+                if {$name in $contacts} {
+                    foreach alias $names {
+                        dict set types $alias [lindex $contacts [lsearch -exact $contacts $name]]
+                    }
+                }
+            }
+        }
+    }
+    if {[llength $contacts] == 0 || ![dict exists $types mcon]} {
+        error "tech file $tech: no licon or mcon contact types found"
+    }
+    return $types
+}
+
+# Bounding boxes of groups of boxes that overlap or share an edge
+# Boxes that meet only at a corner stay apart. Sorted by left, then bottom.
+proc join_boxes {boxes} {
+    set count [llength $boxes]
+    set group [lsearch -all $boxes *]
+    for {set one 0} {$one < $count} {incr one} {
+        lassign [lindex $boxes $one] l1 b1 r1 t1
+        for {set two [expr {$one + 1}]} {$two < $count} {incr two} {
+            lassign [lindex $boxes $two] l2 b2 r2 t2
+            set across [expr {min($r1, $r2) - max($l1, $l2)}]
+            set along [expr {min($t1, $t2) - max($b1, $b2)}]
+            if {$across < 0 || $along < 0 || ($across == 0 && $along == 0)} {
+                continue
+            }
+            set from [lindex $group $two]
+            set to [lindex $group $one]
+            set group [lmap member $group {expr {$member == $from ? $to : $member}}]
+        }
+    }
+    set joined [dict create]
+    foreach box $boxes member $group {
+        lassign $box left bottom right top
+        if {[dict exists $joined $member]} {
+            lassign [dict get $joined $member] l b r t
+            set left [expr {min($left, $l)}]
+            set bottom [expr {min($bottom, $b)}]
+            set right [expr {max($right, $r)}]
+            set top [expr {max($top, $t)}]
+        }
+        dict set joined $member [list $left $bottom $right $top]
+    }
+    return [lsort -integer -index 0 [lsort -integer -index 1 [dict values $joined]]]
+}
