@@ -1,10 +1,19 @@
 # Margin table, pending keys and the raised tech copy; plain Tcl
 
+# Path for messages, relative to the repository inside the Magic scripts
+proc shown_path {path} {
+    if {[info commands repository_path] ne ""} {
+        return [repository_path $path]
+    }
+    return $path
+}
+
 # Table rows as a dict: rules {rule {kind kit margin what} ...}, unmet {name reason row ...}
 # The table is sourced in its own interpreter so that it cannot touch ours.
 proc read_margin_table {path} {
+    set shown [shown_path $path]
     if {![file isfile $path]} {
-        error "margin table $path is missing"
+        error "margin table $shown is missing"
     }
     set sandbox [interp create -safe]
     try {
@@ -12,11 +21,11 @@ proc read_margin_table {path} {
         set text [read $channel]
         close $channel
         if {[catch {$sandbox eval $text} message]} {
-            error "margin table $path does not read as Tcl: $message"
+            error "margin table $shown does not read as Tcl: $message"
         }
         foreach name {margin_rules unmet_margins} {
             if {![$sandbox eval [list info exists $name]]} {
-                error "margin table $path does not set $name"
+                error "margin table $shown does not set $name"
             }
         }
         set rows [$sandbox eval {set margin_rules}]
@@ -26,30 +35,30 @@ proc read_margin_table {path} {
     }
 
     if {[catch {llength $rows}] || [llength $rows] == 0 || [llength $rows] % 5 != 0} {
-        error "margin table $path: margin_rules is not a list of rows of rule, kind, kit, margin and what"
+        error "margin table $shown: margin_rules is not a list of rows of rule, kind, kit, margin and what"
     }
     set rules [dict create]
     foreach {rule kind kit margin what} $rows {
         if {[dict exists $rules $rule]} {
-            error "margin table $path: $rule is listed twice"
+            error "margin table $shown: $rule is listed twice"
         }
         if {$kind ni {spacing enclosure}} {
-            error "margin table $path: $rule has kind \"$kind\", not spacing or enclosure"
+            error "margin table $shown: $rule has kind \"$kind\", not spacing or enclosure"
         }
         foreach {label value} [list kit $kit margin $margin] {
             if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0} {
-                error "margin table $path: $rule has $label \"$value\", not a positive number of um"
+                error "margin table $shown: $rule has $label \"$value\", not a positive number of um"
             }
         }
         dict set rules $rule [list $kind $kit $margin $what]
     }
 
     if {[catch {llength $unmet}] || [llength $unmet] % 3 != 0} {
-        error "margin table $path: unmet_margins is not a list of rows of name, reason and pending row"
+        error "margin table $shown: unmet_margins is not a list of rows of name, reason and pending row"
     }
     foreach {name reason row} $unmet {
         if {$reason eq "" || $row eq ""} {
-            error "margin table $path: unmet margin $name has no reason or no pending row"
+            error "margin table $shown: unmet margin $name has no reason or no pending row"
         }
     }
     return [dict create rules $rules unmet $unmet]
@@ -58,7 +67,7 @@ proc read_margin_table {path} {
 # First word of every row of a pending list
 proc pending_keys {path} {
     if {![file isfile $path]} {
-        error "pending list $path is missing"
+        error "pending list [shown_path $path] is missing"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
@@ -99,7 +108,7 @@ set raisable {
 proc write_raised_tech {tech copy rules} {
     global raisable
     if {![file isfile $tech]} {
-        error "tech file $tech is missing"
+        error "tech file [shown_path $tech] is missing"
     }
     set channel [open $tech r]
     set lines [split [read $channel] \n]
@@ -108,15 +117,15 @@ proc write_raised_tech {tech copy rules} {
     # DRC section
     set first [lsearch -regexp $lines {^drc\s*$}]
     if {$first < 0} {
-        error "tech file $tech has no drc section"
+        error "tech file [shown_path $tech] has no drc section"
     }
     set last [lsearch -regexp -start $first $lines {^end\s*$}]
     if {$last < 0} {
-        error "tech file $tech has no end to its drc section"
+        error "tech file [shown_path $tech] has no end to its drc section"
     }
     set scale [lsearch -regexp -inline [lrange $lines $first $last] {^\s*scalefactor\s}]
     if {[lindex $scale 1] ne "10"} {
-        error "tech file $tech: the drc section's scalefactor is \"[lindex $scale 1]\", not 10 (nm)"
+        error "tech file [shown_path $tech]: the drc section's scalefactor is \"[lindex $scale 1]\", not 10 (nm)"
     }
 
     # Statements, with their continuation lines joined
@@ -146,15 +155,15 @@ proc write_raised_tech {tech copy rules} {
         lassign [dict get $rules $rule] kind kit margin
         set line [expr {$start + 1}]
         if {![regexp {^(\s*)([^"]*?)\s*(".*)$} $text -> indent body message]} {
-            error "tech file $tech line $line: cannot read the $rule statement"
+            error "tech file [shown_path $tech] line $line: cannot read the $rule statement"
         }
         set words [regexp -all -inline {\S+} $body]
         set keyword [lindex $words 0]
         if {![dict exists $raisable $keyword]} {
-            error "tech file $tech line $line: $rule is a $keyword statement, which has no $kind distance to raise"
+            error "tech file [shown_path $tech] line $line: $rule is a $keyword statement, which has no $kind distance to raise"
         }
         if {[dict get $raisable $keyword kind] ne $kind} {
-            error "tech file $tech line $line: $rule is a $keyword statement, but the table calls it $kind"
+            error "tech file [shown_path $tech] line $line: $rule is a $keyword statement, but the table calls it $kind"
         }
         set step [expr {round($margin * 1000)}]
         set old {}
@@ -162,7 +171,7 @@ proc write_raised_tech {tech copy rules} {
         foreach position [dict get $raisable $keyword words] {
             set value [lindex $words $position]
             if {![string is integer -strict $value]} {
-                error "tech file $tech line $line: $rule has \"$value\" where its distance should be"
+                error "tech file [shown_path $tech] line $line: $rule has \"$value\" where its distance should be"
             }
             if {$value == 0 && $position != [lindex [dict get $raisable $keyword words] 0]} {
                 continue
@@ -185,11 +194,11 @@ proc write_raised_tech {tech copy rules} {
     dict for {rule row} $rules {
         lassign $row kind kit
         if {![dict exists $found $rule]} {
-            error "rule $rule of the margin table is not in tech file $tech"
+            error "rule $rule of the margin table is not in tech file [shown_path $tech]"
         }
         set values [lsort -integer -unique [dict get $found $rule]]
         if {[expr {round($kit * 1000)}] ni $values} {
-            error "rule $rule: the margin table gives kit $kit um, and tech file $tech has [join $values {, }] nm"
+            error "rule $rule: the margin table gives kit $kit um, and tech file [shown_path $tech] has [join $values {, }] nm"
         }
     }
 
@@ -253,7 +262,7 @@ proc contact_types {tech} {
         }
     }
     if {[llength $contacts] == 0 || ![dict exists $types mcon]} {
-        error "tech file $tech: no licon or mcon contact types found"
+        error "tech file [shown_path $tech]: no licon or mcon contact types found"
     }
     return $types
 }

@@ -1,0 +1,8 @@
+# Margin table whose rule list is never closed
+
+set margin_rules {
+    li.3   spacing  0.17  0.02  {li1 to li1}
+
+set unmet_margins {
+    npc  {no npc rule in the tech}  plan:margin:npc
+}

@@ -1,0 +1,12 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766232000
+<< nwell >>
+rect -38 261 222 582
+<< locali >>
+rect 40 200 74 268
+rect 111 200 145 268
+<< properties >>
+string FIXED_BBOX 0 0 184 544
+<< end >>

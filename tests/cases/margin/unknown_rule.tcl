@@ -1,0 +1,10 @@
+# Margin table with a made-up rule, li.99, that the kit's tech does not have
+
+set margin_rules {
+    li.3   spacing  0.17  0.02  {li1 to li1}
+    li.99  spacing  0.17  0.02  {made-up rule}
+}
+
+set unmet_margins {
+    npc  {no npc rule in the tech}  plan:margin:npc
+}

@@ -1,0 +1,9 @@
+# Margin table that calls the li1 spacing rule an enclosure
+
+set margin_rules {
+    li.3   enclosure  0.17  0.01  {li1 to li1}
+}
+
+set unmet_margins {
+    npc  {no npc rule in the tech}  plan:margin:npc
+}

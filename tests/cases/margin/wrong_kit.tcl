@@ -1,0 +1,9 @@
+# Margin table that gives li.3 a kit value the tech does not have
+
+set margin_rules {
+    li.3   spacing  0.18  0.02  {li1 to li1}
+}
+
+set unmet_margins {
+    npc  {no npc rule in the tech}  plan:margin:npc
+}

@@ -1,0 +1,190 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set kit_tech [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+set cases tests/cases/margin
+
+# Runs the margin checker from a scratch folder
+# Returns its exit code and the lines it prints. Options replace the kit's
+# tech (-tech), the table (-table), the pending list (-pending) and the tap.
+proc check {name mags args} {
+    set settings [dict merge [dict create \
+        -tech $::kit_tech \
+        -table rules/margins.tcl \
+        -pending signoff/pending \
+        -tap cells/scsparefab__tap_1/scsparefab__tap_1.mag] $args]
+    set folder [scratch margin-$name]
+    lassign [run_magic $folder scripts/margin_check.tcl \
+        [dict get $settings -tech] [dict get $settings -table] [dict get $settings -pending] \
+        $folder/out [dict get $settings -tap] {*}$mags] code output
+    return [list $code [lines_with margin: $output]]
+}
+
+# One case cell: exit code, its finding lines, its table row and the summary
+proc check_case {name} {
+    set cell scsparefab__$name
+    lassign [check $name [list $::cases/$cell.mag]] code lines
+    set row [lsearch -inline -regexp $lines "^margin: $cell\\s+\\d"]
+    list $code [lsearch -all -inline -glob $lines "margin: $cell: *"] [regexp -all -inline {\S+} $row] [lindex $lines end]
+}
+
+proc table_rules {} {
+    set sandbox [interp create -safe]
+    $sandbox eval [exec cat rules/margins.tcl]
+    set rules [$sandbox eval {set margin_rules}]
+    interp delete $sandbox
+    return $rules
+}
+
+# Library as drawn
+lassign [check library [lmap cell [listed_cells] {string cat cells/$cell/$cell.mag}]] library_code library_lines
+
+test margin-1.1 {every listed cell meets rule plus margin in a row between taps} -body {
+    list $library_code [lindex $library_lines end]
+} -result [list 0 "margin: [llength [listed_cells]] of [llength [listed_cells]] cells checked, 0 with violations"]
+
+test margin-1.2 {the NPC margin is reported unmet with its pending row, never as met} -body {
+    llength [lsearch -all -glob $library_lines "margin: npc margin unmet, pending row plan:margin:npc: *"]
+} -result 1
+
+test margin-1.3 {every rule of the table is raised} -body {
+    regexp -inline {\d+ rules raised} [lsearch -inline -glob $library_lines "margin: * rules raised *"]
+} -result [list "[expr {[llength [table_rules]] / 5}] rules raised"]
+
+test margin-1.4 {the tech copy holds the raised values and the kit's others} -body {
+    set channel [open build/tests/margin-library/out/sky130A.tech r]
+    set text [read $channel]
+    close $channel
+    foreach {pattern} {
+        {spacing \*locali,rli \*locali,rli,\*obsli (\d+) .*\(li\.3\)}
+        {spacing ndc,pdc scnfet,scpfet,scpfethvt (\d+) .*\(licon\.11\)}
+        {surround mcon/m1 \*met1 (\d+) absence_illegal .*\(met1\.4\)}
+        {edge4way \*psd \*ndiff (\d+) \S+ \*psd (\d+) .*\(poly\.6\)}
+        {widespacing allm1 (\d+) \S+ (\d+) .*\(met1\.3b\)}
+        {overhang \*poly allfetsstd,allfetsspecial (\d+) .*\(poly\.8\)}
+        {width \*li (\d+) .*\(li\.1\)}
+    } {
+        lappend values {*}[lrange [regexp -inline -line $pattern $text] 1 end]
+    }
+    set values
+} -result {190 70 40 320 320 3005 300 130 170}
+
+# Just past each limit
+test margin-2.1 {li1 at 0.19 um, li.3 plus margin, passes} -body {
+    check_case li_margin
+} -result {0 {} {margin: scsparefab__li_margin 0 0 0} {margin: 1 of 1 cells checked, 0 with violations}}
+
+test margin-2.2 {li1 at 0.185 um, one grid step closer, fails li.3} -body {
+    check_case li_short
+} -result {1 {{margin: scsparefab__li_short: li.3 below rule plus margin at 0.365 1.000 0.370 1.340 um} {margin: scsparefab__li_short: li.3 below rule plus margin at 0.555 1.000 0.560 1.340 um}} {margin: scsparefab__li_short 2 0 0} {margin: 1 of 1 cells checked, 1 with violations}}
+
+test margin-2.3 {met1 enclosing mcon by 0.04 um, met1.4 plus margin, passes} -body {
+    check_case met1_margin
+} -result {0 {} {margin: scsparefab__met1_margin 0 0 0} {margin: 1 of 1 cells checked, 0 with violations}}
+
+test margin-2.4 {met1 enclosing mcon by 0.035 um on one side fails met1.4} -body {
+    check_case met1_short
+} -result {1 {{margin: scsparefab__met1_short: met1.4 below rule plus margin at 0.300 1.000 0.305 1.170 um}} {margin: scsparefab__met1_short 1 0 0} {margin: 1 of 1 cells checked, 1 with violations}}
+
+test margin-2.5 {an error of a kit rule outside the table counts and fails} -body {
+    check_case li_narrow
+} -result {1 {{margin: scsparefab__li_narrow: li.1 (a kit rule) at 0.365 1.000 0.370 1.400 um}} {margin: scsparefab__li_narrow 0 1 0} {margin: 1 of 1 cells checked, 1 with violations}}
+
+# Contact areas
+test margin-3.1 {a merged 0.17 x 0.51 um contact area fails} -body {
+    check_case merged_contact
+} -result {1 {{margin: scsparefab__merged_contact: contact area of 0.170 x 0.510 um at 0.300 1.000, larger than one cut} {margin: scsparefab__merged_contact: largest contact area 0.170 x 0.510 um}} {margin: scsparefab__merged_contact 0 0 1} {margin: 1 of 1 cells checked, 1 with violations}}
+
+test margin-3.2 {of two unequal merged contacts the larger is named, on either side} -body {
+    lmap name {merged_larger_left merged_larger_right} {
+        lassign [check_case $name] code lines
+        list $code [lsearch -inline -glob $lines "*largest*"]
+    }
+} -result {{1 {margin: scsparefab__merged_larger_left: largest contact area 0.170 x 0.510 um}} {1 {margin: scsparefab__merged_larger_right: largest contact area 0.170 x 0.510 um}}}
+
+# Missing or garbled input
+test margin-4.1 {a missing tech file fails} -body {
+    lassign [check no-tech [list $cases/scsparefab__li_margin.mag] -tech build/tests/absent.tech] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result {1 {margin: error: tech file build/tests/absent.tech is missing} {margin: 0 of 1 cells checked, 0 with violations}}
+
+test margin-4.2 {a missing .mag fails} -body {
+    lassign [check no-mag [list build/tests/margin-no-mag/scsparefab__absent.mag]] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result {1 {margin: error: scsparefab__absent: build/tests/margin-no-mag/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}
+
+test margin-4.3 {a garbled .mag fails} -body {
+    lassign [check garbled-mag [list tests/cases/garbled/scsparefab__garbled.mag $cases/scsparefab__li_margin.mag]] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result {1 {margin: error: scsparefab__garbled: tests/cases/garbled/scsparefab__garbled.mag is not a Magic layout (its first line is not "magic")} {margin: 1 of 2 cells checked, 0 with violations}}
+
+test margin-4.4 {a table rule that the tech lacks fails} -body {
+    lassign [check unknown-rule [list $cases/scsparefab__li_margin.mag] -table $cases/unknown_rule.tcl] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"]
+} -result [list 1 "margin: error: rule li.99 of the margin table is not in tech file [file normalize $kit_tech]"]
+
+test margin-4.5 {a table kit value that the tech does not have fails} -body {
+    lassign [check wrong-kit [list $cases/scsparefab__li_margin.mag] -table $cases/wrong_kit.tcl] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"]
+} -result [list 1 "margin: error: rule li.3: the margin table gives kit 0.18 um, and tech file [file normalize $kit_tech] has 170 nm"]
+
+test margin-4.6 {a table kind that the tech statement does not have fails} -body {
+    lassign [check wrong-kind [list $cases/scsparefab__li_margin.mag] -table $cases/wrong_kind.tcl] code lines
+    list $code [regexp -inline {li.3 is a spacing statement, but the table calls it enclosure} [lsearch -inline -glob $lines "margin: error: *"]]
+} -result {1 {{li.3 is a spacing statement, but the table calls it enclosure}}}
+
+test margin-4.7 {a table that is not Tcl fails} -body {
+    lassign [check garbled-table [list $cases/scsparefab__li_margin.mag] -table $cases/garbled_table.tcl] code lines
+    list $code [regexp -inline {margin table \S+ does not read as Tcl} [lsearch -inline -glob $lines "margin: error: *"]]
+} -result [list 1 [list "margin table $cases/garbled_table.tcl does not read as Tcl"]]
+
+test margin-4.8 {an unmet margin without its pending row fails} -body {
+    check no-row [list $cases/scsparefab__li_margin.mag] -pending $cases/pending_without_npc
+} -result [list 1 [list \
+    "margin: error: the npc margin is unmet, and $cases/pending_without_npc has no row plan:margin:npc" \
+    {margin: 0 of 1 cells checked, 0 with violations}]]
+
+test margin-4.9 {a missing tap fails every cell} -body {
+    lassign [check no-tap [list $cases/scsparefab__li_margin.mag] -tap build/tests/margin-no-tap/scsparefab__absent.mag] code lines
+    list $code [lrange $lines end-1 end]
+} -result {1 {{margin: error: scsparefab__absent: build/tests/margin-no-tap/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}}
+
+# Margin fault in a copy of the project
+set copy [scratch margin-fault]/project
+file mkdir $copy
+foreach entry [glob -nocomplain -tails -directory $root * .*] {
+    if {$entry ni {. .. .git build}} {
+        file copy [file join $root $entry] $copy
+    }
+}
+
+proc in_copy {args} {
+    set here [pwd]
+    cd $::copy
+    try {
+        return [run {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+test margin-5.1 {the fault patch applies} -body {
+    lindex [in_copy patch -p1 -i [file join $root tests/faults/margin.patch]] 0
+} -result 0
+
+test margin-5.2 {kit DRC passes on the fault} -body {
+    lassign [in_copy signoff run signoff/scsparefab.toml --only drc] code output
+    lindex [run [python] -c {import json, sys; print(json.load(open(sys.argv[1]))["checks"]["drc"]["status"])} \
+        $copy/build/signoff/scsparefab/report.json] 1
+} -result pass
+
+test margin-5.3 {the margin check fails the fault on li.3 in inv_2 alone} -body {
+    lassign [in_copy make --no-print-directory margin-check] code output
+    set lines [lines_with margin: $output]
+    list [expr {$code != 0}] [lsearch -all -inline -glob $lines "margin: scsparefab__*: *"] \
+        [lsearch -inline -glob $lines "margin: * cells checked, *"]
+} -result [list 1 [list \
+    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.705 0.985 0.725 1.335 um} \
+    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.895 0.795 0.915 1.525 um}] \
+    "margin: [llength [listed_cells]] of [llength [listed_cells]] cells checked, 1 with violations"]
+
+cleanupTests
