@@ -67,7 +67,67 @@ Shapes that are not shared across the cell edge keep half of their spacing plus 
 
 Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
-One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM (``tests/contact_psdm.test`` measures it on the written GDS).
+One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM, which the margin check measures on the written GDS.
+
+Margin check
+~~~~~~~~~~~~
+
+The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1.
+
+``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule that the tech file does not have, on a kit value that differs from the tech file's, and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
+
+Every cell passes. The figures below are from ``make margin-check`` at commit 7ac8a9e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - errors, table rules
+     - errors, other rules
+     - contact areas over one cut
+     - gate contact to PSDM (um)
+   * - tap_1
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - fill_1
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - fill_2
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - inv_2
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - nand2_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - tiehilo_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - aoi21_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - decap_4
+     - 0
+     - 0
+     - 0
+     - 0.130
+
+The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
 Row stack as drawn
 ------------------
