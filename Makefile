@@ -59,21 +59,22 @@ $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 	$(call magic_view,lef)
 
 # Margin check
-# Magic with the margin table's rules raised, then the gate contact to PSDM
-# gap on the GDS, which Magic cannot see. Its limit is licon.9 (0.11 um)
-# plus the 0.02 um spacing margin.
+# The gate contact to PSDM gap is measured on the GDS, because Magic has no
+# PSDM rule to raise. Its limit is licon.9 (0.11 um) plus the 0.02 um spacing
+# margin. Magic's summary comes last.
 TAP = scsparefab__tap_1
 PSDM_LIMIT = 0.130
 
 margin-check: $(GDS)
 	@mkdir -p build/magic build/margin
-	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
+	@status=0; \
+	$(PYTHON_EXE) scripts/contact_psdm.py $(PSDM_LIMIT) $(GDS) || status=1; \
+	cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
 	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
 	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
-	    $(abspath $(MAGS)) < /dev/null > margin_check.log 2>&1; \
-	status=$$?; grep '^margin:' margin_check.log; \
-	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_check.log"; fi; \
-	cd $(CURDIR) && $(PYTHON_EXE) scripts/contact_psdm.py $(PSDM_LIMIT) $(GDS) || status=1; \
+	    $(abspath $(MAGS)) < /dev/null > margin_check.log 2>&1 \
+	    || { status=1; echo "margin: Magic's log is build/magic/margin_check.log"; }; \
+	grep '^margin:' margin_check.log; \
 	exit $$status
 
 # Netlists to characterise, the same that sign-off simulates

@@ -149,7 +149,7 @@ proc write_raised_tech {tech copy rules} {
     set found [dict create]
     foreach {start end text} $statements {
         set rule [rule_name $text]
-        if {![dict exists $rules $rule]} {
+        if {[string index [string trim $text] 0] eq "#" || ![dict exists $rules $rule]} {
             continue
         }
         lassign [dict get $rules $rule] kind kit margin
