@@ -101,6 +101,10 @@ test margin-3.2 {of two unequal merged contacts the larger is named, on either s
     }
 } -result {{1 {margin: scsparefab__merged_larger_left: largest contact area 0.170 x 0.510 um}} {1 {margin: scsparefab__merged_larger_right: largest contact area 0.170 x 0.510 um}}}
 
+test margin-3.3 {a merged diffusion contact area fails too} -body {
+    check_case merged_licon
+} -result {1 {{margin: scsparefab__merged_licon: contact area of 0.170 x 0.340 um at 0.315 1.650, larger than one cut} {margin: scsparefab__merged_licon: largest contact area 0.170 x 0.340 um}} {margin: scsparefab__merged_licon 0 0 1} {margin: 1 of 1 cells checked, 1 with violations}}
+
 # Missing or garbled input
 test margin-4.1 {a missing tech file fails} -body {
     lassign [check no-tech [list $cases/scsparefab__li_margin.mag] -tech build/tests/absent.tech] code lines
