@@ -76,7 +76,7 @@ The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's 
 
 ``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule that the tech file does not have, on a kit value that differs from the tech file's, and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
 
-Every cell passes. The figures below are from ``make margin-check`` at commit 7ac8a9e.
+Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec.
 
 .. list-table::
    :header-rows: 1
