@@ -31,7 +31,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout extract char lib verilog views unit signoff test clean
+.PHONY: all layout extract char lib verilog views unit contact-check signoff test clean
 
 all: layout char
 
@@ -92,6 +92,15 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 unit: all
 	tclsh tests/all.tcl
 
+# Terminals with one contact where two fit, against the pending list
+contact-check:
+	@mkdir -p build/contact
+	@cd build/contact && $(MAGIC) $(CURDIR)/scripts/contact_check.tcl $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(abspath $(MAGS)) < /dev/null > contact_check.log 2>&1; \
+	status=$$?; grep '^contact_check:' contact_check.log; \
+	if [ $$status -ne 0 ]; then echo "contact_check: Magic's log is build/contact/contact_check.log"; fi; \
+	exit $$status
+
 signoff: all
 	signoff run signoff/scsparefab.toml
 
@@ -100,12 +109,14 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build char unit signoff; do \
+	for stage in build contact-check char unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
 	    elif [ $$stage = char ]; then \
 	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
+	    elif [ $$stage = contact-check ]; then \
+	        $(MAKE) --no-print-directory contact-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    else \

@@ -1,0 +1,157 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set cases tests/cases/contact
+set folder [scratch contact]
+
+proc contact_check {rules pending args} {
+    run_magic $::folder scripts/contact_check.tcl $rules $pending {*}$args
+}
+
+# Case cells against the project's margin table, with no contact rows
+proc check_cases {args} {
+    set mags [lmap name $args {string cat $::cases/$name.mag}]
+    lassign [contact_check rules/margins.tcl $::cases/pending/none {*}$mags] code output
+    list $code [lines_with contact_check: $output]
+}
+
+# Only the cell lines and findings, for cases that differ in one shape
+proc findings {args} {
+    lassign [check_cases {*}$args] code lines
+    list $code [lsearch -all -inline -not -glob $lines "contact_check: * of * cells checked*"]
+}
+
+set pad_finding {contact_check: %s: gate pad A at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:%s:gate:A@0.260,1.160)}
+
+proc pad_result {name} {
+    list 1 [list "contact_check: $name: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit" \
+        [format $::pad_finding $name $name]]
+}
+
+proc quiet {name {terminals 1}} {
+    list 0 [list "contact_check: $name: $terminals terminals, $terminals contacts, $terminals with one contact, 0 where two fit"]
+}
+
+# n strips between gates: 0.17 + 0.19 + 0.17 + 2 x 0.05 = 0.63 um
+test contact-1.1 {an n strip of 0.63 um with one contact is reported} -body {
+    findings strip_630
+} -result {1 {{contact_check: strip_630: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: strip_630: n strip unnamed at (0.740, 0.380) um has 1 contact, and two fit with centres (0.740, 0.380) and (0.740, 0.740) um, 0.360 um apart in y where two need 0.360; not listed (plan:contact:strip_630:ndiff:unnamed@0.740,0.380)}}}
+
+test contact-1.2 {an n strip one grid step shorter is not} -body {
+    findings strip_625
+} -result [quiet strip_625]
+
+test contact-1.3 {an n strip of 0.63 um with two contacts is not} -body {
+    findings strip_two
+} -result {0 {{contact_check: strip_two: 1 terminals, 2 contacts, 0 with one contact, 0 where two fit}}}
+
+test contact-1.4 {gates one grid step inside contact-to-gate spacing leave no room} -body {
+    findings strip_narrow
+} -result [quiet strip_narrow]
+
+# Gate pads: 0.06 + 0.17 + 0.19 + 0.17 + 0.06 = 0.65 um of poly
+test contact-2.1 {a gate pad of 0.65 um with one contact is reported, one of 0.645 um is not} -body {
+    list [findings pad_650] [findings pad_645]
+} -result [list [pad_result pad_650] [quiet pad_645]]
+
+test contact-2.2 {another gate contact at spacing plus margin, and one grid step closer} -body {
+    list [findings pad_contact_179] [findings pad_contact_178]
+} -result [list \
+    [list 1 [list {contact_check: pad_contact_179: 2 terminals, 2 contacts, 2 with one contact, 1 where two fit} \
+        [format $pad_finding pad_contact_179 pad_contact_179]]] \
+    [quiet pad_contact_178 2]]
+
+test contact-2.3 {n diffusion at licon.14 plus margin, and one grid step closer} -body {
+    list [findings pad_ndiff_183] [findings pad_ndiff_182]
+} -result [list [pad_result pad_ndiff_183] [quiet pad_ndiff_182]]
+
+test contact-2.4 {p diffusion at 0.255 um, and one grid step closer} -body {
+    list [findings pad_pdiff_192] [findings pad_pdiff_191]
+} -result [list [pad_result pad_pdiff_192] [quiet pad_pdiff_191]]
+
+# Taps: 0.13 + 0.17 + 0.19 + 0.17 + 0.13 = 0.79 um along the tap
+test contact-3.1 {a substrate tie of 0.79 um with one contact is reported, one of 0.785 um is not} -body {
+    list [findings tap_790] [findings tap_785]
+} -result [list \
+    {1 {{contact_check: tap_790: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: tap_790: substrate tie unnamed at (0.230, 0.415) um has 1 contact, and two fit with centres (0.230, 0.415) and (0.230, 0.775) um, 0.360 um apart in y where two need 0.360; not listed (plan:contact:tap_790:ptap:unnamed@0.230,0.415)}}} \
+    [quiet tap_785]]
+
+# li1 under met1: 0.17 + 0.21 + 0.17 = 0.55 um
+test contact-3.2 {an li1-met1 overlap of 0.55 um with one mcon is reported, one of 0.545 um is not} -body {
+    list [findings mcon_550] [findings mcon_545]
+} -result [list \
+    {1 {{contact_check: mcon_550: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: mcon_550: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.610, 1.085) um, 0.380 um apart in x where two need 0.380; not listed (plan:contact:mcon_550:mcon:unnamed@0.230,1.085)}}} \
+    [quiet mcon_545]]
+
+test contact-4.1 {the pair is taken along the longer side, x or y} -body {
+    list [lindex [findings wide_x] 1 1] [lindex [findings tall_y] 1 1]
+} -result {{contact_check: wide_x: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.630, 1.085) um, 0.400 um apart in x where two need 0.380; not listed (plan:contact:wide_x:mcon:unnamed@0.230,1.085)} {contact_check: tall_y: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.230, 1.485) um, 0.400 um apart in y where two need 0.380; not listed (plan:contact:tall_y:mcon:unnamed@0.230,1.085)}}
+
+test contact-4.2 {findings and counts do not depend on the order of the cells} -body {
+    lassign [check_cases pad_650 strip_625] first_code first
+    lassign [check_cases strip_625 pad_650] second_code second
+    list $first_code $second_code [expr {[lsort $first] eq [lsort $second]}] [lindex $first end]
+} -result {1 1 1 {contact_check: 2 of 2 cells checked, 0 listed and 1 unlisted terminals with one contact where two fit, 0 stale rows}}
+
+# Pending rows
+test contact-5.1 {a finding with its pending row is listed and passes} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/listed $cases/pad_650.mag] code output
+    list $code [lines_with contact_check: $output]
+} -result {0 {{contact_check: pad_650: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: pad_650: gate pad A at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; listed in tests/cases/contact/pending/listed as plan:contact:pad_650:gate:A@0.260,1.160} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+test contact-5.2 {a finding without its row fails} -body {
+    lindex [check_cases pad_650] 1 end
+} -result {contact_check: 1 of 1 cells checked, 0 listed and 1 unlisted terminals with one contact where two fit, 0 stale rows}
+
+test contact-5.3 {a row that matches no terminal fails as stale} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/stale $cases/pad_650.mag] code output
+    list $code [lrange [lines_with contact_check: $output] end-1 end]
+} -result {1 {{contact_check: stale row in tests/cases/contact/pending/stale: plan:contact:pad_650:gate:A@0.900,1.160 matches no terminal of this run} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 1 stale rows}}}
+
+test contact-5.4 {a contact row without a reason, or no pending list, fails} -body {
+    set results {}
+    foreach name {no_reason absent} {
+        lassign [contact_check rules/margins.tcl $cases/pending/$name $cases/pad_650.mag] code output
+        lappend results $code [lindex [lines_with contact_check: $output] 0]
+    }
+    set results
+} -result {1 {contact_check: error: pending list tests/cases/contact/pending/no_reason: row without a reason: plan:contact:pad_650:gate:A@0.260,1.160} 1 {contact_check: error: pending list tests/cases/contact/pending/absent is missing}}
+
+# Inputs that must fail
+test contact-6.1 {a missing .mag fails, and the other cells are still checked} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/listed $cases/absent.mag $cases/pad_650.mag] code output
+    set lines [lines_with contact_check: $output]
+    list $code [lindex $lines 0] [lindex $lines end]
+} -result {1 {contact_check: error: absent: tests/cases/contact/absent.mag is missing} {contact_check: 1 of 2 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}
+
+test contact-6.2 {a garbled .mag fails} -body {
+    check_cases garbled
+} -result {1 {{contact_check: error: garbled: Magic could not parse tests/cases/contact/garbled.mag (Expected "use" line but saw: string FIXED_BBOX 0 0 276 544)} {contact_check: 0 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+test contact-6.3 {a missing or garbled margin table fails} -body {
+    set results {}
+    foreach name {absent unclosed unset short_row bad_value no_row wrong_kind off_grid} {
+        lassign [contact_check $cases/rules/$name.tcl $cases/pending/listed $cases/pad_650.mag] code output
+        lappend results $code [lindex [lines_with contact_check: $output] 0]
+    }
+    join $results \n
+} -result [join {
+    1 {contact_check: error: margin table tests/cases/contact/rules/absent.tcl is missing}
+    1 {contact_check: error: margin table tests/cases/contact/rules/unclosed.tcl cannot be read: missing close-brace}
+    1 {contact_check: error: margin table tests/cases/contact/rules/unset.tcl does not set margin_rules}
+    1 {contact_check: error: margin table tests/cases/contact/rules/short_row.tcl: margin_rules is not a list of rows of five fields (rule kind kit margin what)}
+    1 {contact_check: error: margin table tests/cases/contact/rules/bad_value.tcl: row licon.2 has no valid kit value and margin (0.17, 0.02x)}
+    1 {contact_check: error: margin table tests/cases/contact/rules/no_row.tcl has no row licon.14}
+    1 {contact_check: error: margin table tests/cases/contact/rules/wrong_kind.tcl: row licon.2 has kind enclosure, where the contact checker takes it as spacing}
+    1 {contact_check: error: margin table tests/cases/contact/rules/off_grid.tcl: licon.2 plus margin is 0.192 um, off the 0.005 um grid}
+} \n]
+
+test contact-6.4 {a layer the checker does not know fails} -body {
+    check_cases other_layer
+} -result {1 {{contact_check: error: other_layer: layer metal2 is not known to the contact checker} {contact_check: 0 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+test contact-6.5 {a call without cells fails} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/listed] code output
+    list $code [lines_with contact_check: $output]
+} -result {1 {{contact_check: error: usage: magic ... contact_check.tcl RULES PENDING CELL.mag ...}}}
+
+cleanupTests
