@@ -670,6 +670,7 @@ proc check_cell {mag rules} {
     set short [regsub {^scsparefab__} $cell ""]
     set counts [dict create terminals 0 contacts 0 single 0]
     set findings {}
+    set singles {}
     foreach kind {ndiff pdiff ptap ntap gate mcon} {
         lassign [dict get $::kinds $kind] family contact_type words
         foreach terminal [terminals $rects $kind] {
@@ -684,26 +685,33 @@ proc check_cell {mag rules} {
 
             lassign [free_sets $rects $kind $region $contacts $rules $bbox] size spacing sets
             set pair [widest_pair $sets]
-            if {$pair eq "" || [lindex $pair 0] < $size + $spacing} {
+            lassign [lindex $contacts 0] x1 y1 x2 y2
+            set where [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]]
+            set net [net_of $named [expr {$kind eq "mcon" ? "met1" : "li1"}] [lindex $contacts 0]]
+            set terminal "$words $net at ([join $where {, }]) um has 1 contact"
+            set need [um [expr {$size + $spacing}]]
+
+            if {$pair eq ""} {
+                lappend singles "$terminal, and no place for one at rule plus margin"
+                continue
+            }
+            lassign $pair span first second
+            if {$span < $size + $spacing} {
+                lappend singles "$terminal, and room for one only: centres at most [um $span] um apart\
+                    where two need $need"
                 continue
             }
 
-            lassign [lindex $contacts 0] x1 y1 x2 y2
-            set centre [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-            set net [net_of $named [expr {$kind eq "mcon" ? "met1" : "li1"}] [lindex $contacts 0]]
-            set where [list [um [lindex $centre 0]] [um [lindex $centre 1]]]
-            set key "plan:contact:$short:$kind:$net@[join $where ,]"
-            lassign $pair span first second
             set half [expr {$size / 2.0}]
             set centres [lmap point [list $first $second] {
                 string cat "([um [expr {[lindex $point 0] + $half}]], [um [expr {[lindex $point 1] + $half}]])"
             }]
             set axis [expr {abs([lindex $first 0] - [lindex $second 0]) == $span ? "x" : "y"}]
-            lappend findings $key "$words $net at ([join $where {, }]) um has 1 contact, and two fit with centres\
-                [join $centres " and "] um, [um $span] um apart in $axis where two need [um [expr {$size + $spacing}]]"
+            lappend findings "plan:contact:$short:$kind:$net@[join $where ,]" "$terminal, and two fit with\
+                centres [join $centres " and "] um, [um $span] um apart in $axis where two need $need"
         }
     }
-    return [list $cell $counts $findings]
+    return [list $cell $counts $findings $singles]
 }
 
 # Magic exits 0 after a Tcl error, so every error ends here with exit 1
@@ -737,9 +745,12 @@ set status [catch {
             lappend failed [regsub {^scsparefab__} $cell ""]
             continue
         }
-        lassign $result cell counts findings
+        lassign $result cell counts findings singles
         puts "contact_check: $cell: [dict get $counts terminals] terminals, [dict get $counts contacts]\
             contacts, [dict get $counts single] with one contact, [expr {[llength $findings] / 2}] where two fit"
+        foreach line $singles {
+            puts "contact_check: $cell: $line"
+        }
         foreach {key line} $findings {
             dict set found $key 1
             if {[dict exists $rows $key]} {

@@ -27,9 +27,14 @@ proc pad_result {name} {
         [format $::pad_finding $name $name]]
 }
 
-proc quiet {name {terminals 1}} {
-    list 0 [list "contact_check: $name: $terminals terminals, $terminals contacts, $terminals with one contact, 0 where two fit"]
+# A cell whose single contacts have no room for a second
+proc quiet {name terminals single_lines} {
+    set count [llength $single_lines]
+    list 0 [list "contact_check: $name: $terminals terminals, $terminals contacts, $count with one contact, 0 where two fit" \
+        {*}[lmap line $single_lines {string cat "contact_check: $name: " $line}]]
 }
+
+set pad_short {gate pad A at (0.260, 1.160) um has 1 contact, and room for one only: centres at most 0.355 um apart where two need 0.360}
 
 # n strips between gates: 0.17 + 0.19 + 0.17 + 2 x 0.05 = 0.63 um
 test contact-1.1 {an n strip of 0.63 um with one contact is reported} -body {
@@ -38,7 +43,7 @@ test contact-1.1 {an n strip of 0.63 um with one contact is reported} -body {
 
 test contact-1.2 {an n strip one grid step shorter is not} -body {
     findings strip_625
-} -result [quiet strip_625]
+} -result [quiet strip_625 1 {{n strip unnamed at (0.740, 0.380) um has 1 contact, and room for one only: centres at most 0.355 um apart where two need 0.360}}]
 
 test contact-1.3 {an n strip of 0.63 um with two contacts is not} -body {
     findings strip_two
@@ -46,41 +51,43 @@ test contact-1.3 {an n strip of 0.63 um with two contacts is not} -body {
 
 test contact-1.4 {gates one grid step inside contact-to-gate spacing leave no room} -body {
     findings strip_narrow
-} -result [quiet strip_narrow]
+} -result [quiet strip_narrow 1 {{n strip unnamed at (0.740, 0.380) um has 1 contact, and no place for one at rule plus margin}}]
 
 # Gate pads: 0.06 + 0.17 + 0.19 + 0.17 + 0.06 = 0.65 um of poly
 test contact-2.1 {a gate pad of 0.65 um with one contact is reported, one of 0.645 um is not} -body {
     list [findings pad_650] [findings pad_645]
-} -result [list [pad_result pad_650] [quiet pad_645]]
+} -result [list [pad_result pad_650] [quiet pad_645 1 [list $pad_short]]]
 
 test contact-2.2 {another gate contact at spacing plus margin, and one grid step closer} -body {
     list [findings pad_contact_179] [findings pad_contact_178]
 } -result [list \
     [list 1 [list {contact_check: pad_contact_179: 2 terminals, 2 contacts, 2 with one contact, 1 where two fit} \
+        {contact_check: pad_contact_179: gate pad unnamed at (0.980, 1.160) um has 1 contact, and room for one only: centres at most 0.060 um apart where two need 0.360} \
         [format $pad_finding pad_contact_179 pad_contact_179]]] \
-    [quiet pad_contact_178 2]]
+    [quiet pad_contact_178 2 [list $pad_short \
+        {gate pad unnamed at (0.975, 1.160) um has 1 contact, and room for one only: centres at most 0.060 um apart where two need 0.360}]]]
 
 test contact-2.3 {n diffusion at licon.14 plus margin, and one grid step closer} -body {
     list [findings pad_ndiff_183] [findings pad_ndiff_182]
-} -result [list [pad_result pad_ndiff_183] [quiet pad_ndiff_182]]
+} -result [list [pad_result pad_ndiff_183] [quiet pad_ndiff_182 1 [list $pad_short]]]
 
 test contact-2.4 {p diffusion at 0.255 um, and one grid step closer} -body {
     list [findings pad_pdiff_192] [findings pad_pdiff_191]
-} -result [list [pad_result pad_pdiff_192] [quiet pad_pdiff_191]]
+} -result [list [pad_result pad_pdiff_192] [quiet pad_pdiff_191 1 [list $pad_short]]]
 
 # Taps: 0.13 + 0.17 + 0.19 + 0.17 + 0.13 = 0.79 um along the tap
 test contact-3.1 {a substrate tie of 0.79 um with one contact is reported, one of 0.785 um is not} -body {
     list [findings tap_790] [findings tap_785]
 } -result [list \
     {1 {{contact_check: tap_790: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: tap_790: substrate tie unnamed at (0.230, 0.415) um has 1 contact, and two fit with centres (0.230, 0.415) and (0.230, 0.775) um, 0.360 um apart in y where two need 0.360; not listed (plan:contact:tap_790:ptap:unnamed@0.230,0.415)}}} \
-    [quiet tap_785]]
+    [quiet tap_785 1 {{substrate tie unnamed at (0.230, 0.415) um has 1 contact, and room for one only: centres at most 0.355 um apart where two need 0.360}}]]
 
 # li1 under met1: 0.17 + 0.21 + 0.17 = 0.55 um
 test contact-3.2 {an li1-met1 overlap of 0.55 um with one mcon is reported, one of 0.545 um is not} -body {
     list [findings mcon_550] [findings mcon_545]
 } -result [list \
     {1 {{contact_check: mcon_550: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: mcon_550: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.610, 1.085) um, 0.380 um apart in x where two need 0.380; not listed (plan:contact:mcon_550:mcon:unnamed@0.230,1.085)}}} \
-    [quiet mcon_545]]
+    [quiet mcon_545 1 {{li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and room for one only: centres at most 0.375 um apart where two need 0.380}}]]
 
 test contact-4.1 {the pair is taken along the longer side, x or y} -body {
     list [lindex [findings wide_x] 1 1] [lindex [findings tall_y] 1 1]
