@@ -65,7 +65,88 @@ We draw to the kit's rules plus a margin of 0.02 um on every spacing rule and 0.
 
 Shapes that are not shared across the cell edge keep half of their spacing plus margin from it: diffusion 0.145 um, poly 0.115 um, li1 0.095 um.
 
-Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
+Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. The one exception is nand2_1's A pad (see its section). An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
+
+Contact check
+~~~~~~~~~~~~~
+
+``make contact-check`` runs ``scripts/contact_check.tcl`` in Magic on every cell and finds the terminals that hold one contact where two would fit. It takes the cell as Magic holds it after loading, and each conductor region that holds a contact is a terminal. For each terminal with one contact, it finds every place where a contact could sit in the region at rule plus margin, and reports the terminal when two of those places are far enough apart for two contacts (0.36 um between centres for licon, 0.38 um for mcon). Every other terminal with one contact is printed with the room it has. Distances are measured as Magic measures them, square past corners. Rule values and margins are read from ``rules/margins.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - terminal
+     - region
+     - rules
+   * - n or p strip
+     - diffusion between gates and its own edges
+     - licon.5a, licon.5c (the gate counts as diffusion), licon.11 to every gate, licon.2 to other contacts
+   * - gate pad
+     - poly joined to the gate contact, without the gates
+     - licon.8, licon.8a, licon.14 to any diffusion, licon.9 + psdm.5a to p-diffusion, licon.2
+   * - n-well or substrate tie
+     - tap diffusion
+     - licon.7, licon.5b to diffusion of the other type, licon.2
+   * - li1-met1 connection
+     - overlap of li1 and met1
+     - met1.4, met1.5, mcon.2 to other mcons
+
+Contacts also keep half of their spacing plus margin from the left and right cell sides (0.095 um for licon, 0.105 um for mcon), so that a neighbour's contacts keep the full spacing. The contact size is the kit's width rule (licon.1, mcon.1) and is not raised.
+
+The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row that matches no reported terminal fails as stale.
+
+The table gives the result of ``make contact-check`` at commit 26c07dc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - terminals
+     - contacts
+     - terminals with one contact
+     - reported
+   * - scsparefab__tap_1
+     - 4
+     - 5
+     - 3
+     - 0
+   * - scsparefab__fill_1
+     - 2
+     - 2
+     - 2
+     - 0
+   * - scsparefab__fill_2
+     - 2
+     - 4
+     - 0
+     - 0
+   * - scsparefab__inv_2
+     - 9
+     - 19
+     - 3
+     - 0
+   * - scsparefab__nand2_1
+     - 11
+     - 25
+     - 5
+     - 1, listed
+   * - scsparefab__tiehilo_1
+     - 10
+     - 21
+     - 3
+     - 0
+   * - scsparefab__aoi21_1
+     - 21
+     - 44
+     - 10
+     - 0
+   * - scsparefab__decap_4
+     - 6
+     - 14
+     - 2
+     - 0
+
+The one reported terminal is nand2_1's A pad, whose poly has room for a second contact 0.61 um from the first. It is listed as ``plan:contact:nand2_1:gate:A@1.000,1.160`` for the reason given in the nand2_1 section. Every other single contact has no room for a second as drawn. For each of them the check prints how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.18 um in nand2_1's left B pad, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1.
 
 One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM (``tests/contact_psdm.test`` measures it on the written GDS).
 
@@ -342,7 +423,7 @@ The pull-down is two A-B stacks of unit nfets, drawn as GND, B, n0, A, Y, A, n1,
 
 Every input pad opens onto a side of the cell on li1, so that a tie wire can reach it in the spare tile. The two B gates sit at the ends of the diffusion and are joined on li1 by a U under the output contact, 0.19 um above the VGND rail strip. Pin B is the right gate pad, with two contacts, and opens to the right. The left B pad is on the same li1 and opens to the left. Pin A is a single gate contact left of the output strip, and its li1 rises into the free upper left and opens to the left above B's left pad. The output's li1 jogs right at y 1.435 to 1.605 um, over B's right strap, to the p drain. The left VPWR strip's contacts sit higher than the row's usual (1.805 to 1.975 and 2.165 to 2.335 um), to keep 0.19 um above the jog.
 
-A and the left B pad have one gate contact each. B's left strap must keep 0.19 um from the VGND strip, A's pad 0.19 um from the strap, and the output contact 0.19 um from A, so a second A contact pushes everything to its right 0.36 um further out, past six sites.
+A and the left B pad have one gate contact each. The left B pad has no room for a second. A's poly pad has room for a second contact right of the first, but Y's li1 crosses the pad there, and the li1 of a second A contact cannot pass it. B's left strap must keep 0.19 um from the VGND strip, A's pad 0.19 um from the strap, and the output contact 0.19 um from A, so a second A contact pushes everything to its right 0.36 um further out, past six sites. A keeps one contact, and its row is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +534,7 @@ Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop 
 decap_4
 ~~~~~~~
 
-One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND, each with L = 0.96 um. Each device has source and drain diffusion on one side of its gate only, because a gate contact pad must keep 0.23 um of poly spacing from the other device's gate, and two-sided devices at full width would limit both gates to L = 0.77 um (about 11.2 fF, below the specification's 11.8 fF). Each gate has one contact, because a second would cost 0.36 um of L on the other device and take the cell below 11.8 fF. The transistor model still counts gate overlap on the missing side, so the capacitance below is about 0.2 fF (1.5 %) high. The LEF class is ``CORE SPACER``, as the kit's decaps.
+One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND, each with L = 0.96 um. Each device has source and drain diffusion on one side of its gate only, because a gate contact pad must keep 0.23 um of poly spacing from the other device's gate, and two-sided devices at full width would limit both gates to L = 0.77 um (about 11.2 fF, below the specification's 11.8 fF). Each gate has one contact, because a second would cost 0.36 um of L on the other device and take the cell below 11.8 fF. As drawn, neither gate pad has room for a second, so the contact check does not report them. The transistor model still counts gate overlap on the missing side, so the capacitance below is about 0.2 fF (1.5 %) high. The LEF class is ``CORE SPACER``, as the kit's decaps.
 
 .. list-table::
    :header-rows: 1
