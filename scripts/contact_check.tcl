@@ -249,16 +249,16 @@ proc overlap {a b} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Groups of touching rectangles, as lists of indices
-proc components {rects} {
-    set count [llength $rects]
+# Groups of items joined by the test, as lists of indices
+proc groups {items test} {
+    set count [llength $items]
     set parent {}
     for {set index 0} {$index < $count} {incr index} {
         lappend parent $index
     }
     for {set first 0} {$first < $count} {incr first} {
         for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            if {[touching [lindex $rects $first] [lindex $rects $second]]} {
+            if {[{*}$test [lindex $items $first] [lindex $items $second]]} {
                 set root1 [find_root $parent $first]
                 set root2 [find_root $parent $second]
                 if {$root1 != $root2} {
@@ -267,11 +267,11 @@ proc components {rects} {
             }
         }
     }
-    set groups [dict create]
+    set found [dict create]
     for {set index 0} {$index < $count} {incr index} {
-        dict lappend groups [find_root $parent $index] $index
+        dict lappend found [find_root $parent $index] $index
     }
-    return [dict values $groups]
+    return [dict values $found]
 }
 
 proc find_root {parent index} {
@@ -279,6 +279,10 @@ proc find_root {parent index} {
         set index [lindex $parent $index]
     }
     return $index
+}
+
+proc components {rects} {
+    groups $rects touching
 }
 
 proc bounding_box {rects} {
@@ -418,64 +422,46 @@ proc widest_pair {domains_and_ruled} {
 }
 
 # Net names from labels on li1, met1 and poly
+# A contact is one rectangle in two families, which joins them.
+proc same_net {first second} {
+    lassign $first family1 rect1
+    lassign $second family2 rect2
+    expr {$rect1 eq $rect2 || ($family1 eq $family2 && [touching $rect1 $rect2])}
+}
+
 proc net_names {rects labels} {
     set conductors {}
-    set families {}
     foreach {family types} $::families {
-        set members $types
         if {$family eq "poly"} {
-            lappend members {*}$::ngates {*}$::pgates
+            lappend types {*}$::ngates {*}$::pgates
         }
-        foreach rect [layer_rects $rects $members] {
-            lappend conductors $rect
-            lappend families $family
-        }
-    }
-
-    set count [llength $conductors]
-    set parent {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend parent $index
-    }
-    for {set first 0} {$first < $count} {incr first} {
-        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            set joined [expr {[lindex $conductors $first] eq [lindex $conductors $second]}]
-            if {!$joined && [lindex $families $first] eq [lindex $families $second]} {
-                set joined [touching [lindex $conductors $first] [lindex $conductors $second]]
-            }
-            if {$joined} {
-                set root1 [find_root $parent $first]
-                set root2 [find_root $parent $second]
-                if {$root1 != $root2} {
-                    lset parent $root2 $root1
-                }
-            }
+        foreach rect [layer_rects $rects $types] {
+            lappend conductors [list $family $rect]
         }
     }
 
     set label_family {locali li1 metal1 met1 poly poly}
-    set names [dict create]
-    foreach label $labels {
-        lassign $label layer box text
-        if {![dict exists $label_family $layer]} {
-            continue
-        }
-        set family [dict get $label_family $layer]
-        for {set index 0} {$index < $count} {incr index} {
-            if {[lindex $families $index] eq $family && [touching [lindex $conductors $index] $box]} {
-                dict lappend names [find_root $parent $index] $text
+    set named {}
+    foreach group [groups $conductors same_net] {
+        set members [lmap index $group {lindex $conductors $index}]
+        set names {}
+        foreach label $labels {
+            lassign $label layer box text
+            if {![dict exists $label_family $layer]} {
+                continue
+            }
+            foreach member $members {
+                lassign $member family rect
+                if {$family eq [dict get $label_family $layer] && [touching $rect $box]} {
+                    lappend names $text
+                    break
+                }
             }
         }
-    }
-
-    set named {}
-    for {set index 0} {$index < $count} {incr index} {
-        set root [find_root $parent $index]
-        set name unnamed
-        if {[dict exists $names $root]} {
-            set name [join [lsort -unique [dict get $names $root]] /]
+        set name [expr {[llength $names] ? [join [lsort -unique $names] /] : "unnamed"}]
+        foreach member $members {
+            lappend named [list {*}$member $name]
         }
-        lappend named [list [lindex $families $index] [lindex $conductors $index] $name]
     }
     return $named
 }
@@ -532,41 +518,40 @@ proc terminals {rects kind} {
 # Free positions for one contact in a terminal, as domain and ruled-out
 # rectangles per enclosure direction
 proc free_sets {rects kind region contacts rules bbox} {
-    set r $rules
     if {$kind eq "mcon"} {
-        set size [dict get $r mcon_size]
-        set spacing [dict get $r mcon_space]
+        set size [dict get $rules mcon_size]
+        set spacing [dict get $rules mcon_space]
     } else {
-        set size [dict get $r licon_size]
-        set spacing [dict get $r licon_space]
+        set size [dict get $rules licon_size]
+        set spacing [dict get $rules licon_space]
     }
 
     # Enclosing layer, enclosure all round and in one direction
     switch -- $kind {
         ndiff {
             set enclosing [layer_rects $rects [concat [dict get $::families ndiff] $::ngates]]
-            set all [dict get $r diff_all]
-            set one [dict get $r diff_one]
+            set all [dict get $rules diff_all]
+            set one [dict get $rules diff_one]
         }
         pdiff {
             set enclosing [layer_rects $rects [concat [dict get $::families pdiff] $::pgates]]
-            set all [dict get $r diff_all]
-            set one [dict get $r diff_one]
+            set all [dict get $rules diff_all]
+            set one [dict get $rules diff_one]
         }
         ptap - ntap {
             set enclosing [layer_rects $rects [dict get $::families $kind]]
             set all 0
-            set one [dict get $r tap_one]
+            set one [dict get $rules tap_one]
         }
         gate {
             set enclosing [layer_rects $rects [dict get $::families poly]]
-            set all [dict get $r poly_all]
-            set one [dict get $r poly_one]
+            set all [dict get $rules poly_all]
+            set one [dict get $rules poly_one]
         }
         mcon {
             set enclosing [layer_rects $rects [dict get $::families met1]]
-            set all [dict get $r met1_all]
-            set one [dict get $r met1_one]
+            set all [dict get $rules met1_all]
+            set one [dict get $rules met1_one]
         }
     }
 
@@ -581,27 +566,27 @@ proc free_sets {rects kind region contacts rules bbox} {
     switch -- $kind {
         ndiff - pdiff {
             foreach gate [layer_rects $rects [concat $::ngates $::pgates]] {
-                lappend clear $gate [dict get $r diff_gate]
+                lappend clear $gate [dict get $rules diff_gate]
             }
         }
         ptap {
             foreach shape [layer_rects $rects [concat [dict get $::families ndiff] $::ngates]] {
-                lappend clear $shape [dict get $r tap_butting]
+                lappend clear $shape [dict get $rules tap_butting]
             }
         }
         ntap {
             foreach shape [layer_rects $rects [concat [dict get $::families pdiff] $::pgates]] {
-                lappend clear $shape [dict get $r tap_butting]
+                lappend clear $shape [dict get $rules tap_butting]
             }
         }
         gate {
             set pside [concat [dict get $::families pdiff] [dict get $::families ptap] $::pgates]
             foreach shape [layer_rects $rects [concat [dict get $::families ndiff] \
                     [dict get $::families ntap] $::ngates]] {
-                lappend clear $shape [dict get $r gate_diff]
+                lappend clear $shape [dict get $rules gate_diff]
             }
             foreach shape [layer_rects $rects $pside] {
-                lappend clear $shape [expr {max([dict get $r gate_diff], [dict get $r gate_pdiff])}]
+                lappend clear $shape [expr {max([dict get $rules gate_diff], [dict get $rules gate_pdiff])}]
             }
         }
     }
