@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout extract char lib verilog views unit signoff test clean
+.PHONY: all layout extract char lib verilog block views unit signoff test clean
 
-all: layout char
+all: layout char block
 
 layout: $(GDS) $(LEF)
 
@@ -82,6 +82,37 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/lib/scsparefab__$(TYPICAL).lib char/verilog.tcl $(CHAR_COMMON)
 	tclsh char/verilog.tcl $< build/verilog
 
+# Routed block
+# Yosys maps onto the tt Liberty, OpenROAD places and routes on the built
+# LEF, and Magic writes the GDS with the .mag cells themselves. Yosys runs
+# with a TERM of its own, because its abc hangs when TERM is unset or dumb.
+BLOCK = build/block/parity_compare
+TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+BLOCK_LIB = build/lib/scsparefab__$(TYPICAL).lib
+
+block: $(BLOCK).gds build/block/cells.txt
+
+$(BLOCK).v: flow/block/parity_compare.v flow/block/synth.ys flow/block/abc.script $(BLOCK_LIB)
+	@mkdir -p build/block
+	TERM=xterm yosys -q -l build/block/synth.log flow/block/synth.ys
+
+$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOCK_LIB)
+	@echo "openroad flow/block/place_route.tcl"
+	@openroad -exit -no_init -threads 3 flow/block/place_route.tcl < /dev/null \
+	    > build/block/place_route.log 2>&1 \
+	    || { echo "block: OpenROAD failed; its log is build/block/place_route.log"; exit 1; }
+
+build/block/cells.txt: $(BLOCK).def flow/block/cell_count.tcl
+	tclsh flow/block/cell_count.tcl $< $(CELLS) | tee $@
+
+$(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wildcard $(MAGS))
+	@mkdir -p build/magic
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/block_gds.tcl $(CURDIR)/$@ $(TECH_LEF) \
+	    $(CURDIR)/$< $(abspath $(MAGS)) < /dev/null > block_gds.log 2>&1; \
+	status=$$?; grep '^block_gds:' block_gds.log; \
+	if [ $$status -ne 0 ]; then echo "block_gds: Magic's log is build/magic/block_gds.log"; fi; \
+	exit $$status
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -100,12 +131,14 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build char unit signoff; do \
+	for stage in build char block unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
 	    elif [ $$stage = char ]; then \
 	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
+	    elif [ $$stage = block ]; then \
+	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    else \
