@@ -101,6 +101,7 @@ $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOC
 	@openroad -exit -no_init -threads 3 flow/block/place_route.tcl < /dev/null \
 	    > build/block/place_route.log 2>&1 \
 	    || { echo "block: OpenROAD failed; its log is build/block/place_route.log"; exit 1; }
+	@grep -E '^block:|utilization' build/block/place_route.log
 
 build/block/cells.txt: $(BLOCK).def flow/block/cell_count.tcl
 	tclsh flow/block/cell_count.tcl $< $(CELLS) | tee $@

@@ -59,6 +59,9 @@ optimize_mirroring
 check_placement -verbose
 
 # Fillers, largest first
+# Every row cell comes from synthesis, tapcell, tie insertion or these
+# fillers, so none is placed by hand. cell_count.tcl fails the build if one
+# goes missing.
 # The supply pins of the fillers are joined after they are placed, because
 # global_connect only joins the instances that exist when it runs.
 filler_placement [list ${prefix}decap_4 ${prefix}fill_2 ${prefix}fill_1]
@@ -71,6 +74,14 @@ set_routing_layers -signal met1-met4
 set_global_routing_layer_adjustment met1-met4 0.2
 global_route
 detailed_route -or_seed 7 -output_drc $output/route_drc.rpt
+
+# Areas for the library guide
+report_design_area
+set core [[ord::get_db_block] getCoreArea]
+set die [[ord::get_db_block] getDieArea]
+puts [format "block: die %.3f x %.3f um, core %.2f x %.2f um" \
+    [expr {[$die dx] / 1000.0}] [expr {[$die dy] / 1000.0}] \
+    [expr {[$core dx] / 1000.0}] [expr {[$core dy] / 1000.0}]]
 
 # Results
 write_db $output/parity_compare.odb
