@@ -491,3 +491,90 @@ fill_1, fill_2
 ~~~~~~~~~~~~~~
 
 Rails, n-well and bands only, with LEF class ``CORE SPACER``. They fill gaps of one to three sites, where a decap cell alone would leave n-wells closer than the 1.27 um nwell spacing.
+
+Routed block
+------------
+
+The routed block shows that OpenROAD can place and route an ordinary design with our cells alone, and sign-off's ``routed`` check runs DRC and LVS on it. The design is ``parity_compare`` (``flow/block/parity_compare.v``), which is combinational because the library has no flip-flop yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - a[15:0], b[15:0]
+     - input
+     - the two words
+   * - parity
+     - output
+     - XOR of every bit of a
+   * - equal
+     - output
+     - a = b
+   * - greater
+     - output
+     - a > b, unsigned
+   * - key_match
+     - output
+     - a = 0xC35A
+   * - revision[3:0]
+     - output
+     - the constant 4'b1001
+
+Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
+
+The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4, three threads and seed 7, and two runs give the same DEF.
+
+Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
+
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit 4841c31. ``make block`` fails when a row cell has no instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+     - from
+   * - scsparefab__nand2_1
+     - 102
+     - synthesis
+   * - scsparefab__inv_2
+     - 85
+     - synthesis
+   * - scsparefab__aoi21_1
+     - 19
+     - synthesis
+   * - scsparefab__tiehilo_1
+     - 2
+     - tie insertion
+   * - scsparefab__tap_1
+     - 46
+     - tapcell
+   * - scsparefab__decap_4
+     - 317
+     - filler placement
+   * - scsparefab__fill_2
+     - 84
+     - filler placement
+   * - scsparefab__fill_1
+     - 73
+     - filler placement
+
+The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie and tap cells but not the fillers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 69.645 x 69.645 um
+   * - core
+     - 58.42 x 57.12 um (3337 um\ :sup:`2`, 21 rows)
+   * - cell area without fillers
+     - 1449 um\ :sup:`2`
+   * - utilisation
+     - 43 %
+
+``signoff run signoff/scsparefab.toml`` at commit 4841c31 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1803 devices matched in LVS. Sign-off does not check the block's timing, antennas or density, and we have not checked them either.

@@ -23,6 +23,7 @@ The cells still to come are listed in `signoff/pending`.
 
     make            # GDS, LEF, extracted netlists, Liberty and Verilog of every cell into build/
     make -j8 char   # characterisation alone, one ngspice process per cell and corner
+    make block      # the routed block: Yosys, OpenROAD and Magic into build/block/
     make test       # build, characterisation, unit tests, then sign-off and the pending list
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
