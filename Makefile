@@ -84,8 +84,7 @@ $(VERILOG) &: build/lib/scsparefab__$(TYPICAL).lib char/verilog.tcl $(CHAR_COMMO
 
 # Routed block
 # Yosys maps onto the tt Liberty, OpenROAD places and routes on the built
-# LEF, and Magic writes the GDS with the .mag cells themselves. Yosys runs
-# with a TERM of its own, because its abc hangs when TERM is unset or dumb.
+# LEF, and Magic writes the GDS with the .mag cells themselves.
 BLOCK = build/block/parity_compare
 TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_LIB = build/lib/scsparefab__$(TYPICAL).lib
@@ -94,7 +93,7 @@ block: $(BLOCK).gds build/block/cells.txt
 
 $(BLOCK).v: flow/block/parity_compare.v flow/block/synth.ys flow/block/abc.script $(BLOCK_LIB)
 	@mkdir -p build/block
-	TERM=xterm yosys -q -l build/block/synth.log flow/block/synth.ys
+	yosys -q -l build/block/synth.log flow/block/synth.ys
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOCK_LIB)
 	@echo "openroad flow/block/place_route.tcl"
