@@ -16,7 +16,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - A 1.0 um p finger and a 0.65 um n finger do not fit the 2.72 um row with the gate contact between them at rule plus margin (2.775 um needed).
      - The vertical stack is budgeted once in the template. The unit widths are n = 0.62 um and p = 0.965 um (0.975 um before R15), as drawn in inv_2.
-     - ``signoff run`` drc and lvs on every logic cell (widths matched to the CDL). The margin count comes with ``plan:checker:margin``.
+     - ``signoff run`` drc and lvs on every logic cell (widths matched to the CDL). ``make margin-check`` counts zero errors on every cell at rule plus margin.
    * - R2
      - high
      - One tie cell per tile cannot reach every spare input on li1, because each gate's output strip blocks li1.
@@ -31,12 +31,12 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Magic's tech has no npc rule, and the NPC band encloses the gate contacts by exactly the kit's 0.10 um, so an npc margin can be neither checked nor met.
      - npc carries no margin, and the shortfall is recorded as unmet.
-     - ``plan:margin:npc``. The table entry comes with ``plan:checker:margin``.
+     - ``plan:margin:npc``. ``rules/margins.tcl`` lists npc as an unmet margin with that row, and ``make margin-check`` stops when the row is missing.
    * - R5
      - high
      - Two contacts drawn as one 0.17 x 0.51 um area are cut at exactly the kit spacing, which a raised licon.2 in Magic does not see.
      - Each contact is drawn as its own 0.17 um square, and the margin checker flags any larger contact area.
-     - Every cell draws single squares. The checker case comes with ``plan:checker:margin``.
+     - ``make margin-check`` flags a contact area over one cut. ``tests/margin.test`` has 0.17 x 0.51 um and 0.17 x 0.34 um merged areas, which fail.
    * - R6
      - medium
      - The effort-width fault patched in the .mag alone makes ``signoff extract`` refuse the layout, so the fit crashes instead of catching the fault.
@@ -46,7 +46,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - With decap cells as the only filler, gaps of one to three sites leave n-wells closer than 1.27 um.
      - fill_1 and fill_2 are built with tap_1, in the first set of cells.
-     - fill_1 and fill_2 pass drc and abutment in ``signoff run``. The routed block's drc comes with ``scsparefab:routed``.
+     - fill_1 and fill_2 pass drc and abutment in ``signoff run``. The routed block fills its gaps with decap_4, fill_2 and fill_1 and passes ``routed`` (drc and lvs).
    * - R8
      - medium
      - Magic in batch mode exits 0 after a Tcl error and creates an empty cell for a missing .mag, so a script can pass having checked nothing.
@@ -101,7 +101,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - With the PSDM band at the kit's 1.355 um, every gate contact was 0.110 um from PSDM (case S3), and the stack line "0.235 + 0.02" had put one margin on two rules.
      - PSDM band from 1.375 um, p-diffusion from 1.51 um, unit p 0.965 um.
-     - ``tests/contact_psdm.test`` measures 0.130 um on the written GDS of inv_2 and nand2_1. drc and abutment pass on every cell in ``signoff run``.
+     - ``make margin-check`` measures 0.130 um on the written GDS of every cell with a gate contact, and ``tests/contact_psdm.test`` has cases at 0.125 and 0.130 um. drc and abutment pass on every cell in ``signoff run``.
    * - R16
      - medium
      - Leakage limits taken from the kit's Liberty at ss are about 1000 times what the kit's combined models give, so decap and array limits of 100 pA and 400 nA could never fail.

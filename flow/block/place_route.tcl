@@ -75,6 +75,12 @@ set_global_routing_layer_adjustment met1-met4 0.2
 global_route
 detailed_route -or_seed 7 -output_drc $output/route_drc.rpt
 
+# Antennas
+# Sign-off does not judge antennas and there is no diode cell yet, so the
+# count is reported for the library guide and does not stop the flow.
+set antenna_nets [check_antennas -report_file $output/antenna.rpt]
+puts "block: $antenna_nets nets with antenna violations"
+
 # Areas for the library guide
 report_design_area
 set core [[ord::get_db_block] getCoreArea]
