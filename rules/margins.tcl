@@ -40,6 +40,13 @@ set margin_rules {
     met1.5                           enclosure  0.06   0.01  {met1 enclosure of mcon, one direction}
 }
 
+# Kit sizes that the checkers read and never raise
+# rule      kit    what
+set kit_sizes {
+    licon.1    0.17   {licon size}
+    mcon.1     0.17   {mcon size}
+}
+
 # Margins that Magic's rules cannot carry
 set unmet_margins {
     npc  {the NPC band encloses every gate contact by exactly the kit's 0.10 um, and the tech has no npc rule to raise}  plan:margin:npc

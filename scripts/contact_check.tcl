@@ -44,57 +44,26 @@ proc to_units {value what} {
     return [expr {int(round($units))}]
 }
 
-proc read_margins {path} {
-    set shown [repository_path $path]
-    if {![file isfile $path]} {
-        error "margin table $shown is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # The table is Tcl, so it is evaluated where it can touch nothing
-    set reader [interp create -safe]
-    try {
-        if {[catch {$reader eval $text} message]} {
-            error "margin table $shown cannot be read: $message"
-        }
-        if {![$reader eval {info exists margin_rules}]} {
-            error "margin table $shown does not set margin_rules"
-        }
-        set rows [$reader eval {set margin_rules}]
-    } finally {
-        interp delete $reader
-    }
-
-    if {[catch {llength $rows} count] || $count == 0 || $count % 5 != 0} {
-        error "margin table $shown: margin_rules is not a list of rows of five fields (rule kind kit margin what)"
-    }
-    set table [dict create]
-    foreach {rule kind kit margin what} $rows {
-        if {[dict exists $table $rule]} {
-            error "margin table $shown lists $rule twice"
-        }
-        if {![string is double -strict $kit] || $kit <= 0
-                || ![string is double -strict $margin] || $margin < 0} {
-            error "margin table $shown: row $rule has no valid kit value and margin ($kit, $margin)"
-        }
-        dict set table $rule [list $kind $kit $margin]
-    }
-    return $table
-}
-
-# Kit value plus margin in Magic units, or the kit value alone for a width
+# Kit value plus margin in Magic units, or a kit size alone
 proc rule_units {table shown rule kind} {
-    if {![dict exists $table $rule]} {
+    if {$kind eq "size"} {
+        if {[dict exists $table rules $rule]} {
+            error "margin table $shown: row $rule has kind [lindex [dict get $table rules $rule] 0], where the contact checker takes it as a kit size"
+        }
+        if {![dict exists $table sizes $rule]} {
+            error "margin table $shown has no kit size $rule"
+        }
+        return [to_units [lindex [dict get $table sizes $rule] 0] "margin table $shown: kit size $rule"]
+    }
+    if {[dict exists $table sizes $rule]} {
+        error "margin table $shown: $rule is a kit size, where the contact checker takes it as $kind"
+    }
+    if {![dict exists $table rules $rule]} {
         error "margin table $shown has no row $rule"
     }
-    lassign [dict get $table $rule] found kit margin
+    lassign [dict get $table rules $rule] found kit margin
     if {$found ne $kind} {
         error "margin table $shown: row $rule has kind $found, where the contact checker takes it as $kind"
-    }
-    if {$kind eq "width"} {
-        return [to_units $kit "margin table $shown: $rule"]
     }
     return [to_units [expr {$kit + $margin}] "margin table $shown: $rule plus margin"]
 }
@@ -102,7 +71,7 @@ proc rule_units {table shown rule kind} {
 proc contact_rules {table shown} {
     set rules [dict create]
     foreach {name rule kind} {
-        licon_size   licon.1              width
+        licon_size   licon.1              size
         licon_space  licon.2              spacing
         diff_all     licon.5a             enclosure
         tap_butting  licon.5b             spacing
@@ -113,7 +82,7 @@ proc contact_rules {table shown} {
         gate_pdiff   {licon.9 + psdm.5a}  spacing
         diff_gate    licon.11             spacing
         gate_diff    licon.14             spacing
-        mcon_size    mcon.1               width
+        mcon_size    mcon.1               size
         mcon_space   mcon.2               spacing
         met1_all     met1.4               enclosure
         met1_one     met1.5               enclosure
@@ -121,32 +90,6 @@ proc contact_rules {table shown} {
         dict set rules $name [rule_units $table $shown $rule $kind]
     }
     return $rules
-}
-
-# Pending rows of this checker, as key -> reason
-proc read_pending {path} {
-    set shown [repository_path $path]
-    if {![file isfile $path]} {
-        error "pending list $shown is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set rows [dict create]
-    foreach line $lines {
-        set line [string trim $line]
-        if {![string match plan:contact:* $line]} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            error "pending list $shown: row without a reason: $line"
-        }
-        if {[dict exists $rows $key]} {
-            error "pending list $shown lists $key twice"
-        }
-        dict set rows $key $reason
-    }
-    return $rows
 }
 
 # Geometry of the cell as Magic holds it
@@ -704,7 +647,9 @@ set unlisted 0
 set listed 0
 set stale 0
 set status [catch {
-    source [file join [file dirname [file normalize $script]] magic_common.tcl]
+    set here [file dirname [file normalize $script]]
+    source [file join $here magic_common.tcl]
+    source [file join $here margin_table.tcl]
 
     set arguments [script_arguments $script]
     if {[llength $arguments] < 3} {
@@ -714,8 +659,8 @@ set status [catch {
     set mags [lrange $arguments 2 end]
     set asked [llength $mags]
 
-    set rules [contact_rules [read_margins $margins] [repository_path $margins]]
-    set rows [read_pending $pending]
+    set rules [contact_rules [read_margin_table $margins] [repository_path $margins]]
+    set rows [dict filter [read_pending $pending] key plan:contact:*]
     set shown_pending [repository_path $pending]
 
     set found [dict create]

@@ -158,12 +158,19 @@ set status [catch {
     # Margin table, and a pending row for every margin that is not met
     set table [read_margin_table $table_file]
     set rules [dict get $table rules]
-    set pending [pending_keys $pending_file]
+    set pending [read_pending $pending_file]
     foreach {name reason row} [dict get $table unmet] {
-        if {$row ni $pending} {
+        if {![dict exists $pending $row]} {
             error "the $name margin is unmet, and [repository_path $pending_file] has no row $row"
         }
         puts "margin: $name margin unmet, pending row $row: $reason"
+    }
+
+    # Kit sizes as the tech has them
+    set sizes [dict get $table sizes]
+    dict for {rule count} [check_kit_sizes $kit_tech $sizes] {
+        set plural [expr {$count == 1 ? "" : "s"}]
+        puts "margin: kit size $rule [lindex [dict get $sizes $rule] 0] um, as on $count width line$plural of the tech, not raised"
     }
 
     # Tech copy with the table's rules raised

@@ -1,4 +1,4 @@
-# Margin table, pending keys and the raised tech copy; plain Tcl
+# Margin table, pending list and the raised tech copy; plain Tcl
 
 # Path for messages, relative to the repository inside the Magic scripts
 proc shown_path {path} {
@@ -8,7 +8,8 @@ proc shown_path {path} {
     return $path
 }
 
-# Table rows as a dict: rules {rule {kind kit margin what} ...}, unmet {name reason row ...}
+# Table rows as a dict: rules {rule {kind kit margin what} ...},
+# sizes {rule {kit what} ...}, unmet {name reason row ...}
 # The table is sourced in its own interpreter so that it cannot touch ours.
 proc read_margin_table {path} {
     set shown [shown_path $path]
@@ -23,17 +24,19 @@ proc read_margin_table {path} {
         if {[catch {$sandbox eval $text} message]} {
             error "margin table $shown does not read as Tcl: $message"
         }
-        foreach name {margin_rules unmet_margins} {
+        foreach name {margin_rules kit_sizes unmet_margins} {
             if {![$sandbox eval [list info exists $name]]} {
                 error "margin table $shown does not set $name"
             }
         }
         set rows [$sandbox eval {set margin_rules}]
+        set size_rows [$sandbox eval {set kit_sizes}]
         set unmet [$sandbox eval {set unmet_margins}]
     } finally {
         interp delete $sandbox
     }
 
+    # Raised rules
     if {[catch {llength $rows}] || [llength $rows] == 0 || [llength $rows] % 5 != 0} {
         error "margin table $shown: margin_rules is not a list of rows of rule, kind, kit, margin and what"
     }
@@ -46,11 +49,29 @@ proc read_margin_table {path} {
             error "margin table $shown: $rule has kind \"$kind\", not spacing or enclosure"
         }
         foreach {label value} [list kit $kit margin $margin] {
-            if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value <= 0} {
+            if {![positive_um $value]} {
                 error "margin table $shown: $rule has $label \"$value\", not a positive number of um"
             }
         }
         dict set rules $rule [list $kind $kit $margin $what]
+    }
+
+    # Sizes, never raised
+    if {[catch {llength $size_rows}] || [llength $size_rows] % 3 != 0} {
+        error "margin table $shown: kit_sizes is not a list of rows of rule, kit and what"
+    }
+    set sizes [dict create]
+    foreach {rule kit what} $size_rows {
+        if {[dict exists $sizes $rule]} {
+            error "margin table $shown: kit size $rule is listed twice"
+        }
+        if {[dict exists $rules $rule]} {
+            error "margin table $shown: $rule is both a kit size and a rule to raise"
+        }
+        if {![positive_um $kit]} {
+            error "margin table $shown: kit size $rule has kit \"$kit\", not a positive number of um"
+        }
+        dict set sizes $rule [list $kit $what]
     }
 
     if {[catch {llength $unmet}] || [llength $unmet] % 3 != 0} {
@@ -61,26 +82,37 @@ proc read_margin_table {path} {
             error "margin table $shown: unmet margin $name has no reason or no pending row"
         }
     }
-    return [dict create rules $rules unmet $unmet]
+    return [dict create rules $rules sizes $sizes unmet $unmet]
 }
 
-# First word of every row of a pending list
-proc pending_keys {path} {
+proc positive_um {value} {
+    expr {[regexp {^[0-9]+(\.[0-9]+)?$} $value] && $value > 0}
+}
+
+# Rows of a pending list as key -> reason
+proc read_pending {path} {
+    set shown [shown_path $path]
     if {![file isfile $path]} {
-        error "pending list [shown_path $path] is missing"
+        error "pending list $shown is missing"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set keys {}
+    set rows [dict create]
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        lappend keys [lindex [regexp -inline {^\S+} $line] 0]
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "pending list $shown: row without a reason: $line"
+        }
+        if {[dict exists $rows $key]} {
+            error "pending list $shown lists $key twice"
+        }
+        dict set rows $key $reason
     }
-    return $keys
+    return $rows
 }
 
 # Rule name of a DRC statement: the last parentheses in its message
@@ -101,12 +133,11 @@ set raisable {
     surround    {kind enclosure words 3}
 }
 
-# Writes a copy of a Magic tech file with every DRC statement of each table
-# rule raised by the rule's margin. Distances in Magic's sky130A DRC section
-# are in nm (scalefactor 10 on a 10 nm lambda), which the kit column confirms.
-# Returns rule -> list of "line N: old -> new" in table order.
-proc write_raised_tech {tech copy rules} {
-    global raisable
+# Lines of a Magic tech file and its DRC statements, each as first line,
+# last line and text with its continuation lines joined. Distances in
+# Magic's sky130A DRC section are in nm (scalefactor 10 on a 10 nm lambda),
+# which the kit column confirms.
+proc drc_statements {tech} {
     if {![file isfile $tech]} {
         error "tech file [shown_path $tech] is missing"
     }
@@ -128,7 +159,6 @@ proc write_raised_tech {tech copy rules} {
         error "tech file [shown_path $tech]: the drc section's scalefactor is \"[lindex $scale 1]\", not 10 (nm)"
     }
 
-    # Statements, with their continuation lines joined
     set statements {}
     set index $first
     while {$index < $last} {
@@ -141,6 +171,52 @@ proc write_raised_tech {tech copy rules} {
         lappend statements $start $index $text
         incr index
     }
+    return [list $lines $statements]
+}
+
+# Checks each kit size against the tech's width statements of its rule,
+# which must all give the table's value. Returns rule -> number of statements.
+proc check_kit_sizes {tech sizes} {
+    lassign [drc_statements $tech] lines statements
+    set found [dict create]
+    foreach {start end text} $statements {
+        set rule [rule_name $text]
+        if {[string index [string trim $text] 0] eq "#" || ![dict exists $sizes $rule]} {
+            continue
+        }
+        set line [expr {$start + 1}]
+        set words [regexp -all -inline {\S+} [lindex [split $text \"] 0]]
+        if {[lindex $words 0] ne "width"} {
+            error "tech file [shown_path $tech] line $line: kit size $rule is a [lindex $words 0] statement, not a width"
+        }
+        set value [lindex $words 2]
+        if {![string is integer -strict $value]} {
+            error "tech file [shown_path $tech] line $line: $rule has \"$value\" where its width should be"
+        }
+        dict lappend found $rule $value
+    }
+
+    set counts [dict create]
+    dict for {rule row} $sizes {
+        set kit [lindex $row 0]
+        if {![dict exists $found $rule]} {
+            error "kit size $rule of the margin table is not in tech file [shown_path $tech]"
+        }
+        set values [lsort -integer -unique [dict get $found $rule]]
+        if {$values ne [list [expr {round($kit * 1000)}]]} {
+            error "kit size $rule: the margin table gives $kit um, and tech file [shown_path $tech] has [join $values {, }] nm"
+        }
+        dict set counts $rule [llength [dict get $found $rule]]
+    }
+    return $counts
+}
+
+# Writes a copy of a Magic tech file with every DRC statement of each table
+# rule raised by the rule's margin.
+# Returns rule -> list of "line N: old -> new" in table order.
+proc write_raised_tech {tech copy rules} {
+    global raisable
+    lassign [drc_statements $tech] lines statements
 
     set changes [dict create]
     dict for {rule row} $rules {

@@ -114,14 +114,14 @@ test contact-5.3 {a row that matches no terminal fails as stale} -body {
     list $code [lrange [lines_with contact_check: $output] end-1 end]
 } -result {1 {{contact_check: stale row in tests/cases/contact/pending/stale: plan:contact:pad_650:gate:A@0.900,1.160 matches no terminal of this run} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 1 stale rows}}}
 
-test contact-5.4 {a contact row without a reason, or no pending list, fails} -body {
+test contact-5.4 {a contact row without a reason, a row listed twice, or no pending list, fails} -body {
     set results {}
-    foreach name {no_reason absent} {
+    foreach name {no_reason twice absent} {
         lassign [contact_check rules/margins.tcl $cases/pending/$name $cases/pad_650.mag] code output
         lappend results $code [lindex [lines_with contact_check: $output] 0]
     }
     set results
-} -result {1 {contact_check: error: pending list tests/cases/contact/pending/no_reason: row without a reason: plan:contact:pad_650:gate:A@0.260,1.160} 1 {contact_check: error: pending list tests/cases/contact/pending/absent is missing}}
+} -result {1 {contact_check: error: pending list tests/cases/contact/pending/no_reason: row without a reason: plan:contact:pad_650:gate:A@0.260,1.160} 1 {contact_check: error: pending list tests/cases/contact/pending/twice lists plan:contact:pad_650:gate:A@0.260,1.160 twice} 1 {contact_check: error: pending list tests/cases/contact/pending/absent is missing}}
 
 # Inputs that must fail
 test contact-6.1 {a missing .mag fails, and the other cells are still checked} -body {
@@ -136,20 +136,25 @@ test contact-6.2 {a garbled .mag fails} -body {
 
 test contact-6.3 {a missing or garbled margin table fails} -body {
     set results {}
-    foreach name {absent unclosed unset short_row bad_value no_row wrong_kind off_grid} {
+    foreach name {absent unclosed unset short_row bad_value no_row wrong_kind off_grid
+            no_size size_as_rule rule_as_size size_off_grid} {
         lassign [contact_check $cases/rules/$name.tcl $cases/pending/listed $cases/pad_650.mag] code output
         lappend results $code [lindex [lines_with contact_check: $output] 0]
     }
     join $results \n
 } -result [join {
     1 {contact_check: error: margin table tests/cases/contact/rules/absent.tcl is missing}
-    1 {contact_check: error: margin table tests/cases/contact/rules/unclosed.tcl cannot be read: missing close-brace}
+    1 {contact_check: error: margin table tests/cases/contact/rules/unclosed.tcl does not read as Tcl: missing close-brace}
     1 {contact_check: error: margin table tests/cases/contact/rules/unset.tcl does not set margin_rules}
-    1 {contact_check: error: margin table tests/cases/contact/rules/short_row.tcl: margin_rules is not a list of rows of five fields (rule kind kit margin what)}
-    1 {contact_check: error: margin table tests/cases/contact/rules/bad_value.tcl: row licon.2 has no valid kit value and margin (0.17, 0.02x)}
+    1 {contact_check: error: margin table tests/cases/contact/rules/short_row.tcl: margin_rules is not a list of rows of rule, kind, kit, margin and what}
+    1 {contact_check: error: margin table tests/cases/contact/rules/bad_value.tcl: licon.2 has margin "0.02x", not a positive number of um}
     1 {contact_check: error: margin table tests/cases/contact/rules/no_row.tcl has no row licon.14}
     1 {contact_check: error: margin table tests/cases/contact/rules/wrong_kind.tcl: row licon.2 has kind enclosure, where the contact checker takes it as spacing}
     1 {contact_check: error: margin table tests/cases/contact/rules/off_grid.tcl: licon.2 plus margin is 0.192 um, off the 0.005 um grid}
+    1 {contact_check: error: margin table tests/cases/contact/rules/no_size.tcl has no kit size mcon.1}
+    1 {contact_check: error: margin table tests/cases/contact/rules/size_as_rule.tcl: row licon.1 has kind spacing, where the contact checker takes it as a kit size}
+    1 {contact_check: error: margin table tests/cases/contact/rules/rule_as_size.tcl: licon.14 is a kit size, where the contact checker takes it as spacing}
+    1 {contact_check: error: margin table tests/cases/contact/rules/size_off_grid.tcl: kit size licon.1 is 0.172 um, off the 0.005 um grid}
 } \n]
 
 test contact-6.4 {a layer the checker does not know fails} -body {

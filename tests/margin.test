@@ -62,11 +62,17 @@ test margin-1.4 {the tech copy holds the raised values and the kit's others} -bo
         {widespacing allm1 (\d+) \S+ (\d+) .*\(met1\.3b\)}
         {overhang \*poly allfetsstd,allfetsspecial (\d+) .*\(poly\.8\)}
         {width \*li (\d+) .*\(li\.1\)}
+        {width pc/li\s+(\d+) .*\(licon\.1\)}
+        {width mcon/m1 (\d+) .*\(mcon\.1\)}
     } {
         lappend values {*}[lrange [regexp -inline -line $pattern $text] 1 end]
     }
     set values
-} -result {190 70 40 320 320 3005 300 130 170}
+} -result {190 70 40 320 320 3005 300 130 170 170 170}
+
+test margin-1.5 {the kit sizes are found in the tech and not raised} -body {
+    lsearch -all -inline -glob $library_lines "margin: kit size *"
+} -result {{margin: kit size licon.1 0.17 um, as on 13 width lines of the tech, not raised} {margin: kit size mcon.1 0.17 um, as on 1 width line of the tech, not raised}}
 
 # Just past each limit
 test margin-2.1 {li1 at 0.19 um, li.3 plus margin, passes} -body {
@@ -151,6 +157,50 @@ test margin-4.9 {a missing tap fails every cell} -body {
     lassign [check no-tap [list $cases/scsparefab__li_margin.mag] -tap build/tests/margin-no-tap/scsparefab__absent.mag] code lines
     list $code [lrange $lines end-1 end]
 } -result {1 {{margin: error: scsparefab__absent: build/tests/margin-no-tap/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}}
+
+test margin-4.10 {a missing or garbled list of kit sizes fails} -body {
+    set results {}
+    foreach name {no_sizes size_short_row size_not_number size_twice size_raised} {
+        lassign [check $name [list $cases/scsparefab__li_margin.mag] -table $cases/$name.tcl] code lines
+        lappend results $code [lsearch -inline -glob $lines "margin: error: *"]
+    }
+    join $results \n
+} -result [join [list \
+    1 "margin: error: margin table $cases/no_sizes.tcl does not set kit_sizes" \
+    1 "margin: error: margin table $cases/size_short_row.tcl: kit_sizes is not a list of rows of rule, kit and what" \
+    1 "margin: error: margin table $cases/size_not_number.tcl: kit size licon.1 has kit \"0.17um\", not a positive number of um" \
+    1 "margin: error: margin table $cases/size_twice.tcl: kit size mcon.1 is listed twice" \
+    1 "margin: error: margin table $cases/size_raised.tcl: li.3 is both a kit size and a rule to raise" \
+] \n]
+
+test margin-4.11 {a kit size that the tech lacks fails} -body {
+    lassign [check unknown-size [list $cases/scsparefab__li_margin.mag] -table $cases/unknown_size.tcl] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result [list 1 "margin: error: kit size licon.99 of the margin table is not in tech file [file normalize $kit_tech]" \
+    {margin: 0 of 1 cells checked, 0 with violations}]
+
+test margin-4.12 {a kit size that differs from the tech's width fails} -body {
+    lassign [check wrong-size [list $cases/scsparefab__li_margin.mag] -table $cases/wrong_size.tcl] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"]
+} -result [list 1 "margin: error: kit size mcon.1: the margin table gives 0.18 um, and tech file [file normalize $kit_tech] has 170 nm"]
+
+test margin-4.13 {a kit size whose rule is no width in the tech fails} -body {
+    lassign [check size-not-width [list $cases/scsparefab__li_margin.mag] -table $cases/size_not_width.tcl] code lines
+    list $code [regexp -inline {kit size mcon.2 is a spacing statement, not a width} [lsearch -inline -glob $lines "margin: error: *"]]
+} -result {1 {{kit size mcon.2 is a spacing statement, not a width}}}
+
+test margin-4.14 {a missing pending list, a row without a reason or a row listed twice fails} -body {
+    set results {}
+    foreach pending [list build/tests/absent_pending $cases/pending_no_reason $cases/pending_twice] {
+        lassign [check pending [list $cases/scsparefab__li_margin.mag] -pending $pending] code lines
+        lappend results $code [lsearch -inline -glob $lines "margin: error: *"]
+    }
+    join $results \n
+} -result [join [list \
+    1 "margin: error: pending list build/tests/absent_pending is missing" \
+    1 "margin: error: pending list $cases/pending_no_reason: row without a reason: plan:margin:npc" \
+    1 "margin: error: pending list $cases/pending_twice lists plan:margin:npc twice" \
+] \n]
 
 # Margin fault in a copy of the project
 set copy [scratch margin-fault]/project

@@ -5,6 +5,11 @@ set margin_rules {
     li.99  spacing  0.17  0.02  {made-up rule}
 }
 
+set kit_sizes {
+    licon.1  0.17  {licon size}
+    mcon.1   0.17  {mcon size}
+}
+
 set unmet_margins {
     npc  {no npc rule in the tech}  plan:margin:npc
 }

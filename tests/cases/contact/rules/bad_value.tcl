@@ -1,6 +1,5 @@
 # rule       kind       kit   margin  what
 set margin_rules {
-    licon.1    width      0.17   0     {contact size}
     licon.2    spacing    0.17   0.02x  {contact spacing}
     licon.5a   enclosure  0.04   0.01  {diffusion enclosure of contact}
     licon.5b   spacing    0.06   0.02  {tap contact to butting diffusion}
@@ -11,8 +10,14 @@ set margin_rules {
     {licon.9 + psdm.5a}  spacing  0.235  0.02  {gate contact to p-diffusion}
     licon.11   spacing    0.05   0.02  {diffusion contact to standard cell gate}
     licon.14   spacing    0.19   0.02  {gate contact to diffusion}
-    mcon.1     width      0.17   0     {mcon size}
     mcon.2     spacing    0.19   0.02  {mcon spacing}
     met1.4     enclosure  0.03   0.01  {met1 enclosure of mcon}
     met1.5     enclosure  0.06   0.01  {met1 enclosure of mcon in one direction}
 }
+
+set kit_sizes {
+    licon.1  0.17  {licon size}
+    mcon.1   0.17  {mcon size}
+}
+
+set unmet_margins {}
