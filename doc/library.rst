@@ -153,9 +153,9 @@ One margin cannot be met in this template, and it is on the pending list. The NP
 Margin check
 ~~~~~~~~~~~~
 
-The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1.
+The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1. A second list in the same file, ``kit_sizes``, holds the kit sizes that the checkers read and never raise, which are the contact sizes licon.1 and mcon.1 (0.17 um).
 
-``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule that the tech file does not have, on a kit value that differs from the tech file's, and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
+``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
 
 Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec.
 
