@@ -67,6 +67,68 @@ Shapes that are not shared across the cell edge keep half of their spacing plus 
 
 Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. The one exception is nand2_1's A pad (see its section). An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
+Margin check
+~~~~~~~~~~~~
+
+The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1. A second list in the same file, ``kit_sizes``, holds the kit sizes that the checkers read and never raise, which are the contact sizes licon.1 and mcon.1 (0.17 um).
+
+``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
+
+Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - errors, table rules
+     - errors, other rules
+     - contact areas over one cut
+     - gate contact to PSDM (um)
+   * - tap_1
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - fill_1
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - fill_2
+     - 0
+     - 0
+     - 0
+     - no gate contact
+   * - inv_2
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - nand2_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - tiehilo_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - aoi21_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+   * - decap_4
+     - 0
+     - 0
+     - 0
+     - 0.130
+
+The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
+
+One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM, which the margin check measures on the written GDS. The margin check sees each cell only unflipped between two taps, so pairs of our logic cells abutted in every flip are checked at the kit's rules alone, by sign-off's abutment check (``plan:margin:abutment``).
+
 Contact check
 ~~~~~~~~~~~~~
 
@@ -147,68 +209,6 @@ The table gives the result of ``make contact-check`` at commit 26c07dc.
      - 0
 
 The one reported terminal is nand2_1's A pad, whose poly has room for a second contact 0.61 um from the first. It is listed as ``plan:contact:nand2_1:gate:A@1.000,1.160`` for the reason given in the nand2_1 section. Every other single contact has no room for a second as drawn. For each of them the check prints how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.18 um in nand2_1's left B pad, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1.
-
-One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM, which the margin check measures on the written GDS.
-
-Margin check
-~~~~~~~~~~~~
-
-The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1. A second list in the same file, ``kit_sizes``, holds the kit sizes that the checkers read and never raise, which are the contact sizes licon.1 and mcon.1 (0.17 um).
-
-``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
-
-Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - errors, table rules
-     - errors, other rules
-     - contact areas over one cut
-     - gate contact to PSDM (um)
-   * - tap_1
-     - 0
-     - 0
-     - 0
-     - no gate contact
-   * - fill_1
-     - 0
-     - 0
-     - 0
-     - no gate contact
-   * - fill_2
-     - 0
-     - 0
-     - 0
-     - no gate contact
-   * - inv_2
-     - 0
-     - 0
-     - 0
-     - 0.130
-   * - nand2_1
-     - 0
-     - 0
-     - 0
-     - 0.130
-   * - tiehilo_1
-     - 0
-     - 0
-     - 0
-     - 0.130
-   * - aoi21_1
-     - 0
-     - 0
-     - 0
-     - 0.130
-   * - decap_4
-     - 0
-     - 0
-     - 0
-     - 0.130
-
-The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
 Row stack as drawn
 ------------------
@@ -718,4 +718,4 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - utilisation
      - 43 %
 
-``signoff run signoff/scsparefab.toml`` at commit 4841c31 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1803 devices matched in LVS. Sign-off does not check the block's timing, antennas or density, and we have not checked them either.
+``signoff run signoff/scsparefab.toml`` at commit 4841c31 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1803 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit df8267a), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
