@@ -284,14 +284,9 @@ proc write_raised_tech {tech copy rules} {
     return $changes
 }
 
-# Contact types that join li1 to what is below or above it (licon and mcon),
-# with every alias that the types section gives them
-proc contact_types {tech} {
-    set channel [open $tech r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set contacts {}
+# Statements of a tech file as {section words} pairs, comments and blank lines dropped
+proc tech_statements {lines} {
+    set statements {}
     set section ""
     foreach line $lines {
         set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
@@ -306,26 +301,27 @@ proc contact_types {tech} {
             set section ""
             continue
         }
+        lappend statements $section $words
+    }
+    return $statements
+}
+
+# Contact types that join li1 to what is below or above it (licon and mcon),
+# with every alias that the types section gives them
+proc contact_types {tech} {
+    set channel [open $tech r]
+    set statements [tech_statements [split [read $channel] \n]]
+    close $channel
+
+    set contacts {}
+    foreach {section words} $statements {
         if {$section eq "contact" && "locali" in [lrange $words 1 end]} {
             lappend contacts [lindex $words 0]
         }
     }
 
     set types [dict create]
-    set section ""
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {$section eq "" && [llength $words] == 1} {
-            set section [lindex $words 0]
-            continue
-        }
-        if {[lindex $words 0] eq "end"} {
-            set section ""
-            continue
-        }
+    foreach {section words} $statements {
         if {$section eq "types" && [llength $words] == 2} {
             set names [split [lindex $words 1] ,]
             foreach name $names {
