@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check extract char lib verilog block views unit signoff test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block views unit signoff test clean
 
-all: layout char block
+all: layout char tile block
 
 layout: $(GDS) $(LEF)
 
@@ -76,6 +76,29 @@ margin-check: $(GDS)
 	    || { status=1; echo "margin: Magic's log is build/magic/margin_check.log"; }; \
 	grep '^margin:' margin_check.log; \
 	exit $$status
+
+# Spare tile
+# Each spare input must reach the tie level that our ss Liberty gives the
+# least leakage, through li1 alone.
+TILE = scsparefab__tile
+SPARES = scsparefab__inv_2 scsparefab__nand2_1 scsparefab__aoi21_1
+SLOW_LIB = build/lib/scsparefab__ss_100C_1v60.lib
+
+build/tile/$(TILE).gds: tiles/$(TILE).mag $(wildcard $(MAGS)) scripts/gds.tcl scripts/magic_common.tcl
+	@mkdir -p build/magic build/tile
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/gds.tcl $(CURDIR)/build/tile $(abspath $(MAGS)) \
+	    $(CURDIR)/tiles/$(TILE).mag < /dev/null > tile_gds.log 2>&1; \
+	status=$$?; grep '^gds: $(TILE)' tile_gds.log; \
+	if [ $$status -ne 0 ]; then echo "gds: Magic's log is build/magic/tile_gds.log"; fi; \
+	exit $$status
+
+build/tile/levels.txt: $(SLOW_LIB) scripts/tie_level.tcl
+	@mkdir -p build/tile
+	tclsh scripts/tie_level.tcl $< $(SPARES) > $@ || { cat $@; exit 1; }
+	@cat $@
+
+tile: build/tile/$(TILE).gds build/tile/levels.txt
+	$(PYTHON_EXE) scripts/tile_ties.py build/tile/$(TILE).gds $(TILE) build/tile/levels.txt
 
 # Netlists to characterise, the same that sign-off simulates
 extract: $(EXTRACTED)
@@ -159,7 +182,7 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char block unit signoff; do \
+	for stage in build margin-check contact-check char tile block unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -169,6 +192,8 @@ test:
 	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
 	    elif [ $$stage = contact-check ]; then \
 	        $(MAKE) --no-print-directory contact-check || failed="$$failed $$stage"; \
+	    elif [ $$stage = tile ]; then \
+	        $(MAKE) --no-print-directory tile || failed="$$failed $$stage"; \
 	    elif [ $$stage = block ]; then \
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \

@@ -89,11 +89,21 @@ proc load_cell {mag} {
         error "$cell: $shown is truncated (no \"<< end >>\" line)"
     }
 
-    set said [split [capture_output {load [file rootname [file normalize $mag]]}] \n]
+    # Subcells are read only when the tree is expanded, so expand it here
+    set said [split [capture_output {
+        load [file rootname [file normalize $mag]]
+        select top cell
+        expand
+        select clear
+    }] \n]
     set fault [lsearch -glob $said "*contained format error*"]
     if {$fault >= 0 || [lsearch -exact $said "Creating new cell"] >= 0} {
         set reason [string trim [lindex $said [expr {$fault - 1}]]]
         error "$cell: Magic could not parse $shown ($reason)"
+    }
+    set unread [lsearch -glob $said "*couldn't be read*"]
+    if {$unread >= 0} {
+        error "$cell: a cell that $shown uses did not load ([string trim [lindex $said $unread]])"
     }
     if {[cellname list window] ne $cell} {
         error "$cell: $shown did not load (Magic shows [cellname list window])"
