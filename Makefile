@@ -72,7 +72,7 @@ margin-check: $(GDS)
 	cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
 	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
 	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
-	    $(abspath $(MAGS)) < /dev/null > margin_check.log 2>&1 \
+	    $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag < /dev/null > margin_check.log 2>&1 \
 	    || { status=1; echo "margin: Magic's log is build/magic/margin_check.log"; }; \
 	grep '^margin:' margin_check.log; \
 	exit $$status

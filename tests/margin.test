@@ -36,11 +36,13 @@ proc table_rules {} {
 }
 
 # Library as drawn
-lassign [check library [lmap cell [listed_cells] {string cat cells/$cell/$cell.mag}]] library_code library_lines
+set drawn [lmap cell [listed_cells] {string cat cells/$cell/$cell.mag}]
+lassign [check library [concat $drawn tiles/scsparefab__tile.mag]] library_code library_lines
+set checked [expr {[llength $drawn] + 1}]
 
-test margin-1.1 {every listed cell meets rule plus margin in a row between taps} -body {
+test margin-1.1 {every listed cell and the spare tile meet rule plus margin between taps} -body {
     list $library_code [lindex $library_lines end]
-} -result [list 0 "margin: [llength [listed_cells]] of [llength [listed_cells]] cells checked, 0 with violations"]
+} -result [list 0 "margin: $checked of $checked cells checked, 0 with violations"]
 
 test margin-1.2 {the NPC margin is reported unmet with its pending row, never as met} -body {
     llength [lsearch -all -glob $library_lines "margin: npc margin unmet, pending row plan:margin:npc: *"]
@@ -231,14 +233,16 @@ test margin-5.2 {kit DRC passes on the fault} -body {
         $copy/build/signoff/scsparefab/report.json] 1
 } -result pass
 
-test margin-5.3 {the margin check fails the fault on li.3 in inv_2 alone} -body {
+test margin-5.3 {the margin check fails the fault on li.3 in inv_2 and in the tile that holds it} -body {
     lassign [in_copy make --no-print-directory margin-check] code output
     set lines [lines_with margin: $output]
     list [expr {$code != 0}] [lsearch -all -inline -glob $lines "margin: scsparefab__*: *"] \
         [lsearch -inline -glob $lines "margin: * cells checked, *"]
 } -result [list 1 [list \
     {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.705 0.985 0.725 1.335 um} \
-    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.895 0.795 0.915 1.525 um}] \
-    "margin: [llength [listed_cells]] of [llength [listed_cells]] cells checked, 1 with violations"]
+    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.895 0.795 0.915 1.525 um} \
+    {margin: scsparefab__tile: li.3 below rule plus margin at 2.545 0.985 2.565 1.335 um} \
+    {margin: scsparefab__tile: li.3 below rule plus margin at 2.735 0.795 2.755 1.525 um}] \
+    "margin: [expr {[llength [listed_cells]] + 1}] of [expr {[llength [listed_cells]] + 1}] cells checked, 2 with violations"]
 
 cleanupTests
