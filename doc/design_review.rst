@@ -61,7 +61,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Tying every spare input low is not the low-leakage state of inv_2 at ss, because its nfet is standard threshold and its pfet is hvt.
      - Each input is tied by the gate's measured leakage at the slow corner.
-     - Not built. ``plan:tile:array``.
+     - ``make tile`` takes each spare's least leakage state from our ss Liberty (``scripts/tie_level.tcl``), which is every input high, and checks on the tile's GDS that each input reaches a tie at that level (``scripts/tile_ties.py``). ``tests/tile.test`` gives the chooser states in both orders.
    * - R11
      - medium
      - Flip-flop constraints on 7 x 7 tables take past the CI budget.
@@ -91,7 +91,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - nand2_1's A pad was boxed in on li1 by B's U strap, the VPWR strip and Y, so A could never be tied in the tile or freed by an ECO.
      - Every input pad opens onto a side of its cell through a li1 channel of at least 0.55 um. nand2_1 was redrawn with its p devices on the right-hand gates, so A rises into the free upper left, and pin B is the right gate pad.
-     - ``tests/pad_access.test`` on every logic cell, with a boxed-in case and a channel one grid step short of 0.55 um, both of which fail. The tile's own reachability test comes with ``plan:tile:tile``.
+     - ``tests/pad_access.test`` on every logic cell, with a boxed-in case and a channel one grid step short of 0.55 um, both of which fail. In the tile, ``make tile`` follows each spare input pad through merged li1 to its tie, and ``tests/tile.test`` fails a tile with nand2_1's A cut from its tie.
    * - R14
      - medium
      - The ECO array has signal ports, so sign-off's logic check needs its Verilog model.
