@@ -31,7 +31,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check extract char lib verilog block views unit signoff test clean
+.PHONY: all layout margin-check contact-check extract char lib verilog block views unit signoff datasheets datasheet-check test clean
 
 all: layout char block
 
@@ -153,6 +153,32 @@ contact-check:
 
 signoff: all
 	signoff run signoff/scsparefab.toml
+
+# Datasheets
+# The pages are written from the committed Liberty, LEF and CDL, the kit's
+# views and doc/datasheets/bench_figures.txt, which holds the spec figures of
+# the last sign-off run. Both targets read that run's values, so they belong
+# after make signoff. The check rebuilds the pages, compares them with the
+# committed ones and compares the committed bench figures with the run's.
+SPEC_VALUES = build/signoff/scsparefab/spec/values.csv
+LIMITS = signoff/scsparefab.limits.toml
+
+datasheets:
+	@mkdir -p build/datasheets
+	tclsh scripts/datasheet.tcl bench $(SPEC_VALUES) $(LIMITS) $$(git rev-parse --short HEAD) \
+	    build/datasheets/bench_figures.txt
+	tclsh scripts/datasheet.tcl pages build/datasheets --bench build/datasheets/bench_figures.txt $(CELLS)
+	mkdir -p doc/datasheets
+	rm -f doc/datasheets/*.rst
+	cp build/datasheets/*.rst build/datasheets/bench_figures.txt doc/datasheets/
+
+datasheet-check:
+	@rm -rf build/datasheets/check
+	@status=0; \
+	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) > /dev/null || status=1; \
+	tclsh scripts/datasheet.tcl compare doc/datasheets build/datasheets/check || status=1; \
+	tclsh scripts/datasheet.tcl check-bench doc/datasheets/bench_figures.txt $(SPEC_VALUES) $(LIMITS) || status=1; \
+	exit $$status
 
 # Every stage runs even after one fails, so the pending list and the
 # times are always printed. The unit summary is repeated last for CI.

@@ -1,0 +1,1110 @@
+# One-page datasheets of the library cells
+# tclsh scripts/datasheet.tcl pages FOLDER [options] CELL ...
+# tclsh scripts/datasheet.tcl bench VALUES LIMITS COMMIT OUTPUT
+# tclsh scripts/datasheet.tcl compare COMMITTED BUILT
+# tclsh scripts/datasheet.tcl check-bench COMMITTED VALUES LIMITS
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] char common.tcl]
+
+namespace eval datasheet {
+    variable generator scripts/datasheet.tcl
+
+    # Timing is read at this input transition (ns) and load (pF)
+    variable slew 0.1
+    variable load 0.005
+
+    # Sites are 0.46 um wide
+    variable site_width 0.46
+
+    # Kit cell beside each of ours, and whether the kit's Liberty has it
+    # The kit's tap and fill cells are in its LEF only.
+    variable kit_cells {
+        scsparefab__tap_1 {sky130_fd_sc_hd__tapvpwrvgnd_1 lef}
+        scsparefab__fill_1 {sky130_fd_sc_hd__fill_1 lef}
+        scsparefab__fill_2 {sky130_fd_sc_hd__fill_2 lef}
+        scsparefab__inv_2 {sky130_fd_sc_hd__inv_2 liberty}
+        scsparefab__nand2_1 {sky130_fd_sc_hd__nand2_1 liberty}
+        scsparefab__tiehilo_1 {sky130_fd_sc_hd__conb_1 liberty}
+        scsparefab__aoi21_1 {sky130_fd_sc_hd__a21oi_1 liberty}
+        scsparefab__decap_4 {sky130_fd_sc_hd__decap_4 liberty}
+    }
+
+    # Opening of each page: the kind of cell, then what it holds
+    # The function of each output is added from the Liberty.
+    variable designs {
+        scsparefab__tap_1 {
+            "Well tap"
+            "The n-well is tied to VPWR and the substrate to VGND inside the cell, so the cell has no VPB or VNB pin."
+        }
+        scsparefab__fill_1 {
+            "Filler of one site"
+            "It holds the rails, the n-well and the implant bands, and no devices."
+        }
+        scsparefab__fill_2 {
+            "Filler of two sites"
+            "It holds the rails, the n-well and the implant bands, and no devices."
+        }
+        scsparefab__inv_2 {
+            "Inverter"
+            "Two unit fingers share the output strip in the middle."
+        }
+        scsparefab__nand2_1 {
+            "Two-input NAND"
+            "The pull-down is two A-B stacks of unit nfets and the pull-up one unit pfet per input."
+        }
+        scsparefab__aoi21_1 {
+            "AND-OR-invert"
+            "The pull-down is two A1-A2 stacks of unit nfets and one unit nfet for B1, and the pull-up has two unit pfets per input."
+        }
+        scsparefab__tiehilo_1 {
+            "Tie cell"
+            "Each output device is gated from an internal node that a diode-connected device holds near its rail, so no gate is wired to a rail or an output."
+        }
+        scsparefab__decap_4 {
+            "Supply decoupling capacitor"
+            "An nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um. Its Liberty leakage comes from the characteriser without the n-well junction, which the bench figures include."
+        }
+    }
+
+    # Words for the Liberty pin kinds
+    variable pin_kinds {
+        input input
+        output output
+        primary_power power
+        primary_ground ground
+        nwell "n-well bias"
+        pwell "p-well bias"
+    }
+
+    # Tables read from each arc, with the column heading of each
+    variable tables {
+        cell_rise "rise delay"
+        cell_fall "fall delay"
+        rise_transition "rise transition"
+        fall_transition "fall transition"
+    }
+
+    # Library thresholds that must agree between our Liberty and the kit's
+    variable thresholds {
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    }
+}
+
+proc datasheet::read_text {path what} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $what $path"
+    }
+    return [char::read_file $path]
+}
+
+# Number formats
+proc datasheet::fixed {value digits} {
+    set text [format %.${digits}f $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+# Significant digits in plain decimals, down to 1e-4 for three digits
+proc datasheet::significant {value {digits 3}} {
+    if {$value == 0} {
+        return 0
+    }
+    set exponent [expr {int(floor(log10(abs($value))))}]
+    set decimals [expr {max(0, $digits - 1 - $exponent)}]
+    if {$decimals > $digits + 3} {
+        return [format %.[expr {$digits - 1}]e $value]
+    }
+    return [format %.${decimals}f $value]
+}
+
+# Liberty function in words, as "!(A & B)"
+proc datasheet::function_text {function} {
+    set text [string map {" " ""} $function]
+    return [string map {& " & " | " | " ^ " ^ "} $text]
+}
+
+# Liberty access
+
+proc datasheet::required {body name where} {
+    foreach item $body {
+        if {[lindex $item 0] eq "attribute" && [lindex $item 1] eq $name} {
+            return [lindex $item 2]
+        }
+    }
+    error "$where has no $name"
+}
+
+proc datasheet::number {body name where} {
+    set value [datasheet::required $body $name $where]
+    if {![char::is_number $value]} {
+        error "$where: $name is \"$value\", not a number"
+    }
+    return $value
+}
+
+# Scale to pW of the library's leakage unit
+proc datasheet::leakage_scale {library where} {
+    set unit [datasheet::required $library leakage_power_unit $where]
+    switch -- $unit {
+        1nW {return 1000.0}
+        1pW {return 1.0}
+        default {error "$where: leakage_power_unit \"$unit\" is not 1nW or 1pW"}
+    }
+}
+
+proc datasheet::capacitance_scale {library where} {
+    foreach item $library {
+        if {[lindex $item 0] eq "complex" && [lindex $item 1] eq "capacitive_load_unit"} {
+            lassign [lindex $item 2] amount unit
+            if {[char::is_number $amount] && [string tolower $unit] eq "pf"} {
+                return [expr {$amount * 1000.0}]
+            }
+            error "$where: capacitive_load_unit ([join [lindex $item 2] {, }]) is not in pF"
+        }
+    }
+    error "$where has no capacitive_load_unit"
+}
+
+proc datasheet::time_scale {library where} {
+    set unit [datasheet::required $library time_unit $where]
+    if {$unit ne "1ns"} {
+        error "$where: time_unit \"$unit\" is not 1ns"
+    }
+    return 1000.0
+}
+
+# Table templates whose first index is the input transition and the second
+# the output load
+proc datasheet::templates {library where} {
+    set templates [dict create]
+    foreach {arguments body} [char::liberty_groups $library lu_table_template] {
+        set first [string trim [char::liberty_attribute $body variable_1] \"]
+        set second [string trim [char::liberty_attribute $body variable_2] \"]
+        dict set templates [lindex $arguments 0] \
+            [expr {$first eq "input_net_transition" && $second eq "total_output_net_capacitance"}]
+    }
+    return $templates
+}
+
+# One library: its units, thresholds and cells
+proc datasheet::library {path} {
+    set library [char::read_liberty $path]
+    set body [lindex $library 2]
+    set thresholds [dict create]
+    foreach name $datasheet::thresholds {
+        dict set thresholds $name [datasheet::number $body $name $path]
+    }
+    return [dict create path $path body $body \
+        leakage [datasheet::leakage_scale $body $path] \
+        capacitance [datasheet::capacitance_scale $body $path] \
+        time [datasheet::time_scale $body $path] \
+        templates [datasheet::templates $body $path] \
+        thresholds $thresholds]
+}
+
+# Figures of one cell in one library
+# Returns a dict: area, leakage (pW), states (when -> pW), pins (name ->
+# kind, capacitance in fF or ""), functions (output -> function) and
+# arcs ("INPUT OUTPUT" -> table -> ps).
+proc datasheet::cell_figures {library cell slew load} {
+    set path [dict get $library path]
+    set where "$path: $cell"
+    set body ""
+    foreach {arguments found} [char::liberty_groups [dict get $library body] cell] {
+        if {[lindex $arguments 0] eq $cell} {
+            set body $found
+        }
+    }
+    if {$body eq ""} {
+        error "$path has no cell $cell"
+    }
+
+    set scale [dict get $library leakage]
+    set figures [dict create \
+        area [datasheet::number $body area $where] \
+        leakage [expr {[datasheet::number $body cell_leakage_power $where] * $scale}] \
+        states {} pins {} functions {} arcs {}]
+
+    foreach {-> group} [char::liberty_groups $body leakage_power] {
+        set when [datasheet::required $group when "$where, a leakage_power group"]
+        set value [datasheet::number $group value "$where, leakage when $when"]
+        dict set figures states $when [expr {$value * $scale}]
+    }
+
+    foreach {arguments group} [char::liberty_groups $body pg_pin] {
+        set name [lindex $arguments 0]
+        dict set figures pins $name [list kind [datasheet::required $group pg_type "$where/$name"] \
+            capacitance ""]
+    }
+
+    foreach {arguments group} [char::liberty_groups $body pin] {
+        set name [lindex $arguments 0]
+        set direction [datasheet::required $group direction "$where/$name"]
+        set capacitance ""
+        if {$direction eq "input"} {
+            set capacitance [expr {[datasheet::number $group capacitance "$where/$name"]
+                * [dict get $library capacitance]}]
+        }
+        dict set figures pins $name [list kind $direction capacitance $capacitance]
+        if {$direction eq "output"} {
+            dict set figures functions $name [datasheet::required $group function "$where/$name"]
+        }
+
+        foreach {-> timing} [char::liberty_groups $group timing] {
+            set input [datasheet::required $timing related_pin "$where/$name, a timing group"]
+            set arc [list $input $name]
+            if {[dict exists $figures arcs $arc]} {
+                error "$where: more than one timing group from $input to $name"
+            }
+            dict set figures arcs $arc [datasheet::arc $library $timing "$where, $input to $name" \
+                $slew $load]
+        }
+    }
+
+    dict for {arc tables} [dict get $figures arcs] {
+        set input [lindex $arc 0]
+        if {![dict exists $figures pins $input]
+                || [dict get $figures pins $input kind] ne "input"} {
+            error "$where: arc from $input, which is no input pin"
+        }
+    }
+    return $figures
+}
+
+# The four tables of one arc at the point, in ps
+proc datasheet::arc {library timing where slew load} {
+    set values [dict create]
+    foreach table [dict keys $datasheet::tables] {
+        set found [char::liberty_groups $timing $table]
+        if {[llength $found] != 2} {
+            error "$where has no single $table table"
+        }
+        set template [lindex $found 0 0]
+        set templates [dict get $library templates]
+        if {![dict exists $templates $template]} {
+            error "$where: $table uses template \"$template\", which the library does not define"
+        }
+        if {![dict get $templates $template]} {
+            error "$where: $table template \"$template\" is not input transition by output load"
+        }
+        set parsed [char::liberty_table [lindex $found 1] "$where, $table"]
+        set value [char::interpolate $parsed $slew $load "$where, $table"]
+        dict set values $table [expr {$value * [dict get $library time]}]
+        dict set values ${table}_entry [expr {$slew in [dict get $parsed index_1]
+            && $load in [dict get $parsed index_2]}]
+    }
+    return $values
+}
+
+# LEF macro of a cell: size, site, class and pins with their layers
+proc datasheet::lef {path cell} {
+    set text [datasheet::read_text $path LEF]
+    set inside 0
+    set macro [dict create pins {}]
+    set pin ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {[^\s;]+} $line]
+        set first [lindex $words 0]
+        if {!$inside} {
+            if {$first eq "MACRO" && [lindex $words 1] eq $cell} {
+                set inside 1
+            }
+            continue
+        }
+        switch -- $first {
+            SIZE {
+                if {![regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$} $line -> width height]
+                        || ![char::is_number $width] || ![char::is_number $height]} {
+                    error "$path:$number: cannot read this SIZE line: [string trim $line]"
+                }
+                dict set macro width $width
+                dict set macro height $height
+            }
+            CLASS {
+                if {$pin eq ""} {
+                    dict set macro class [lrange $words 1 end]
+                }
+            }
+            SITE {
+                dict set macro site [lindex $words 1]
+            }
+            PIN {
+                set pin [lindex $words 1]
+                dict set macro pins $pin {}
+            }
+            LAYER {
+                if {$pin ne ""} {
+                    set layers [dict get $macro pins $pin]
+                    if {[lindex $words 1] ni $layers} {
+                        dict set macro pins $pin [linsert $layers end [lindex $words 1]]
+                    }
+                }
+            }
+            END {
+                if {[lindex $words 1] eq $cell} {
+                    break
+                }
+                if {$pin ne "" && [lindex $words 1] eq $pin} {
+                    set pin ""
+                }
+            }
+        }
+    }
+    if {!$inside} {
+        error "$path has no MACRO $cell"
+    }
+    foreach key {width class site} {
+        if {![dict exists $macro $key]} {
+            error "$path: MACRO $cell has no [expr {$key eq "width" ? "SIZE" : [string toupper $key]}]"
+        }
+    }
+    dict for {name layers} [dict get $macro pins] {
+        if {[llength $layers] == 0} {
+            error "$path: pin $name of $cell has no LAYER"
+        }
+    }
+    return $macro
+}
+
+# Devices of a CDL subcircuit, as a list of {name model w l}
+proc datasheet::cdl {path cell} {
+    set text [datasheet::read_text $path CDL]
+    regsub -all {\n\+} $text " " text
+    set devices {}
+    set inside 0
+    set ended 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] eq $cell} {
+                set inside 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$inside} {
+                set ended 1
+                break
+            }
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![string match x* $first]} {
+            error "$path:$number: cannot read this line: [string trim $line]"
+        }
+        set parameters [dict create]
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            } else {
+                set model $word
+            }
+        }
+        if {![regexp {^sky130_fd_pr__([a-z]fet_\w+)$} $model -> type]} {
+            error "$path:$number: [lindex $words 0] is no sky130_fd_pr MOSFET: $model"
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key] || ![char::is_number [dict get $parameters $key]]} {
+                error "$path:$number: [lindex $words 0] has no numeric $key"
+            }
+        }
+        lappend devices [list [lindex $words 0] $type [dict get $parameters w] [dict get $parameters l]]
+    }
+    if {!$inside} {
+        error "$path has no subcircuit $cell"
+    }
+    if {!$ended} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    return $devices
+}
+
+# Bench figures
+# The committed file holds one line per spec row and corner, read from
+# sign-off's spec/values.csv, with the row's cell, unit and limit taken from
+# the limits file. Values keep four significant digits.
+
+# Spec rows of the limits file, as name -> cell, unit and limit
+proc datasheet::spec_rows {limits} {
+    set text [datasheet::read_text $limits "limits file"]
+    set rows [dict create]
+    set row ""
+    set number 0
+    foreach line [concat [split $text \n] {{[end]}}] {
+        incr number
+        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+        if {[string index $line 0] eq "\["} {
+            if {$row ne ""} {
+                set rows [datasheet::add_spec_row $rows $row $limits]
+            }
+            set row [expr {$line eq {[[spec]]} ? [dict create line $number] : ""}]
+            continue
+        }
+        if {$row eq ""} {
+            continue
+        }
+        if {[regexp {^(name|cell|unit)\s*=\s*"([^"]*)"$} $line -> key value]} {
+            dict set row $key $value
+        } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
+            if {![char::is_number $value]} {
+                error "$limits:$number: $key is \"$value\", not a number"
+            }
+            dict set row $key $value
+        }
+    }
+    return $rows
+}
+
+proc datasheet::add_spec_row {rows row limits} {
+    foreach key {name cell unit} {
+        if {![dict exists $row $key]} {
+            error "$limits:[dict get $row line]: spec row has no $key"
+        }
+    }
+    set bounds {}
+    if {[dict exists $row min]} {
+        lappend bounds "min=[dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend bounds "max=[dict get $row max]"
+    }
+    if {[llength $bounds] == 0} {
+        error "$limits:[dict get $row line]: spec row [dict get $row name] has no min or max"
+    }
+    dict set rows [dict get $row name] [list cell [dict get $row cell] unit [dict get $row unit] \
+        limit [join $bounds ,]]
+    return $rows
+}
+
+# Figures of sign-off's values.csv, as a list of {row corner value unit}
+proc datasheet::spec_values {path} {
+    set text [datasheet::read_text $path "spec values"]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: first line is not row,where,value,unit,netlist"
+    }
+    set values {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path:$number: cannot read this line: $line"
+        }
+        lassign $fields row corner value unit netlist
+        if {![char::is_number $value]} {
+            error "$path:$number: $row has value \"$value\", not a number"
+        }
+        if {$netlist ne "layout"} {
+            error "$path:$number: $row is from the $netlist netlist, not the layout"
+        }
+        lappend values [list $row $corner $value $unit]
+    }
+    if {[llength $values] == 0} {
+        error "$path holds no figures"
+    }
+    return $values
+}
+
+# Lines of the bench figures file below its heading
+proc datasheet::bench_lines {values limits} {
+    set rows [datasheet::spec_rows $limits]
+    set lines {}
+    foreach figure [datasheet::spec_values $values] {
+        lassign $figure name corner value unit
+        if {![dict exists $rows $name]} {
+            error "$values: row $name is not in $limits"
+        }
+        set row [dict get $rows $name]
+        if {$unit ne [dict get $row unit]} {
+            error "$values: row $name is in $unit, but $limits gives [dict get $row unit]"
+        }
+        lappend lines [join [list $name [dict get $row cell] $corner \
+            [datasheet::significant $value 4] $unit [dict get $row limit]] " "]
+    }
+    return $lines
+}
+
+proc datasheet::bench_main {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: tclsh scripts/datasheet.tcl bench VALUES LIMITS COMMIT OUTPUT"
+    }
+    lassign $arguments values limits commit output
+    if {![regexp {^[0-9a-f]{7,40}$} $commit]} {
+        error "\"$commit\" is not a commit id"
+    }
+    set lines [datasheet::bench_lines $values $limits]
+    set heading [list \
+        "# Generated by $datasheet::generator bench from sign-off's spec/values.csv and the limits file; do not edit" \
+        "# run: signoff run signoff/scsparefab.toml at commit $commit" \
+        "row cell corner value unit limit"]
+    char::write_file $output [join [concat $heading $lines] \n]\n
+    puts "datasheet: [llength $lines] bench figures written to $output"
+}
+
+# The committed bench figures against the figures of a fresh run
+# Only the run line is left out, because it names the commit of the run.
+proc datasheet::check_bench_main {arguments} {
+    if {[llength $arguments] != 3} {
+        error "usage: tclsh scripts/datasheet.tcl check-bench COMMITTED VALUES LIMITS"
+    }
+    lassign $arguments committed values limits
+    datasheet::bench_figures $committed
+    set old [lrange [split [string trimright [char::read_file $committed] \n] \n] 3 end]
+    set new [datasheet::bench_lines $values $limits]
+    set differ 0
+    foreach line [lsort -unique [concat $old $new]] {
+        if {$line ni $new} {
+            puts "datasheet: error: $committed has \"$line\", which the run does not give"
+            incr differ
+        } elseif {$line ni $old} {
+            puts "datasheet: error: the run gives \"$line\", which $committed lacks"
+            incr differ
+        }
+    }
+    if {$differ == 0 && $old ne $new} {
+        puts "datasheet: error: $committed holds the run's figures in another order"
+        incr differ
+    }
+    puts "datasheet: [llength $old] bench figures committed, [llength $new] from $values,\
+        [expr {$differ == 0 ? "equal" : "$differ differ"}]"
+    return [expr {$differ == 0}]
+}
+
+# Bench lines of the committed file, as a list of dicts, and the run line
+proc datasheet::bench_figures {path} {
+    set text [datasheet::read_text $path "bench figures"]
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "# Generated by $datasheet::generator bench *" [lindex $lines 0]]} {
+        error "$path: first line does not name its generator"
+    }
+    if {![regexp {^# run: (.+)$} [lindex $lines 1] -> run]} {
+        error "$path: second line does not name the run"
+    }
+    if {[lindex $lines 2] ne "row cell corner value unit limit"} {
+        error "$path: third line is not the heading"
+    }
+    set figures {}
+    set number 3
+    foreach line [lrange $lines 3 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 6 || ![char::is_number [lindex $words 3]]} {
+            error "$path:$number: cannot read this line: $line"
+        }
+        lappend figures [dict create row [lindex $words 0] cell [lindex $words 1] \
+            corner [lindex $words 2] value [lindex $words 3] unit [lindex $words 4] \
+            limit [lindex $words 5]]
+    }
+    return [list $run $figures]
+}
+
+# Limit of a bench line in words, as "at least 11.8"
+proc datasheet::limit_words {limit} {
+    set words {}
+    foreach bound [split $limit ,] {
+        if {![regexp {^(min|max)=(\S+)$} $bound -> key value]} {
+            error "cannot read the limit $limit"
+        }
+        lappend words [expr {$key eq "min" ? "at least $value" : "at most $value"}]
+    }
+    return [join $words " and "]
+}
+
+# Page writing
+
+proc datasheet::table {headings rows {title ""}} {
+    set lines [list ".. list-table::[expr {$title eq "" ? "" : " $title"}]" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $headings] {
+        set first 1
+        foreach field $row {
+            set mark [expr {$first ? "*" : " "}]
+            lappend lines [string trimright "   $mark - $field"]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::literal {text} {
+    return "``$text``"
+}
+
+# Capacitance at each corner of one pin, or "" for a pin without one
+proc datasheet::pin_capacitance {figures corners pin} {
+    set values {}
+    foreach corner $corners {
+        if {![dict exists $figures $corner pins $pin]} {
+            return ""
+        }
+        set capacitance [dict get $figures $corner pins $pin capacitance]
+        if {$capacitance eq ""} {
+            return ""
+        }
+        lappend values [datasheet::fixed $capacitance 2]
+    }
+    return [join $values " / "]
+}
+
+# Opening words of a cell: its kind and the function of each output
+proc datasheet::opening {cell figures separator} {
+    lassign [dict get $datasheet::designs $cell] kind
+    set functions {}
+    dict for {output function} [dict get $figures functions] {
+        lappend functions "$output = [datasheet::function_text $function]"
+    }
+    if {[llength $functions] == 0} {
+        return $kind
+    }
+    return "$kind, [join $functions $separator]"
+}
+
+proc datasheet::page {cell inputs} {
+    set corners [dict get $inputs corners]
+    set ours [dict get $inputs ours]
+    set kit [dict get $inputs kit]
+    set kit_cell [dict get $inputs kit_cell]
+    set macro [dict get $inputs macro]
+    set kit_macro [dict get $inputs kit_macro]
+    set devices [dict get $inputs devices]
+    set typical [lindex $corners 0]
+    set pins [dict get $ours $typical pins]
+
+    # Pins agree between the corners and the LEF
+    foreach corner $corners {
+        if {[lsort [dict keys [dict get $ours $corner pins]]] ne [lsort [dict keys $pins]]} {
+            error "$cell: the Liberty of $corner has other pins than that of $typical"
+        }
+    }
+    if {[lsort [dict keys $pins]] ne [lsort [dict keys [dict get $macro pins]]]} {
+        error "$cell: Liberty pins {[lsort [dict keys $pins]]} differ from LEF pins\
+            {[lsort [dict keys [dict get $macro pins]]]}"
+    }
+
+    # Design
+    set about [lindex [dict get $datasheet::designs $cell] 1]
+    set lines [list \
+        ".. Generated by $datasheet::generator from lib/, lef/, cells/, doc/datasheets/bench_figures.txt and the kit's sky130_fd_sc_hd Liberty and LEF; do not edit." \
+        "" $cell [string repeat = [string length $cell]] "" \
+        "[datasheet::opening $cell [dict get $ours $typical] { and }]. $about The kit cell beside it is $kit_cell." ""]
+
+    # Pins
+    set rows {}
+    foreach pin [datasheet::pin_order $pins] {
+        set kind [dict get $datasheet::pin_kinds [dict get $pins $pin kind]]
+        if {$kit ne "" && $kind eq "input" && ![dict exists $kit $typical pins $pin]} {
+            error "$cell: $kit_cell has no pin $pin"
+        }
+        lappend rows [list $pin $kind [join [dict get $macro pins $pin] ", "] \
+            [datasheet::pin_capacitance $ours $corners $pin] \
+            [datasheet::pin_capacitance $kit $corners $pin]]
+    }
+    set corner_names [join $corners " / "]
+    lappend lines Pins ---- "" [datasheet::table \
+        [list pin direction layer "capacitance $corner_names (fF)" "kit, $corner_names (fF)"] $rows] ""
+
+    # Size
+    set sites [expr {[dict get $macro width] / $datasheet::site_width}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "$cell: width [dict get $macro width] um is not a whole number of sites"
+    }
+    set kit_sites [expr {round([dict get $kit_macro width] / $datasheet::site_width)}]
+    if {$kit eq ""} {
+        set kit_area [expr {[dict get $kit_macro width] * [dict get $kit_macro height]}]
+    } else {
+        set kit_area [dict get $kit $typical area]
+    }
+    set rows [list \
+        [list "width x height (um)" \
+            "[dict get $macro width] x [dict get $macro height]" \
+            "[dict get $kit_macro width] x [dict get $kit_macro height]"] \
+        [list sites [expr {round($sites)}] $kit_sites] \
+        [list "area (um2)" [datasheet::fixed [dict get $ours $typical area] 4] \
+            [datasheet::fixed $kit_area 4]] \
+        [list site [dict get $macro site] [dict get $kit_macro site]] \
+        [list "LEF class" [dict get $macro class] [dict get $kit_macro class]]]
+    lappend lines Size ---- "" [datasheet::table [list figure $cell $kit_cell] $rows] ""
+
+    # Timing
+    lappend lines Timing ------ ""
+    set arcs [dict keys [dict get $ours $typical arcs]]
+    if {[llength $arcs] == 0} {
+        lappend lines "The cell has no timing arcs." ""
+    } else {
+        if {$kit eq ""} {
+            error "$cell has timing arcs, but the kit's Liberty has no $kit_cell"
+        }
+        lappend lines [datasheet::timing_words $ours $corners] ""
+        foreach corner $corners {
+            set rows {}
+            foreach arc $arcs {
+                lassign $arc input output
+                foreach {who figures name} [list ours $ours $cell kit $kit $kit_cell] {
+                    if {![dict exists $figures $corner arcs $arc]} {
+                        error "$cell: $name has no arc from $input to $output at $corner"
+                    }
+                    set row [list [expr {$who eq "ours" ? "$input to $output" : ""}] $who]
+                    foreach table [dict keys $datasheet::tables] {
+                        lappend row [datasheet::fixed [dict get $figures $corner arcs $arc $table] 1]
+                    }
+                    lappend rows $row
+                }
+            }
+            set headings [lmap heading [dict values $datasheet::tables] {string cat $heading " (ps)"}]
+            lappend lines [datasheet::table [list arc cell {*}$headings] $rows $corner] ""
+        }
+    }
+
+    # Leakage
+    set rows {}
+    foreach state [dict keys [dict get $ours $typical states]] {
+        set row [list "when [datasheet::literal $state]"]
+        foreach corner $corners {
+            if {![dict exists $ours $corner states $state]} {
+                error "$cell: the Liberty of $corner has no leakage when $state"
+            }
+            lappend row [datasheet::significant [dict get $ours $corner states $state]]
+        }
+        lappend rows $row
+    }
+    set row [list "``cell_leakage_power``"]
+    foreach corner $corners {
+        lappend row [datasheet::significant [dict get $ours $corner leakage]]
+    }
+    lappend rows $row
+    set words "Our figures are those of our Liberty, whose leakage the characteriser takes from ngspice runs on the extracted netlist."
+    if {$kit eq ""} {
+        append words " The kit's Liberty has no $kit_cell."
+    } else {
+        set row [list "kit, ``cell_leakage_power``"]
+        foreach corner $corners {
+            lappend row [datasheet::significant [dict get $kit $corner leakage]]
+        }
+        lappend rows $row
+        append words " The kit's Liberty leakage at ss is about 1000 times what the kit's own SPICE models\
+            give (design review R16), so its ss figure cannot be set against ours."
+    }
+    lappend lines Leakage ------- "" $words "" \
+        [datasheet::table [list state {*}[lmap corner $corners {string cat $corner " (pW)"}]] $rows] ""
+
+    # Bench figures
+    set bench {}
+    foreach figure [dict get $inputs bench] {
+        if {[dict get $figure cell] eq $cell} {
+            lappend bench $figure
+        }
+    }
+    if {[llength $bench] > 0} {
+        lappend lines "Bench figures" "-------------" "" \
+            "These are sign-off's spec rows of the cell, from [dict get $inputs run]." "" \
+            [datasheet::bench_table $cell $bench $corners] ""
+    }
+
+    # Devices
+    lappend lines Devices ------- ""
+    if {[llength $devices] == 0} {
+        lappend lines "The cell holds no transistors."
+    } else {
+        set groups [dict create]
+        foreach device $devices {
+            lassign $device name type width length
+            dict lappend groups [list $type $width $length] $name
+        }
+        set rows {}
+        dict for {key names} $groups {
+            lassign $key type width length
+            lappend rows [list [datasheet::literal $type] $width $length [llength $names] [join $names ", "]]
+        }
+        set count [llength $devices]
+        lappend lines "The CDL holds $count transistor[expr {$count == 1 ? "" : "s"}]." "" \
+            [datasheet::table {device "W (um)" "L (um)" count instances} $rows]
+    }
+    return [join $lines \n]\n
+}
+
+# Signal pins first, in Liberty order, then the supplies
+proc datasheet::pin_order {pins} {
+    set order {}
+    foreach kinds {input output {primary_power primary_ground nwell pwell}} {
+        dict for {pin figures} $pins {
+            if {[dict get $figures kind] in $kinds} {
+                lappend order $pin
+            }
+        }
+    }
+    if {[llength $order] != [dict size $pins]} {
+        set unknown {}
+        dict for {pin figures} $pins {
+            if {$pin ni $order} {
+                lappend unknown "$pin ([dict get $figures kind])"
+            }
+        }
+        error "pins of unknown kind: [join $unknown {, }]"
+    }
+    return $order
+}
+
+# Words on the timing point, the thresholds and the edges
+proc datasheet::timing_words {ours corners} {
+    set entry 1
+    foreach corner $corners {
+        dict for {arc tables} [dict get $ours $corner arcs] {
+            foreach table [dict keys $datasheet::tables] {
+                set entry [expr {$entry && [dict get $tables ${table}_entry]}]
+            }
+        }
+    }
+    set thresholds [dict get $ours thresholds]
+    set words "Figures are read at an input transition of $datasheet::slew ns and a load of\
+        [datasheet::fixed [expr {$datasheet::load * 1000}] 0] fF."
+    if {$entry} {
+        append words " That point is an entry of our tables, and the kit's tables are interpolated bilinearly there."
+    } else {
+        append words " Our tables and the kit's are interpolated bilinearly there."
+    }
+    append words " Delay runs from [dict get $thresholds input_threshold_pct_rise] % of the input to\
+        [dict get $thresholds output_threshold_pct_rise] % of the output, transition is the output's\
+        [dict get $thresholds slew_lower_threshold_pct_rise] to [dict get $thresholds slew_upper_threshold_pct_rise] %\
+        time, and rise and fall name the output edge."
+    return $words
+}
+
+proc datasheet::bench_table {cell figures corners} {
+    set found [dict create]
+    set names {}
+    foreach figure $figures {
+        set name [dict get $figure row]
+        if {$name ni $names} {
+            lappend names $name
+        }
+        set key [list $name [dict get $figure corner]]
+        if {[dict exists $found $key]} {
+            error "$cell: bench row $name at [dict get $figure corner] is given twice"
+        }
+        dict set found $key $figure
+    }
+    set rows {}
+    foreach name $names {
+        set row {}
+        set first ""
+        foreach corner $corners {
+            if {![dict exists $found [list $name $corner]]} {
+                error "$cell: bench row $name has no figure at $corner"
+            }
+            set figure [dict get $found [list $name $corner]]
+            if {$first eq ""} {
+                set first $figure
+            }
+            lappend row [dict get $figure value]
+        }
+        set label "[datasheet::literal $name] ([dict get $first unit])"
+        lappend rows [list $label {*}$row [datasheet::limit_words [dict get $first limit]]]
+    }
+    return [datasheet::table [list row {*}$corners limit] $rows]
+}
+
+# Index of the pages
+proc datasheet::index {cells summaries} {
+    set rows {}
+    foreach cell $cells {
+        lassign [dict get $summaries $cell] opening width
+        lappend rows [list "`$cell <$cell.rst>`_" $opening $width]
+    }
+    return [join [list \
+        ".. Generated by $datasheet::generator; do not edit." \
+        "" Datasheets ========== "" \
+        "Each cell of the library has a page with its pins, size, timing, leakage and devices beside the matching sky130_fd_sc_hd cell. The pages are generated by ``make datasheets`` from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``bench_figures.txt``, which holds sign-off's spec figures of the cells." \
+        "" [datasheet::table {cell function "width (um)"} $rows]] \n]\n
+}
+
+proc datasheet::pages_main {arguments} {
+    set usage "usage: tclsh scripts/datasheet.tcl pages FOLDER \[--lib PATTERN\] \[--lef PATTERN\]\
+        \[--cdl PATTERN\] \[--kit-lib PATTERN\] \[--kit-lef PATH\] \[--bench PATH\] \[--limits PATH\] CELL ..."
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set kit_folder [file join $pdk sky130A libs.ref sky130_fd_sc_hd]
+    set options [dict create \
+        --lib lib/scsparefab__{corner}.lib \
+        --lef lef/{cell}.lef \
+        --cdl cells/{cell}/{cell}.cdl \
+        --kit-lib [file join $kit_folder lib sky130_fd_sc_hd__{corner}.lib] \
+        --kit-lef [file join $kit_folder lef sky130_fd_sc_hd.lef] \
+        --bench doc/datasheets/bench_figures.txt \
+        --limits signoff/scsparefab.limits.toml]
+    set positional {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        if {[dict exists $options $word]} {
+            if {$index + 1 >= [llength $arguments]} {
+                error "$word needs a value; $usage"
+            }
+            dict set options $word [lindex $arguments [incr index]]
+        } elseif {[string match --* $word]} {
+            error "unknown option $word; $usage"
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] < 2} {
+        error $usage
+    }
+    if {$pdk eq "" && ([string match /sky130A* [dict get $options --kit-lib]])} {
+        error "PDK_ROOT is not set"
+    }
+    set folder [lindex $positional 0]
+    set cells [lrange $positional 1 end]
+    if {[llength [lsort -unique $cells]] != [llength $cells]} {
+        error "a cell is listed twice"
+    }
+    foreach cell $cells {
+        foreach table {kit_cells designs} {
+            if {![dict exists [set datasheet::$table] $cell]} {
+                error "$cell has no entry in the $table table of $datasheet::generator"
+            }
+        }
+    }
+
+    set corners [dict keys [char::corners [dict get $options --limits]]]
+    if {[llength $corners] == 0} {
+        error "[dict get $options --limits] names no corner"
+    }
+    lassign [datasheet::bench_figures [dict get $options --bench]] run bench
+
+    # Both libraries at each corner
+    set ours [dict create]
+    set kit [dict create]
+    foreach corner $corners {
+        set path [string map [list {{corner}} $corner] [dict get $options --lib]]
+        set kit_path [string map [list {{corner}} $corner] [dict get $options --kit-lib]]
+        dict set ours $corner [datasheet::library $path]
+        dict set kit $corner [datasheet::library $kit_path]
+        foreach name $datasheet::thresholds {
+            set ours_value [dict get $ours $corner thresholds $name]
+            set kit_value [dict get $kit $corner thresholds $name]
+            if {$ours_value != $kit_value} {
+                error "$path has $name $ours_value, but $kit_path has $kit_value"
+            }
+        }
+    }
+
+    set summaries [dict create]
+    foreach cell $cells {
+        lassign [dict get $datasheet::kit_cells $cell] kit_cell kit_views
+        set inputs [dict create corners $corners kit_cell $kit_cell bench $bench run $run kit ""]
+        set sources [list ours $cell $ours]
+        if {$kit_views eq "liberty"} {
+            lappend sources kit $kit_cell $kit
+        }
+        foreach {who name libraries} $sources {
+            set figures [dict create thresholds [dict get $libraries [lindex $corners 0] thresholds]]
+            foreach corner $corners {
+                dict set figures $corner [datasheet::cell_figures [dict get $libraries $corner] $name \
+                    $datasheet::slew $datasheet::load]
+            }
+            dict set inputs $who $figures
+        }
+        dict set inputs macro [datasheet::lef [string map [list {{cell}} $cell] [dict get $options --lef]] $cell]
+        dict set inputs kit_macro [datasheet::lef [dict get $options --kit-lef] $kit_cell]
+        dict set inputs devices [datasheet::cdl [string map [list {{cell}} $cell] [dict get $options --cdl]] $cell]
+
+        set page [datasheet::page $cell $inputs]
+        char::write_file [file join $folder $cell.rst] $page
+        set opening [datasheet::opening $cell [dict get $inputs ours [lindex $corners 0]] ", "]
+        dict set summaries $cell [list $opening [dict get $inputs macro width]]
+        puts "datasheet: $cell written"
+    }
+    char::write_file [file join $folder index.rst] [datasheet::index $cells $summaries]
+    puts "datasheet: [llength $cells] of [llength $cells] pages written to $folder"
+}
+
+# Committed pages against rebuilt ones
+# Every .rst file on either side must be on the other and equal to it.
+proc datasheet::compare_main {arguments} {
+    if {[llength $arguments] != 2} {
+        error "usage: tclsh scripts/datasheet.tcl compare COMMITTED BUILT"
+    }
+    lassign $arguments committed built
+    foreach folder [list $committed $built] {
+        if {![file isdirectory $folder]} {
+            error "$folder is no folder"
+        }
+    }
+    set names [lsort -unique [lmap path [concat \
+        [glob -nocomplain -directory $committed *.rst] \
+        [glob -nocomplain -directory $built *.rst]] {file tail $path}]]
+    if {[llength $names] == 0} {
+        error "no pages in $committed or $built"
+    }
+    set differ 0
+    foreach name $names {
+        set old [file join $committed $name]
+        set new [file join $built $name]
+        if {![file exists $old]} {
+            puts "datasheet: error: $old is missing; the rebuilt page is $new"
+            incr differ
+        } elseif {![file exists $new]} {
+            puts "datasheet: error: $old was not rebuilt; its cell may be gone from the list"
+            incr differ
+        } elseif {[char::read_file $old] ne [char::read_file $new]} {
+            set line [datasheet::first_difference [char::read_file $old] [char::read_file $new]]
+            puts "datasheet: error: $old differs from $new from line $line"
+            incr differ
+        }
+    }
+    puts "datasheet: [expr {[llength $names] - $differ}] of [llength $names] pages equal the rebuilt ones"
+    return [expr {$differ == 0}]
+}
+
+proc datasheet::first_difference {old new} {
+    set number 0
+    foreach a [split $old \n] b [split $new \n] {
+        incr number
+        if {$a ne $b} {
+            return $number
+        }
+    }
+    return $number
+}
+
+proc datasheet::main {arguments} {
+    set rest [lrange $arguments 1 end]
+    switch -- [lindex $arguments 0] {
+        pages {datasheet::pages_main $rest}
+        bench {datasheet::bench_main $rest}
+        compare {
+            if {![datasheet::compare_main $rest]} {
+                exit 1
+            }
+        }
+        check-bench {
+            if {![datasheet::check_bench_main $rest]} {
+                exit 1
+            }
+        }
+        default {
+            error "usage: tclsh scripts/datasheet.tcl pages|bench|compare|check-bench ..."
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {datasheet::main $::argv} message]} {
+        puts "datasheet: error: $message"
+        exit 1
+    }
+}
