@@ -157,13 +157,17 @@ signoff: all
 # Datasheets
 # The pages are written from the committed Liberty, LEF and CDL, the kit's
 # views and doc/datasheets/bench_figures.txt, which holds the spec figures of
-# the last sign-off run. Both targets read that run's values, so they belong
-# after make signoff. The check rebuilds the pages, compares them with the
+# a sign-off run. The bench figures name the commit of that run, so the run's
+# inputs must be committed first. The check reads the last run's values and
+# belongs after make signoff. It rebuilds the pages, compares them with the
 # committed ones and compares the committed bench figures with the run's.
 SPEC_VALUES = build/signoff/scsparefab/spec/values.csv
 LIMITS = signoff/scsparefab.limits.toml
 
-datasheets:
+datasheets: signoff
+	@git diff --quiet HEAD -- benches cells signoff || { \
+	    echo "datasheets: benches/, cells/ or signoff/ differ from the last commit; commit them first"; \
+	    exit 1; }
 	@mkdir -p build/datasheets
 	tclsh scripts/datasheet.tcl bench $(SPEC_VALUES) $(LIMITS) $$(git rev-parse --short HEAD) \
 	    build/datasheets/bench_figures.txt
@@ -175,7 +179,7 @@ datasheets:
 datasheet-check:
 	@rm -rf build/datasheets/check
 	@status=0; \
-	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) > /dev/null || status=1; \
+	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) | tail -1 || status=1; \
 	tclsh scripts/datasheet.tcl compare doc/datasheets build/datasheets/check || status=1; \
 	tclsh scripts/datasheet.tcl check-bench doc/datasheets/bench_figures.txt $(SPEC_VALUES) $(LIMITS) || status=1; \
 	exit $$status

@@ -62,7 +62,7 @@ namespace eval datasheet {
         }
         scsparefab__decap_4 {
             "Supply decoupling capacitor"
-            "An nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um. Its Liberty leakage comes from the characteriser without the n-well junction, which the bench figures include."
+            "It is an nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um. Its Liberty leakage comes from the characteriser without the n-well junction, which the bench figures include."
         }
     }
 
@@ -193,6 +193,9 @@ proc datasheet::templates {library where} {
 
 # One library: its units, thresholds and cells
 proc datasheet::library {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read Liberty $path"
+    }
     set library [char::read_liberty $path]
     set body [lindex $library 2]
     set thresholds [dict create]
@@ -732,8 +735,8 @@ proc datasheet::page {cell inputs} {
     }
     set rows [list \
         [list "width x height (um)" \
-            "[dict get $macro width] x [dict get $macro height]" \
-            "[dict get $kit_macro width] x [dict get $kit_macro height]"] \
+            "[datasheet::fixed [dict get $macro width] 3] x [datasheet::fixed [dict get $macro height] 3]" \
+            "[datasheet::fixed [dict get $kit_macro width] 3] x [datasheet::fixed [dict get $kit_macro height] 3]"] \
         [list sites [expr {round($sites)}] $kit_sites] \
         [list "area (um2)" [datasheet::fixed [dict get $ours $typical area] 4] \
             [datasheet::fixed $kit_area 4]] \
@@ -936,14 +939,16 @@ proc datasheet::index {cells summaries} {
 proc datasheet::pages_main {arguments} {
     set usage "usage: tclsh scripts/datasheet.tcl pages FOLDER \[--lib PATTERN\] \[--lef PATTERN\]\
         \[--cdl PATTERN\] \[--kit-lib PATTERN\] \[--kit-lef PATH\] \[--bench PATH\] \[--limits PATH\] CELL ..."
-    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
-    set kit_folder [file join $pdk sky130A libs.ref sky130_fd_sc_hd]
+    set kit_folder ""
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set kit_folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
+    }
     set options [dict create \
         --lib lib/scsparefab__{corner}.lib \
         --lef lef/{cell}.lef \
         --cdl cells/{cell}/{cell}.cdl \
-        --kit-lib [file join $kit_folder lib sky130_fd_sc_hd__{corner}.lib] \
-        --kit-lef [file join $kit_folder lef sky130_fd_sc_hd.lef] \
+        --kit-lib [expr {$kit_folder eq "" ? "" : [file join $kit_folder lib sky130_fd_sc_hd__{corner}.lib]}] \
+        --kit-lef [expr {$kit_folder eq "" ? "" : [file join $kit_folder lef sky130_fd_sc_hd.lef]}] \
         --bench doc/datasheets/bench_figures.txt \
         --limits signoff/scsparefab.limits.toml]
     set positional {}
@@ -963,8 +968,10 @@ proc datasheet::pages_main {arguments} {
     if {[llength $positional] < 2} {
         error $usage
     }
-    if {$pdk eq "" && ([string match /sky130A* [dict get $options --kit-lib]])} {
-        error "PDK_ROOT is not set"
+    foreach option {--kit-lib --kit-lef} {
+        if {[dict get $options $option] eq ""} {
+            error "PDK_ROOT is not set and $option is not given"
+        }
     }
     set folder [lindex $positional 0]
     set cells [lrange $positional 1 end]
@@ -1025,7 +1032,7 @@ proc datasheet::pages_main {arguments} {
         set page [datasheet::page $cell $inputs]
         char::write_file [file join $folder $cell.rst] $page
         set opening [datasheet::opening $cell [dict get $inputs ours [lindex $corners 0]] ", "]
-        dict set summaries $cell [list $opening [dict get $inputs macro width]]
+        dict set summaries $cell [list $opening [datasheet::fixed [dict get $inputs macro width] 3]]
         puts "datasheet: $cell written"
     }
     char::write_file [file join $folder index.rst] [datasheet::index $cells $summaries]
@@ -1104,7 +1111,7 @@ proc datasheet::main {arguments} {
 
 if {[info script] eq $::argv0} {
     if {[catch {datasheet::main $::argv} message]} {
-        puts "datasheet: error: $message"
+        puts stderr "datasheet: error: $message"
         exit 1
     }
 }

@@ -2,7 +2,7 @@
 
 scsparefab is a SKY130 standard-cell library and the spare-logic and decap tile built from it. The cells sit on the 2.72 um rows of sky130_fd_sc_hd and abut its cells, so a designer can drop the tile array into spare area of a sky130A shuttle chip and later rewire its spare gates with a metal-only change. Every layout is a hand-placed Magic `.mag` file, and every schematic is a CDL written apart from the layout.
 
-The library guide is `doc/library.rst`, and the design review of the plan is kept in `doc/design_review.rst`.
+The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datasheets/`, and the design review of the plan is kept in `doc/design_review.rst`.
 
 ## Cells
 
@@ -27,6 +27,8 @@ The cells still to come are listed in `signoff/pending`.
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
     make test           # build, both yield checks, characterisation, the block, unit tests, then sign-off and the pending list
+    make datasheets     # after sign-off: one page per cell into doc/datasheets/
+    make datasheet-check  # after sign-off: committed pages and bench figures against rebuilt ones
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
 
