@@ -220,6 +220,9 @@ proc datasheet::cell_figures {library cell slew load} {
     set body ""
     foreach {arguments found} [char::liberty_groups [dict get $library body] cell] {
         if {[lindex $arguments 0] eq $cell} {
+            if {$body ne ""} {
+                error "$path holds cell $cell twice"
+            }
             set body $found
         }
     }
@@ -298,8 +301,8 @@ proc datasheet::arc {library timing where slew load} {
         set parsed [char::liberty_table [lindex $found 1] "$where, $table"]
         set value [char::interpolate $parsed $slew $load "$where, $table"]
         dict set values $table [expr {$value * [dict get $library time]}]
-        dict set values ${table}_entry [expr {$slew in [dict get $parsed index_1]
-            && $load in [dict get $parsed index_2]}]
+        dict set values ${table}_entry [expr {[lsearch -exact -real [dict get $parsed index_1] $slew] >= 0
+            && [lsearch -exact -real [dict get $parsed index_2] $load] >= 0}]
     }
     return $values
 }
@@ -379,13 +382,24 @@ proc datasheet::lef {path cell} {
 # Devices of a CDL subcircuit, as a list of {name model w l}
 proc datasheet::cdl {path cell} {
     set text [datasheet::read_text $path CDL]
-    regsub -all {\n\+} $text " " text
-    set devices {}
-    set inside 0
-    set ended 0
+
+    # Continuation lines joined, each line keeping its first line's number
+    set joined {}
     set number 0
     foreach line [split $text \n] {
         incr number
+        if {[string index $line 0] eq "+" && [llength $joined] > 0} {
+            lset joined end 1 "[lindex $joined end 1] [string range $line 1 end]"
+        } else {
+            lappend joined [list $number $line]
+        }
+    }
+
+    set devices {}
+    set inside 0
+    set ended 0
+    foreach item $joined {
+        lassign $item number line
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
             continue
