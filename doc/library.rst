@@ -636,7 +636,7 @@ Rails, n-well and bands only, with LEF class ``CORE SPACER``. They fill gaps of 
 Datasheets
 ----------
 
-Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` rewrites the pages and the bench figures after a sign-off run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off.
+Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` runs sign-off and then rewrites the pages and the bench figures. It refuses to run while ``benches/``, ``cells/`` or ``signoff/`` hold uncommitted changes, because the bench figures name the commit of the run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off.
 
 Routed block
 ------------

@@ -27,7 +27,7 @@ The cells still to come are listed in `signoff/pending`.
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
     make test           # build, both yield checks, characterisation, the block, unit tests, then sign-off and the pending list
-    make datasheets     # after sign-off: one page per cell into doc/datasheets/
+    make datasheets     # sign-off, then one page per cell into doc/datasheets/
     make datasheet-check  # after sign-off: committed pages and bench figures against rebuilt ones
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
