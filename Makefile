@@ -31,7 +31,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block views unit signoff test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block views unit signoff datasheets datasheet-check test clean
 
 all: layout char tile block
 
@@ -177,12 +177,42 @@ contact-check:
 signoff: all
 	signoff run signoff/scsparefab.toml
 
+# Datasheets
+# The pages are written from the committed Liberty, LEF and CDL, the kit's
+# views and doc/datasheets/bench_figures.txt, which holds the spec figures of
+# a sign-off run. The bench figures name the commit of that run, so the run's
+# inputs must be committed first. The check reads the last run's values and
+# belongs after make signoff. It rebuilds the pages, compares them with the
+# committed ones and compares the committed bench figures with the run's.
+SPEC_VALUES = build/signoff/scsparefab/spec/values.csv
+LIMITS = signoff/scsparefab.limits.toml
+
+datasheets: signoff
+	@git diff --quiet HEAD -- benches cells signoff || { \
+	    echo "datasheets: benches/, cells/ or signoff/ differ from the last commit; commit them first"; \
+	    exit 1; }
+	@mkdir -p build/datasheets
+	tclsh scripts/datasheet.tcl bench $(SPEC_VALUES) $(LIMITS) $$(git rev-parse --short HEAD) \
+	    build/datasheets/bench_figures.txt
+	tclsh scripts/datasheet.tcl pages build/datasheets --bench build/datasheets/bench_figures.txt $(CELLS)
+	mkdir -p doc/datasheets
+	rm -f doc/datasheets/*.rst
+	cp build/datasheets/*.rst build/datasheets/bench_figures.txt doc/datasheets/
+
+datasheet-check:
+	@rm -rf build/datasheets/check
+	@status=0; \
+	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) | tail -1 || status=1; \
+	tclsh scripts/datasheet.tcl compare doc/datasheets build/datasheets/check || status=1; \
+	tclsh scripts/datasheet.tcl check-bench doc/datasheets/bench_figures.txt $(SPEC_VALUES) $(LIMITS) || status=1; \
+	exit $$status
+
 # Every stage runs even after one fails, so the pending list and the
 # times are always printed. The unit summary is repeated last for CI.
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char tile block unit signoff; do \
+	for stage in build margin-check contact-check char tile block unit signoff datasheets; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -198,6 +228,8 @@ test:
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
+	    elif [ $$stage = datasheets ]; then \
+	        $(MAKE) --no-print-directory datasheet-check || failed="$$failed $$stage"; \
 	    else \
 	        $(MAKE) --no-print-directory signoff || failed="$$failed $$stage"; \
 	    fi; \
