@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check extract char lib verilog block views unit signoff test clean
+.PHONY: all layout margin-check contact-check extract char lib verilog block array views unit signoff test clean
 
-all: layout char block
+all: layout char block array
 
 layout: $(GDS) $(LEF)
 
@@ -132,6 +132,22 @@ $(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wild
 	if [ $$status -ne 0 ]; then echo "block_gds: Magic's log is build/magic/block_gds.log"; fi; \
 	exit $$status
 
+# Spare array
+# Magic places 16 tiles and the met2 straps and writes the .mag, GDS and LEF.
+TILE = tiles/scsparefab__tile
+ARRAY = build/array/scsparefab__array_4x4
+ARRAY_VIEWS = $(ARRAY).mag $(ARRAY).gds $(ARRAY).lef
+
+array: $(ARRAY_VIEWS)
+
+$(ARRAY_VIEWS) &: $(wildcard $(TILE).mag $(TILE).spares) $(wildcard $(MAGS)) scripts/array.tcl scripts/magic_common.tcl
+	@mkdir -p build/magic build/array
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/array.tcl $(CURDIR)/build/array $(CURDIR)/$(TILE).mag \
+	    $(abspath $(MAGS)) < /dev/null > array.log 2>&1; \
+	status=$$?; grep '^array:' array.log; \
+	if [ $$status -ne 0 ]; then echo "array: Magic's log is build/magic/array.log"; fi; \
+	exit $$status
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -159,7 +175,7 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char block unit signoff; do \
+	for stage in build margin-check contact-check char block array unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -171,6 +187,8 @@ test:
 	        $(MAKE) --no-print-directory contact-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = block ]; then \
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
+	    elif [ $$stage = array ]; then \
+	        $(MAKE) --no-print-directory array || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    else \

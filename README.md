@@ -21,12 +21,13 @@ The cells still to come are listed in `signoff/pending`.
 
 ## Building and testing
 
-    make                # GDS, LEF, extracted netlists, Liberty, Verilog and the routed block into build/
+    make                # GDS, LEF, extracted netlists, Liberty, Verilog, the routed block and the array into build/
     make -j8 char       # characterisation alone, one ngspice process per cell and corner
     make block          # the routed block: Yosys, OpenROAD and Magic into build/block/
+    make array          # the 4 x 4 spare array's .mag, GDS and LEF into build/array/
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
-    make test           # build, both yield checks, characterisation, the block, unit tests, then sign-off and the pending list
+    make test           # build, both yield checks, characterisation, the block, the array, unit tests, then sign-off and the pending list
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
 
