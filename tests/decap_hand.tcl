@@ -244,7 +244,12 @@ proc leakage {mag card temperature} {
     set height [expr {($y2 - $y1) * $unit}]
     set area [expr {$width * $height}]
     set perimeter [expr {2 * ($width + $height)}]
+    return [list [junction_current $card $temperature $area $perimeter] \
+        [format "n-well %.4f um2, %.3f um at %s C" $area $perimeter $temperature]]
+}
 
+# js A + jsw P of the n-well diode card in fA, area in um2 and perimeter in um
+proc junction_current {card temperature area perimeter} {
     set ::parameters [dict create]
     set model [dict create]
     foreach line [spice_lines [read_file $card "diode card"]] {
@@ -273,8 +278,12 @@ proc leakage {mag card temperature} {
     set arrhenius [expr {$eg / $boltzmann * (1.0 / $t0 - 1.0 / $t)}]
     set bulk [expr {$js * $area * pow($t / $t0, $xti / $n) * exp($arrhenius / $n)}]
     set side [expr {$jsw * $perimeter * pow($t / $t0, $xti) * exp($arrhenius)}]
-    return [list [expr {($bulk + $side) * 1e15}] \
-        [format "n-well %.4f um2, %.3f um at %s C" $area $perimeter $temperature]]
+    return [expr {($bulk + $side) * 1e15}]
+}
+
+# The procedures above serve tests/array_hand.tcl too, which sources this file
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
 }
 
 lassign $argv kind

@@ -1,0 +1,4 @@
+* No tile, for tests/array.test
+.SUBCKT scsparefab__array_4x4 VGND VPWR
+Xr0c0 VGND VPWR scsparefab__decap_4
+.ENDS
