@@ -21,7 +21,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - One tie cell per tile cannot reach every spare input on li1, because each gate's output strip blocks li1.
      - A tiehilo_1 between the gates it ties, with each input pad on the side facing its tie.
-     - Not built. ``plan:tile:tile``, ``plan:tile:array``.
+     - ``signoff run`` lvs on scsparefab__array_4x4 (every spare input on a HI in its tile) and its row array_tied_levels (no spare output off its level). The tile itself stands as ``plan:tile:tile``.
    * - R3
      - medium
      - Netgen merges parallel devices but not series ones, so a nand2 drawn as two unit A-B stacks does not match a CDL with one double-width stack.
@@ -61,7 +61,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Tying every spare input low is not the low-leakage state of inv_2 at ss, because its nfet is standard threshold and its pfet is hvt.
      - Each input is tied by the gate's measured leakage at the slow corner.
-     - Not built. ``plan:tile:array``.
+     - The array bench's row array_leakage. ``tests/array.test`` matches its ss figure with 16 times the least leakage state of each spare gate in our ss Liberty plus the n-well junction.
    * - R11
      - medium
      - Flip-flop constraints on 7 x 7 tables take past the CI budget.

@@ -633,6 +633,37 @@ fill_1, fill_2
 
 Rails, n-well and bands only, with LEF class ``CORE SPACER``. They fill gaps of one to three sites, where a decap cell alone would leave n-wells closer than the 1.27 um nwell spacing.
 
+Spare tile and array
+--------------------
+
+The spare tile (``tiles/scsparefab__tile.mag``) is one row of our cells holding one spare each of inv_2, nand2_1 and aoi21_1, with every spare input tied high on li1. ``make array`` runs ``scripts/array.tcl`` in Magic, which places 16 tiles in 4 rows of 4 and writes ``build/array/scsparefab__array_4x4`` as ``.mag``, GDS and LEF. Rows 1 and 3 are flipped about x, so that each pair of rows shares a rail. Every tile column has one VPWR and one VGND strap on met2, 0.70 um wide, over the tile's decap_4, with two via1 on every rail of its net. The spare gates' part of each tile stays free of met2 for the pins of an ECO. The array is a block (LEF class ``BLOCK``) whose only ports are VPWR and VGND, labelled on the straps. Its schematic, ``tiles/scsparefab__array_4x4.cdl``, is written by hand and instantiates the tile as ``Xr0c0`` to ``Xr3c3``.
+
+Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign-off names such nets only from labels in the top cell. The script therefore puts a label with the schematic name (for example ``Xr0c0_inv_y``) on li1 over each spare output. The array bench (``benches/array.sp``) probes the 48 outputs through these labels and counts those more than 10 % of vdd away from VGND, which is where an output whose inputs are all high must sit. It also measures the small-signal capacitance between the supplies at vdd and the DC supply current at vdd. The current includes the n-well to substrate diode of the two n-wells (418.73 um\ :sup:`2` and 307.24 um of perimeter in all, each shared by a pair of rows), added as in the decap4 bench. The n-well's own capacitance is not in the capacitance figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - tile size
+     - 18.40 x 2.72 um (40 sites)
+   * - array size
+     - 73.60 x 10.88 um between the outer rail centres, 73.60 x 11.36 um in the LEF with the outer half rails
+   * - spare gates
+     - 48, which are 16 each of inv_2, nand2_1 and aoi21_1
+   * - spare outputs off their tied level, tt / ss
+     - 0 / 0
+   * - decoupling capacitance tt / ss (fF), limit 189
+     - 578.4 / 575.4
+   * - leakage tt / ss (pA), limit 200
+     - 144.2 / 130.6
+
+The figures come from ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,spec`` at commit 751673c (rows array_tied_levels, array_capacitance and array_leakage), which also passed drc, lvs (624 devices) and lef on the array. ``tests/array.test`` compares them with hand values. The capacitance at tt is 0.94 of 16 times the decap4 bench's 13.44 fF plus the Liberty capacitance of the six tied inputs of each tile (25.12 fF). By that estimate the tied gates give most of what the decaps do not. The leakage at ss is 1.00 of 16 times the least leakage state of each spare gate in our ss Liberty over vdd (98.7 pA) plus the n-well junction at 100 C (31.5 pA). At tt the inputs tied high are not the least leakage state, because every spare gate leaks least there with its inputs low (5.7 pA for the array in our tt Liberty), so the array leaks more at tt than at ss.
+
+From left to right the tile holds tiehilo_1 (mirrored), inv_2, tiehilo_1 (mirrored), nand2_1, tap_1, tiehilo_1 (mirrored), fill_1, aoi21_1, tiehilo_1 and decap_4. A tie opens HI to one side only, to its left as drawn and to its right when mirrored, and li1 cannot cross a gate's output strip, so each tie sits right beside the inputs it feeds. aoi21_1 opens A1 and A2 to its left and B1 to its right, so it takes a tie on each side, and the tile has four ties. The tap sits near the middle, so every cell of the tile is well within reach of it.
+
+.. The table of the tie level chosen for each spare input, by leakage, goes here.
+
 Routed block
 ------------
 
