@@ -2,12 +2,11 @@ scsparefab__array_4x4 tied levels, supply capacitance and leakage
 
 * The 48 spare outputs are probed by their schematic names. Every spare
 * input is tied high, so every output must sit within 10 % of vdd of VGND.
-* The DC current is that of the extracted array (channel, junction and
-* gate leakage of the devices as the models have them, and the models have
-* no gate tunnelling) plus the n-well to substrate diode added below. The
-* array has two n-wells, each shared by a pair of rows (73.98 x 2.83 um,
-* perimeter 153.62 um). The diode has its own source, so c_ff is the array
-* as extracted, without the n-well's own capacitance.
+* The DC current is the extracted array's channel and junction leakage
+* (the models have no gate tunnelling) plus the n-well to substrate diode
+* added below. The array has two n-wells, each shared by a pair of rows
+* (73.98 x 2.83 um, perimeter 153.62 um). The diode has its own source, so
+* c_ff is the array as extracted, without the n-well's own capacitance.
 
 * cj and cjsw scaling of the n-well card; c_ff does not see it
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1

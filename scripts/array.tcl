@@ -19,12 +19,12 @@ set rail 48
 # Each strap is 0.70 um wide and holds two via1 squares per rail of its net,
 # 0.02 um inside the strap and 0.14 um apart.
 set straps {VPWR {3332 3472} VGND {3520 3660}}
-
-# Port order of the schematic
-set ports {VGND 1 VPWR 2}
 set via 52
 set via_inset 4
 set via_gap 28
+
+# Port numbers in the schematic's order
+set ports {VGND 1 VPWR 2}
 
 # Rails of each net, as y of their centres, row 0 unflipped
 proc rail_centres {net} {
@@ -128,8 +128,9 @@ set status [catch {
 
     # Output label of each spare gate, in the tile
     # Every spare output gets a label in the top cell with its schematic
-    # name (Xr0c0_inv_y for Xr0c0/inv_y), because the 16 tiles are alike and sign-off can
-    # only name their inner nets from labels.
+    # name (Xr0c0_inv_y for Xr0c0/inv_y). The 16 tiles are alike, so LVS
+    # cannot tell their inner nets apart, and sign-off then names a net only
+    # from a label. The array bench probes the outputs by these names.
     set spares_path [file rootname $tile_mag].spares
     if {![file isfile $spares_path]} {
         error "$tile: [repository_path $spares_path] is missing"
@@ -248,6 +249,7 @@ set status [catch {
     set lef [file join $outdir $array.lef]
     set raw [file normalize $array.raw.lef]
     file delete $mag $gds $lef $raw
+
     # No hierarchical fix-up shapes, as in the routed block's GDS
     cif *hier write disable
     cif *array write disable
