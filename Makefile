@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block views unit signoff datasheets datasheet-check test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block array views unit signoff datasheets datasheet-check test clean
 
-all: layout char tile block
+all: layout char tile block array
 
 layout: $(GDS) $(LEF)
 
@@ -155,6 +155,21 @@ $(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wild
 	if [ $$status -ne 0 ]; then echo "block_gds: Magic's log is build/magic/block_gds.log"; fi; \
 	exit $$status
 
+# Spare array
+# Magic places 16 tiles and the met2 straps and writes the .mag, GDS and LEF.
+ARRAY = build/array/scsparefab__array_4x4
+ARRAY_VIEWS = $(ARRAY).mag $(ARRAY).gds $(ARRAY).lef
+
+array: $(ARRAY_VIEWS)
+
+$(ARRAY_VIEWS) &: $(wildcard tiles/$(TILE).mag tiles/$(TILE).spares) $(wildcard $(MAGS)) scripts/array.tcl scripts/magic_common.tcl
+	@mkdir -p build/magic build/array
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/array.tcl $(CURDIR)/build/array $(CURDIR)/tiles/$(TILE).mag \
+	    $(abspath $(MAGS)) < /dev/null > array.log 2>&1; \
+	status=$$?; grep '^array:' array.log; \
+	if [ $$status -ne 0 ]; then echo "array: Magic's log is build/magic/array.log"; fi; \
+	exit $$status
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -212,7 +227,7 @@ datasheet-check:
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char tile block unit signoff datasheets; do \
+	for stage in build margin-check contact-check char tile block array unit signoff datasheets; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -226,6 +241,8 @@ test:
 	        $(MAKE) --no-print-directory tile || failed="$$failed $$stage"; \
 	    elif [ $$stage = block ]; then \
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
+	    elif [ $$stage = array ]; then \
+	        $(MAKE) --no-print-directory array || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    elif [ $$stage = datasheets ]; then \
