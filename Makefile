@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check extract char lib verilog block views unit signoff test clean
+.PHONY: all layout margin-check contact-check extract char lib verilog block eco views unit signoff test clean
 
-all: layout char block
+all: layout char block eco
 
 layout: $(GDS) $(LEF)
 
@@ -132,6 +132,32 @@ $(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wild
 	if [ $$status -ne 0 ]; then echo "block_gds: Magic's log is build/magic/block_gds.log"; fi; \
 	exit $$status
 
+# Metal-only ECO
+# One spare gate of one tile is freed in a copy of the array, and every
+# layer below li1 of the copy is compared with the array's.
+ARRAY = scsparefab__array_4x4
+ARRAY_MAG = build/array/$(ARRAY).mag
+ARRAY_GDS = build/array/$(ARRAY).gds
+ARRAY_CDL = tiles/$(ARRAY).cdl
+TILE_VIEWS = $(addprefix tiles/scsparefab__tile.,mag cdl spares)
+ECO_ROW = 1
+ECO_COLUMN = 2
+ECO_GATE = nand2_1
+ECO = build/eco/$(ARRAY)_eco_r$(ECO_ROW)c$(ECO_COLUMN)
+ECO_VIEWS = $(addprefix $(ECO).,mag gds lef cdl v)
+
+eco: $(ECO_VIEWS)
+	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO).gds
+
+$(ECO_VIEWS) &: $(ARRAY_MAG) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl scripts/magic_common.tcl \
+	    $(wildcard $(MAGS)) $(wildcard $(CDLS)) $(wildcard verilog/*.v)
+	@mkdir -p build/magic build/eco
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/eco.tcl $(CURDIR)/build/eco $(CURDIR)/$(ARRAY_MAG) \
+	    $(CURDIR)/$(ARRAY_CDL) $(ECO_ROW) $(ECO_COLUMN) $(ECO_GATE) < /dev/null > eco.log 2>&1; \
+	status=$$?; grep '^eco:' eco.log; \
+	if [ $$status -ne 0 ]; then echo "eco: Magic's log is build/magic/eco.log"; fi; \
+	exit $$status
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -159,7 +185,7 @@ signoff: all
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char block unit signoff; do \
+	for stage in build margin-check contact-check char block eco unit signoff; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -171,6 +197,8 @@ test:
 	        $(MAKE) --no-print-directory contact-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = block ]; then \
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
+	    elif [ $$stage = eco ]; then \
+	        $(MAKE) --no-print-directory eco || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    else \
