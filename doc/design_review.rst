@@ -81,7 +81,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - A li1 cut inside the tile cell frees that gate in all 16 placed copies, and the array has no signal port, so no metal-only change can free one spare gate.
      - An ECO step copies the chosen tile under a new name, cuts its ties and exposes the freed pins in layout, LEF and CDL, and one such ECO is run through DRC and LVS.
-     - Not built. ``plan:tile:eco``.
+     - ``make eco`` frees the nand2_1 of the tile at row 1 column 2, and sign-off runs drc, lvs, lef and logic on ``scsparefab__array_4x4_eco_r1c2``. ``tests/eco.test`` checks the written CDL and the metal-only comparison, which fails on a moved poly rectangle.
    * - S3
      - medium
      - Gate contacts end at y = 1.245 um and the PSDM band starts at 1.355 um, 0.110 um apart. That is licon.9 exactly, against 0.130 um at rule plus margin, while Magic checks only the contact to p-diffusion (0.235 um) and passes it.
@@ -96,7 +96,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - The ECO array has signal ports, so sign-off's logic check needs its Verilog model.
      - The ECO script also writes the changed array's Verilog.
-     - Not built. ``plan:tile:eco``.
+     - Sign-off's logic check simulates the freed nand2_1 through the extracted array at tt and ss.
    * - R15
      - medium
      - With the PSDM band at the kit's 1.355 um, every gate contact was 0.110 um from PSDM (case S3), and the stack line "0.235 + 0.02" had put one margin on two rules.

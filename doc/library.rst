@@ -719,3 +719,60 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
      - 43 %
 
 ``signoff run signoff/scsparefab.toml`` at commit 4841c31 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1803 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit df8267a), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+
+Metal-only ECO
+--------------
+
+Every spare input in the tile is tied to a tiehilo_1 HI on the tile's own li1, so cutting a tie inside the tile cell would free that gate in all 16 tiles of the array. An ECO therefore never edits the tile. ``scripts/eco.tcl`` copies the tile under a new name, erases in the copy the li1 tie boxes that ``tiles/scsparefab__tile.spares`` lists for the chosen gate (and the tie net's label on them), and puts the copy in place of that one tile in a copy of the array, with the same placement and flip. It then brings each freed input and the gate's output up to a met2 pin. A designer frees one gate with, for example::
+
+    make eco ECO_ROW=3 ECO_COLUMN=0 ECO_GATE=aoi21_1
+
+Rows are counted from the bottom and columns from the left, both from 0. The gate is one of ``inv_2``, ``nand2_1`` and ``aoi21_1``, and the script refuses any other name and any position outside the 4 x 4 array. Each pin is a stack on the gate's own pad or strip: an mcon, a 0.34 x 0.28 um met1 pad, a via1 and a met2 pad of the same size, labelled as a port in the copy and again in the top cell. The pad is sized for met1.4, met1.5, via.4a, via.5a, met2.4 and met2.5 plus 0.01 um, and each mcon keeps at least 0.19 um from li1 of other nets. Where a pad has room, the mcon sits clear of its licons. inv_2's A pad and aoi21_1's A1 and B1 pads are filled by their two licons, so there the mcon sits between them. Pins take the gate's own names (A, B and Y for nand2_1).
+
+The script writes the following files into the output folder (``build/eco/`` for ``make eco``), named after the position, such as ``scsparefab__array_4x4_eco_r1c2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``scsparefab__tile_eco_r1c2.mag``
+     - the tile copy with its ties cut and the pin stacks
+   * - ``.mag``, ``.gds``
+     - the array copy
+   * - ``.lef``
+     - CLASS BLOCK, with the freed pins and VPWR and VGND on met2
+   * - ``.cdl``
+     - the tile, the tile copy with the gate's pins as ports, and the array copy, written from ``tiles/scsparefab__tile.cdl`` and the array's CDL by text, never from the layout
+   * - ``.v``
+     - a module with the array copy's ports and the gate's ``assign`` line taken from the gate's own Verilog model, with no delays
+
+Only li1, mcon, met1, via1 and met2 change. ``scripts/metal_only.py`` flattens the original array's GDS and the ECO's, and compares every layer that is not li1, a metal or a via between them (diffusion, tap, poly, licon, the wells, the implants, HVTP, NPC, areaid, the pin and label layers of the wells and the boundary), each as a merged region with its texts. Layer names come from the kit's KLayout layer properties. Any difference fails with the layer and the place in um. A missing or unreadable GDS is an error, and so is a file that lacks any of the layers that every array of our cells holds (diffusion, tap, poly, licon, n-well, NSDM, PSDM, HVTP, NPC and areaid.standardc). ``make eco`` runs it after the build.
+
+CI builds one ECO, the nand2_1 of the tile at row 1 column 2, which is in a flipped row. ``make test`` runs it as stage ``eco``, and sign-off runs drc, lvs, lef and logic on it as one more cell. Its logic check simulates the freed nand2_1 through the extracted array at both corners. Its pins are these, in the array's own coordinates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+     - rectangle (um)
+   * - A
+     - input
+     - met2
+     - 43.150 3.515 43.490 3.795
+   * - B
+     - input
+     - met2
+     - 42.750 4.140 43.090 4.420
+   * - Y
+     - output
+     - met2
+     - 43.600 4.140 43.940 4.420
+   * - VPWR, VGND
+     - supply
+     - met2
+     - the array's straps
+
+The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco``. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.
