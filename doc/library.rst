@@ -775,4 +775,4 @@ CI builds one ECO, the nand2_1 of the tile at row 1 column 2, which is in a flip
      - met2
      - the array's straps
 
-The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco``. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.
+The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco`` at commit d73d513. ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,logic`` at commit 6ad8723 passed all four checks on this ECO: no DRC violation, 624 devices and 5 ports matched in LVS, its LEF true to the layout, and Y agreeing with the Verilog in all 48 steps at tt and at ss. The whole sign-off run was not made on it. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.

@@ -138,7 +138,10 @@ set status [catch {
         error "gate $gate has no pin sites in [repository_path $script]"
     }
     foreach {name value limit} [list row $row $rows column $column $columns] {
-        if {![string is integer -strict $value] || $value < 0 || $value >= $limit} {
+        if {![string is integer -strict $value]} {
+            error "$name \"$value\" is not a whole number"
+        }
+        if {$value < 0 || $value >= $limit} {
             error "$name $value is outside the $rows x $columns array (0 to [expr {$limit - 1}])"
         }
     }

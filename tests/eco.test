@@ -55,9 +55,20 @@ test eco-1.3 {column -1 is outside the array} -body {
 test eco-1.4 {a row that is no number is refused} -body {
     lassign [eco $refused x 2 nand2_1] code output
     list $code [lines_with "eco: error" $output]
-} -result {1 {{eco: error: row x is outside the 4 x 4 array (0 to 3)}}}
+} -result {1 {{eco: error: row "x" is not a whole number}}}
 
-test eco-1.5 {nothing is written when the arguments are refused} -body {
+test eco-1.5 {a missing array layout is an error} -body {
+    set saved $::array
+    set ::array build/tests/eco_refused/absent
+    try {
+        lassign [eco $refused 1 2 nand2_1] code output
+    } finally {
+        set ::array $saved
+    }
+    list $code [lines_with "eco: error" $output]
+} -result {1 {{eco: error: build/tests/eco_refused/absent.mag is missing}}}
+
+test eco-1.6 {nothing is written when the arguments are refused} -body {
     glob -nocomplain -directory $refused *.mag *.gds *.cdl *.lef *.v
 } -result {}
 
@@ -65,11 +76,11 @@ test eco-1.5 {nothing is written when the arguments are refused} -body {
 set corner [scratch eco_corner]
 lassign [eco $corner 3 3 aoi21_1] corner_code corner_output
 
-test eco-1.6 {row 3 column 3 passes argument checking and is built} -body {
+test eco-1.7 {row 3 column 3 passes argument checking and is built} -body {
     list $corner_code [lines_with "eco: " $corner_output]
 } -result {0 {{eco: scsparefab__array_4x4_eco_r3c3: aoi21_1 of r3c3 freed as A1, A2, B1, Y, wrote 6 files in build/tests/eco_corner} {eco: 6 of 6 files written}}}
 
-test eco-1.7 {the row 3 column 3 ECO changes no layer below li1} -body {
+test eco-1.8 {the row 3 column 3 ECO changes no layer below li1} -body {
     lassign [run [python] scripts/metal_only.py $array.gds $corner/scsparefab__array_4x4_eco_r3c3.gds] code output
     list $code [lines_with metal_only: $output]
 } -result {0 {{metal_only: 15 layers below li1 compared, 0 differ}}}
