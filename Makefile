@@ -31,9 +31,9 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block array views unit signoff datasheets datasheet-check test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco views unit signoff datasheets datasheet-check test clean
 
-all: layout char tile block array
+all: layout char tile block array eco
 
 layout: $(GDS) $(LEF)
 
@@ -170,6 +170,31 @@ $(ARRAY_VIEWS) &: $(wildcard tiles/$(TILE).mag tiles/$(TILE).spares) $(wildcard 
 	if [ $$status -ne 0 ]; then echo "array: Magic's log is build/magic/array.log"; fi; \
 	exit $$status
 
+# Metal-only ECO
+# One spare gate of one tile is freed in a copy of the array, and every
+# layer below li1 of the copy is compared with the array's.
+ARRAY_MAG = $(ARRAY).mag
+ARRAY_GDS = $(ARRAY).gds
+ARRAY_CDL = tiles/scsparefab__array_4x4.cdl
+TILE_VIEWS = $(addprefix tiles/scsparefab__tile.,mag cdl spares)
+ECO_ROW = 1
+ECO_COLUMN = 2
+ECO_GATE = nand2_1
+ECO = build/eco/scsparefab__array_4x4_eco_r$(ECO_ROW)c$(ECO_COLUMN)
+ECO_VIEWS = $(addprefix $(ECO).,mag gds lef cdl v)
+
+eco: $(ECO_VIEWS)
+	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO).gds
+
+$(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl scripts/magic_common.tcl \
+	    $(wildcard $(MAGS)) $(wildcard $(CDLS)) $(wildcard verilog/*.v)
+	@mkdir -p build/magic build/eco
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/eco.tcl $(CURDIR)/build/eco $(CURDIR)/$(ARRAY_MAG) \
+	    $(CURDIR)/$(ARRAY_CDL) $(ECO_ROW) $(ECO_COLUMN) $(ECO_GATE) < /dev/null > eco.log 2>&1; \
+	status=$$?; grep '^eco:' eco.log; \
+	if [ $$status -ne 0 ]; then echo "eco: Magic's log is build/magic/eco.log"; fi; \
+	exit $$status
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -227,7 +252,7 @@ datasheet-check:
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char tile block array unit signoff datasheets; do \
+	for stage in build margin-check contact-check char tile block array eco unit signoff datasheets; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -243,6 +268,8 @@ test:
 	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
 	    elif [ $$stage = array ]; then \
 	        $(MAKE) --no-print-directory array || failed="$$failed $$stage"; \
+	    elif [ $$stage = eco ]; then \
+	        $(MAKE) --no-print-directory eco || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    elif [ $$stage = datasheets ]; then \
