@@ -279,6 +279,18 @@ set status [catch {
         error "Magic wrote no layout to [repository_path $mag]"
     }
 
+    # Magic writes the tile's folder relative to the repository on each use
+    # line, where a reader looks for it beside the array, so the folder is
+    # dropped and readers find the tile on their search path
+    set lines [mag_lines $mag]
+    set uses [lsearch -all -regexp $lines "^use $tile "]
+    foreach index $uses {
+        lset lines $index [lrange [lindex $lines $index] 0 2]
+    }
+    set channel [open $mag w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+
     # Magic drops a label that it dislikes with only a message
     set labels [llength [lsearch -all [mag_lines $mag] "flabel locali *"]]
     set wanted [expr {[llength $placed] * [llength $outputs] / 2}]

@@ -89,11 +89,13 @@ proc load_cell {mag} {
         error "$cell: $shown is truncated (no \"<< end >>\" line)"
     }
 
-    # Subcells are read only when the tree is expanded, so expand it here
+    # Subcells are read only when the tree is expanded, so expand it here and
+    # fold it again, as selections and queries differ on an expanded tree
     set said [split [capture_output {
         load [file rootname [file normalize $mag]]
         select top cell
         expand
+        unexpand
         select clear
     }] \n]
     set fault [lsearch -glob $said "*contained format error*"]
