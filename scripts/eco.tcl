@@ -291,6 +291,28 @@ set status [catch {
         error "$array: the tile copy landed as $now, not where $use was"
     }
 
+    # The array names each spare output by a label in the top cell, and the
+    # freed output's label would take the name of the new pin, so it goes
+    set spare_label X${use}_$output_net
+    set channel [open $array_mag r]
+    set found [regexp -all -inline -line \
+        "^flabel locali (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) .* $spare_label\$" [read $channel]]
+    close $channel
+    if {[llength $found] > 5} {
+        error "[repository_path $array_mag] has [expr {[llength $found] / 5}] labels $spare_label"
+    }
+    if {[llength $found] == 5} {
+        box values {*}[lrange $found 1 4]
+        erase labels
+        select top cell
+        select area
+        set left [lsearch -all -inline -index 0 [lindex [what -list] 1] $spare_label]
+        select clear
+        if {[llength $left] > 0} {
+            error "$array: the label $spare_label could not be erased"
+        }
+    }
+
     # Pins in the top cell, on the copy's met2 pads
     set taken {}
     select top cell
@@ -331,6 +353,19 @@ set status [catch {
     if {![file isfile $mag]} {
         error "Magic wrote no layout to [repository_path $mag]"
     }
+
+    # Magic writes the tile's folder relative to the repository on a use
+    # line, where a reader looks for it beside the array copy, so the folder
+    # is dropped and readers find the tile on their search path
+    set channel [open $mag r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach index [lsearch -all -regexp $lines {^use }] {
+        lset lines $index [lrange [lindex $lines $index] 0 2]
+    }
+    set channel [open $mag w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
     incr written
 
     # Hierarchical processing off, as for the array and the block
