@@ -227,11 +227,11 @@ test margin-5.1 {the fault patch applies} -body {
     lindex [in_copy patch -p1 -i [file join $root tests/faults/margin.patch]] 0
 } -result 0
 
-# The copy has no build folder, and sign-off reads the array from there
+# The copy has no build folder, and sign-off reads the array and the ECO from there
 test margin-5.2 {kit DRC passes on the fault} -body {
-    lassign [in_copy make --no-print-directory array] code output
+    lassign [in_copy make --no-print-directory array eco] code output
     if {$code != 0} {
-        error "make array failed in the copy: $output"
+        error "make array eco failed in the copy: $output"
     }
     lassign [in_copy signoff run signoff/scsparefab.toml --only drc] code output
     lindex [run [python] -c {import json, sys; print(json.load(open(sys.argv[1]))["checks"]["drc"]["status"])} \
