@@ -31,7 +31,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 # Parallel characterisation jobs in make test
 CHAR_JOBS ?= $(shell nproc)
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco views unit signoff datasheets datasheet-check test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check test clean
 
 all: layout char tile block array eco
 
@@ -195,6 +195,20 @@ $(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl script
 	if [ $$status -ne 0 ]; then echo "eco: Magic's log is build/magic/eco.log"; fi; \
 	exit $$status
 
+# The array and the ECO at rule plus margin, each alone, as blocks hold
+# their own taps. The cells and the tile come first so that Magic has them.
+margin-check-blocks: $(ARRAY_VIEWS) $(ECO_VIEWS)
+	@mkdir -p build/magic build/margin
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
+	    $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag $(CURDIR)/$(ARRAY_MAG) \
+	    $(CURDIR)/$(dir $(ECO))scsparefab__tile_eco_r$(ECO_ROW)c$(ECO_COLUMN).mag $(CURDIR)/$(ECO).mag \
+	    < /dev/null > margin_check_blocks.log 2>&1 \
+	    || { status=1; echo "margin: Magic's log is build/magic/margin_check_blocks.log"; }; \
+	grep '^margin:' margin_check_blocks.log; \
+	exit $${status:-0}
+
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LEF) lef/
@@ -269,7 +283,7 @@ test:
 	    elif [ $$stage = array ]; then \
 	        $(MAKE) --no-print-directory array || failed="$$failed $$stage"; \
 	    elif [ $$stage = eco ]; then \
-	        $(MAKE) --no-print-directory eco || failed="$$failed $$stage"; \
+	        $(MAKE) --no-print-directory eco margin-check-blocks || failed="$$failed $$stage"; \
 	    elif [ $$stage = unit ]; then \
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    elif [ $$stage = datasheets ]; then \

@@ -22,13 +22,20 @@ proc fixed_bbox {cell} {
     return [property FIXED_BBOX]
 }
 
-# Flat copy of tap, cell and tap, abutted on their fixed boxes
+# Flat copy of tap, cell and tap, abutted on their fixed boxes, or of a block alone
 # Returns the flat cell's name and the cell's offset in it.
 proc place_in_row {tap cell} {
     lassign [fixed_bbox $tap] tap_left tap_bottom tap_right
     lassign [fixed_bbox $cell] cell_left cell_bottom cell_right
     set offset [expr {$tap_right - $tap_left}]
     set far [expr {$offset + $cell_right - $cell_left}]
+
+    # A block holds its own taps, and is checked alone where it was drawn
+    load $cell
+    set block [expr {[property LEFclass] eq "BLOCK"}]
+    if {$block} {
+        set offset 0
+    }
 
     set row margin_row_$cell
     set flat margin_flat_$cell
@@ -40,10 +47,16 @@ proc place_in_row {tap cell} {
     cellname create $row
     load $row
     box values 0 0 0 0
-    getcell $tap child $tap_left $tap_bottom parent 0 0
-    getcell $cell child $cell_left $cell_bottom parent $offset 0
-    getcell $tap child $tap_left $tap_bottom parent $far 0
-    if {[lsort [cellname list children $row]] ne [lsort -unique [list $tap $cell]]} {
+    if {$block} {
+        getcell $cell child 0 0 parent 0 0
+        set members [list $cell]
+    } else {
+        getcell $tap child $tap_left $tap_bottom parent 0 0
+        getcell $cell child $cell_left $cell_bottom parent $offset 0
+        getcell $tap child $tap_left $tap_bottom parent $far 0
+        set members [list $tap $cell]
+    }
+    if {[lsort [cellname list children $row]] ne [lsort -unique $members]} {
         error "$cell: the row holds [cellname list children $row]"
     }
     select top cell
@@ -203,7 +216,7 @@ set status [catch {
     set contact_types [contact_types $copy]
     set tap [load_cell [file normalize $tap_mag]]
 
-    # Each cell in a row between two taps
+    # Each cell in a row between two taps, and each block alone
     # Magic's full rules want a tap within reach of every well and diffusion
     # (nwell.4, LU.2, LU.3), which a tapless cell alone does not have.
     set counts [dict create]

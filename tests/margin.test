@@ -85,6 +85,10 @@ test margin-2.2 {li1 at 0.185 um, one grid step closer, fails li.3} -body {
     check_case li_short
 } -result {1 {{margin: scsparefab__li_short: li.3 below rule plus margin at 0.365 1.000 0.370 1.340 um} {margin: scsparefab__li_short: li.3 below rule plus margin at 0.555 1.000 0.560 1.340 um}} {margin: scsparefab__li_short 2 0 0} {margin: 1 of 1 cells checked, 1 with violations}}
 
+test margin-2.9 {a block is checked alone at its own place, with li1 one step short} -body {
+    check_case li_short_block
+} -result {1 {{margin: scsparefab__li_short_block: li.3 below rule plus margin at 0.365 1.000 0.370 1.340 um} {margin: scsparefab__li_short_block: li.3 below rule plus margin at 0.555 1.000 0.560 1.340 um}} {margin: scsparefab__li_short_block 2 0 0} {margin: 1 of 1 cells checked, 1 with violations}}
+
 test margin-2.3 {met1 enclosing mcon by 0.04 um, met1.4 plus margin, passes} -body {
     check_case met1_margin
 } -result {0 {} {margin: scsparefab__met1_margin 0 0 0} {margin: 1 of 1 cells checked, 0 with violations}}
