@@ -74,7 +74,7 @@ The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's 
 
 ``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
 
-Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec.
+The spare tile is checked in the same way, between two taps, and ``make margin-check-blocks`` checks the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec. The tile, the array and the ECO array also have no violation in ``make margin-check`` and ``make margin-check-blocks`` at commit 2fb7e84.
 
 .. list-table::
    :header-rows: 1
@@ -841,4 +841,4 @@ CI builds one ECO, the nand2_1 of the tile at row 1 column 2, which is in a flip
      - met2
      - the array's straps
 
-The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco`` at commit d73d513. ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,logic`` at commit 6ad8723 passed all four checks on this ECO: no DRC violation, 624 devices and 5 ports matched in LVS, its LEF true to the layout, and Y agreeing with the Verilog in all 48 steps at tt and at ss. The whole sign-off run was not made on it. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.
+The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco`` at commit e056273, where the LEF's origin is the array's own. ``signoff run signoff/scsparefab.toml`` at that commit passed drc, lvs, lef and logic on this ECO: no DRC violation, 624 devices and 5 ports matched in LVS, its LEF true to the layout, and Y agreeing with the Verilog in all 48 steps at tt and at ss. ``make margin-check-blocks`` runs the margin check on the array and on the ECO, each alone, and finds no violation, although via1 and met2 of the pin stacks have no margin row in the table. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.

@@ -17,17 +17,26 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__tiehilo_1 | HI = 1, LO = 0 | 4 |
 | scsparefab__decap_4 | supply decoupling | 4 |
 
+| block | contents | size |
+|---|---|---|
+| scsparefab__tile | one spare each of inv_2, nand2_1 and aoi21_1 with every input tied high, four tiehilo_1, tap_1, fill_1 and decap_4 | 18.40 x 2.72 um |
+| scsparefab__array_4x4 | 16 tiles in 4 rows, rows 1 and 3 flipped, met2 straps on VPWR and VGND | 73.60 x 10.88 um |
+
 The cells still to come are listed in `signoff/pending`.
 
 ## Building and testing
 
-    make                # GDS, LEF, extracted netlists, Liberty, Verilog, the routed block and the array into build/
+    make                # GDS, LEF, extracted netlists, Liberty, Verilog, the tile check, the routed block, the array and one ECO into build/
     make -j8 char       # characterisation alone, one ngspice process per cell and corner
     make block          # the routed block: Yosys, OpenROAD and Magic into build/block/
+    make tile           # tie level of each spare input from the ss Liberty, checked on the tile's li1
     make array          # the 4 x 4 spare array's .mag, GDS and LEF into build/array/
+    make eco            # frees nand2_1 of the tile at row 1 column 2 into build/eco/, then the metal-only comparison
+    make eco ECO_ROW=3 ECO_COLUMN=0 ECO_GATE=aoi21_1   # any other spare gate of the array
+    make margin-check-blocks  # the array and the ECO against the raised rules, each alone
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
-    make test           # build, both yield checks, characterisation, the block, the array, unit tests, then sign-off and the pending list
+    make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets and the pending list
     make datasheets     # sign-off, then one page per cell into doc/datasheets/
     make datasheet-check  # after sign-off: committed pages and bench figures against rebuilt ones
 
