@@ -135,3 +135,46 @@ proc load_cell {mag} {
 
     return $cell
 }
+
+# Views of a block: GDS and LEF of the cell in the window
+# Hierarchical and array fix-up shapes stay off, as in the routed block's GDS.
+proc write_block_gds {gds} {
+    cif *hier write disable
+    cif *array write disable
+    gds write $gds
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        error "Magic wrote no GDS to [repository_path $gds]"
+    }
+}
+
+proc write_block_lef {lef header} {
+    set raw [file normalize [file rootname [file tail $lef]].raw.lef]
+    file delete $raw
+    lef write $raw -toplayer
+    if {![file isfile $raw]} {
+        error "Magic wrote no LEF"
+    }
+    set channel [open $raw r]
+    set body [read $channel]
+    close $channel
+    set channel [open $lef w]
+    puts $channel $header
+    puts -nonewline $channel $body
+    close $channel
+    file delete $raw
+}
+
+# Magic writes a subcell's folder relative to the repository on its use
+# line, where a reader looks for it beside the saved cell, so the folder is
+# dropped and readers find the subcell on their search path
+proc drop_use_folders {mag} {
+    set channel [open $mag r]
+    set lines [split [read $channel] \n]
+    close $channel
+    foreach index [lsearch -all -regexp $lines {^use }] {
+        lset lines $index [lrange [lindex $lines $index] 0 2]
+    }
+    set channel [open $mag w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}
