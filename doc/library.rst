@@ -636,7 +636,7 @@ Rails, n-well and bands only, with LEF class ``CORE SPACER``. They fill gaps of 
 Spare tile and array
 --------------------
 
-The spare tile (``tiles/scsparefab__tile.mag``) is one row of our cells holding one spare each of inv_2, nand2_1 and aoi21_1, with every spare input tied high on li1. ``make array`` runs ``scripts/array.tcl`` in Magic, which places 16 tiles in 4 rows of 4 and writes ``build/array/scsparefab__array_4x4`` as ``.mag``, GDS and LEF. Rows 1 and 3 are flipped about x, so that each pair of rows shares a rail. Every tile column has one VPWR and one VGND strap on met2, 0.70 um wide, over the tile's decap_4, with two via1 on every rail of its net. The spare gates' part of each tile stays free of met2 for the pins of an ECO. The array is a block (LEF class ``BLOCK``) whose only ports are VPWR and VGND, labelled on the straps. Its schematic, ``tiles/scsparefab__array_4x4.cdl``, is written by hand and instantiates the tile as ``Xr0c0`` to ``Xr3c3``.
+The spare tile (``tiles/scsparefab__tile.mag``) is one row of our cells holding one spare each of inv_2, nand2_1 and aoi21_1, with every spare input tied high on li1. ``make array`` runs ``scripts/array.tcl`` in Magic, which places 16 tiles in 4 rows of 4 and writes ``build/array/scsparefab__array_4x4`` as ``.mag``, GDS and LEF. Rows 1 and 3 are flipped about x, so that each pair of rows shares a rail. Every tile column has one VPWR and one VGND strap on met2, 0.70 um wide, over the tile's decap_4, with two via1 on every rail of its net. The spare gates' part of each tile stays free of met2 for the pins of an ECO. The array is a block (LEF class ``BLOCK``) whose only ports are VPWR and VGND, labelled on the straps. Its schematic, ``tiles/scsparefab__array_4x4.cdl``, is a CDL written apart from the layout that instantiates the tile as ``Xr0c0`` to ``Xr3c3``.
 
 Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign-off names such nets only from labels in the top cell. The script therefore puts a label with the schematic name (for example ``Xr0c0_inv_y``) on li1 over each spare output. The array bench (``benches/array.sp``) probes the 48 outputs through these labels and counts those more than 10 % of vdd away from VGND, which is where an output whose inputs are all high must sit. It also measures the small-signal capacitance between the supplies at vdd and the DC supply current at vdd. The current includes the n-well to substrate diode of the two n-wells (418.73 um\ :sup:`2` and 307.24 um of perimeter in all, each shared by a pair of rows), added as in the decap4 bench. The n-well's own capacitance is not in the capacitance figure.
 
