@@ -136,7 +136,7 @@ proc load_cell {mag} {
     return $cell
 }
 
-# Views of a block: GDS and LEF of the cell in the window
+# Views of the cell in the window: a block's GDS, and LEF
 # Hierarchical and array fix-up shapes stay off, as in the routed block's GDS.
 proc write_block_gds {gds} {
     cif *hier write disable
@@ -147,12 +147,13 @@ proc write_block_gds {gds} {
     }
 }
 
-proc write_block_lef {lef header} {
+# Only the top layer of each pin, as in the kit's LEF, under a header line
+proc write_lef {lef header} {
     set raw [file normalize [file rootname [file tail $lef]].raw.lef]
     file delete $raw
     lef write $raw -toplayer
     if {![file isfile $raw]} {
-        error "Magic wrote no LEF"
+        error "[cellname list window]: Magic wrote no LEF"
     }
     set channel [open $raw r]
     set body [read $channel]

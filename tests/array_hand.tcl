@@ -5,9 +5,6 @@
 
 source [file join [file dirname [file normalize [info script]]] decap_hand.tcl]
 
-set lowest 0.75
-set highest 1.33
-
 proc fail {message} {
     puts "array_hand: error: $message"
     exit 2
@@ -199,11 +196,4 @@ switch -- $kind {
     }
 }
 
-if {$hand <= 0} {
-    fail "the hand value is not positive ($hand $unit)"
-}
-set ratio [expr {$measured / $hand}]
-set verdict [expr {$ratio >= $lowest && $ratio <= $highest ? "within" : "outside"}]
-puts [format "array_hand: %s: hand %.4g %s (%s), measured %.4g %s, ratio %.3f, %s %s to %s" \
-    $kind $hand $unit $detail $measured $unit $ratio $verdict $lowest $highest]
-exit [expr {$verdict eq "within" ? 0 : 1}]
+verdict array_hand $kind $hand $unit $detail $measured

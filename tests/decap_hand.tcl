@@ -281,6 +281,18 @@ proc junction_current {card temperature area perimeter} {
     return [expr {($bulk + $side) * 1e15}]
 }
 
+# Measured over hand value against the bounds; the exit code is the verdict
+proc verdict {name kind hand unit detail measured} {
+    if {$hand <= 0} {
+        fail "the hand value is not positive ($hand $unit)"
+    }
+    set ratio [expr {$measured / $hand}]
+    set verdict [expr {$ratio >= $::lowest && $ratio <= $::highest ? "within" : "outside"}]
+    puts [format "%s: %s: hand %.4g %s (%s), measured %.4g %s, ratio %.3f, %s %s to %s" \
+        $name $kind $hand $unit $detail $measured $unit $ratio $verdict $::lowest $::highest]
+    exit [expr {$verdict eq "within" ? 0 : 1}]
+}
+
 # The procedures above serve tests/array_hand.tcl too, which sources this file
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
@@ -318,11 +330,4 @@ switch -- $kind {
     }
 }
 
-if {$hand <= 0} {
-    fail "the hand value is not positive ($hand $unit)"
-}
-set ratio [expr {$measured / $hand}]
-set verdict [expr {$ratio >= $lowest && $ratio <= $highest ? "within" : "outside"}]
-puts [format "decap_hand: %s: hand %.4g %s (%s), measured %.4g %s, ratio %.3f, %s %s to %s" \
-    $kind $hand $unit $detail $measured $unit $ratio $verdict $lowest $highest]
-exit [expr {$verdict eq "within" ? 0 : 1}]
+verdict decap_hand $kind $hand $unit $detail $measured
