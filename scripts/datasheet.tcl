@@ -279,6 +279,19 @@ proc datasheet::cell_figures {library cell slew load} {
             error "$where: arc from $input, which is no input pin"
         }
     }
+
+    # Logic outputs need an arc from every input of their function
+    # A constant output such as a tie cell's names no pin, so it needs no arc.
+    dict for {output function} [dict get $figures functions] {
+        foreach name [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]] {
+            if {![dict exists $figures pins $name] || [dict get $figures pins $name kind] ne "input"} {
+                error "$where: the function of $output names $name, which is no input pin"
+            }
+            if {![dict exists $figures arcs [list $name $output]]} {
+                error "$where: $output is a function of $name, but no timing group runs from $name to $output"
+            }
+        }
+    }
     return $figures
 }
 
