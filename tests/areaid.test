@@ -46,4 +46,16 @@ test areaid-2.7 {a good file does not hide a bad one} -body {
     set code
 } -result 1
 
+test areaid-2.8 {81/4 one grid step (0.005 um) short of the boundary is reported} -body {
+    lassign [run [python] tests/areaid_cover.py $cases/areaid_step.gds] code output
+    list $code [regexp {areaid: error: .*areaid_step: 81/4 leaves 0\.0136 um2 of the boundary uncovered, within \(1\.835,0;1\.84,2\.72\)} $output]
+} -result {1 1}
+
+test areaid-2.9 {a GDS cut short or one that is no GDS fails} -body {
+    lmap name {areaid_truncated areaid_garbled} {
+        lassign [run [python] tests/areaid_cover.py $cases/$name.gds] code output
+        list $code [regexp "^areaid: error: \[^\n\]*$name\\.gds: " $output] [llength [lines_with "areaid: error" $output]]
+    }
+} -result {{1 1 1} {1 1 1}}
+
 cleanupTests

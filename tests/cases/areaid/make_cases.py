@@ -13,6 +13,9 @@ METAL1 = (68, 20)
 WIDTH = 1840
 HEIGHT = 2720
 
+# Manufacturing grid
+GRID = 5
+
 
 def write(folder, name, shapes):
     layout = kdb.Layout()
@@ -32,8 +35,17 @@ def main(folder):
     write(folder, "areaid_split", rails + [(BOUNDARY, full), (STANDARDC, (0, 0, 920, HEIGHT)),
                                            (STANDARDC, (920, 0, WIDTH, HEIGHT))])
     write(folder, "areaid_short", rails + [(BOUNDARY, full), (STANDARDC, (0, 0, WIDTH - 460, HEIGHT))])
+    write(folder, "areaid_step", rails + [(BOUNDARY, full), (STANDARDC, (0, 0, WIDTH - GRID, HEIGHT))])
     write(folder, "areaid_none", rails + [(BOUNDARY, full)])
     write(folder, "areaid_unbounded", rails + [(STANDARDC, full)])
+
+    # Unreadable files: the covered cell cut in half, and text
+    with open(os.path.join(folder, "areaid_covered.gds"), "rb") as handle:
+        data = handle.read()
+    with open(os.path.join(folder, "areaid_truncated.gds"), "wb") as handle:
+        handle.write(data[: len(data) // 2])
+    with open(os.path.join(folder, "areaid_garbled.gds"), "w") as handle:
+        handle.write("areaid_garbled is text, not GDS\n")
 
 
 if __name__ == "__main__":
