@@ -117,6 +117,74 @@ test char-3.3 {a side state with a missing entry is refused} -body {
     char::slowest {{{1 10 100} {3 30 300}} {{2 20 200}}}
 } -returnCodes error -result {side states have tables of different sizes}
 
+# ngspice log as the deck prints it, with every point alike
+# charges maps a case number to the size of its input charge, and finals maps
+# {case row column} to the output's last value.
+proc synthetic_log {cell vdd {charges {}} {finals {}}} {
+    set lines {}
+    set number 0
+    foreach state [char::states [char::pins $cell input]] {
+        lappend lines "leakage $number 1e-12"
+        incr number
+    }
+    set number 0
+    foreach case [char::cases $cell] {
+        set charge 1.8e-16
+        if {[dict exists $charges $number]} {
+            set charge [dict get $charges $number]
+        }
+        if {[dict get $case edge] eq "rise"} {
+            set charge [expr {-$charge}]
+        }
+        for {set row 0} {$row < [llength $grid::slews]} {incr row} {
+            for {set column 0} {$column < [llength $grid::loads]} {incr column} {
+                set final [expr {[dict get $case out] eq "rise" ? $vdd : 0.0}]
+                if {[dict exists $finals [list $number $row $column]]} {
+                    set final [dict get $finals [list $number $row $column]]
+                }
+                lappend lines "point $number $row $column 3e-09 1.5e-10 1.8e-10 1.7e-10 1.9e-10 -2e-15 $charge $final"
+            }
+        }
+        incr number
+    }
+    lappend lines "deck done"
+    return [join $lines \n]
+}
+
+# Capacitance of a pin's edge in fF, from a synthetic log
+proc synthetic_capacitance {cell charges pin edge} {
+    set result [char::results $cell [char::corner $::typical] [synthetic_log $cell 1.8 $charges] synthetic]
+    format %.3f [expr {[dict get [dict get $result capacitance] $pin $edge] * 1000}]
+}
+
+# aoi21_1's B1 rises in cases 4, 6 and 8, one for each side state of A1 and A2
+test char-3.4 {pin capacitance is the largest over side states, largest last} -body {
+    list [synthetic_capacitance scsparefab__aoi21_1 {4 1.8e-15 6 3.6e-15 8 5.4e-15} B1 rise] \
+        [synthetic_capacitance scsparefab__aoi21_1 {4 1.8e-15 6 3.6e-15 8 5.4e-15} B1 fall]
+} -result {3.000 0.100}
+
+test char-3.5 {pin capacitance is the largest over side states, largest first} -body {
+    list [synthetic_capacitance scsparefab__aoi21_1 {4 5.4e-15 6 3.6e-15 8 1.8e-15} B1 rise] \
+        [synthetic_capacitance scsparefab__aoi21_1 {4 5.4e-15 6 3.6e-15 8 1.8e-15} B1 fall]
+} -result {3.000 0.100}
+
+# Settling: the output must end within 1 % of vdd (18 mV at tt) of its rail
+proc settle {finals} {
+    set log [synthetic_log $::inv 1.8 {} $finals]
+    if {[catch {char::results $::inv [char::corner $::typical] $log synthetic} message]} {
+        return $message
+    }
+    return settled
+}
+
+test char-3.6 {an output 17.8 mV from its rail at the end has settled, falling or rising} -body {
+    list [settle {{0 3 3} 0.0178}] [settle {{1 3 3} 1.7822}]
+} -result {settled settled}
+
+test char-3.7 {an output 18.2 mV from its rail at the end fails, falling or rising} -body {
+    list [settle {{0 3 3} 0.0182}] [settle {{1 3 3} 1.7818}]
+} -result {{synthetic, case 0 (A rise), point 3 3: output at 0.0182 V at the end, not settled} {synthetic, case 1 (A fall), point 3 3: output at 1.7818 V at the end, not settled}}
+
 # Netlists and ngspice
 test char-4.1 {a missing netlist stops the run} -body {
     lassign [run_char missing build/tests/char_missing/none.spice] code output

@@ -109,4 +109,10 @@ test decap-3.4 {a card without jsw, a layout without n-well and one with two fai
         [lindex [run {*}$hand leakage $cases/two_wells.mag $cases/diode.spice 30 8] 0]
 } -result {{2 {decap_hand: error: the diode card has no jsw}} 2 2}
 
+test decap-3.5 {a leakage just past the upper limit fails, just inside passes} -body {
+    lmap measured {10.65 10.63} {
+        lindex [run {*}$hand leakage $cases/well.mag $cases/diode.spice 30 $measured] 0
+    }
+} -result {1 0}
+
 cleanupTests

@@ -96,6 +96,12 @@ test tile-2.4 {a missing GDS, a garbled levels file or an absent cell fail} -bod
     }
 } -result {{1 {tile_ties: error:}} {1 {tile_ties: error:}} {1 {tile_ties: error:}}}
 
+test tile-2.5 {inv_2's A on one li1 shape with both HI and LO of its tie fails} -body {
+    set gds [patched_tile_gds inv_a_both $cases/inv_a_both.patch]
+    lassign [run [python] scripts/tile_ties.py $gds $tile $levels] code output
+    list $code [lines_with "tile_ties: FAIL" $output] [lindex [split $output \n] end]
+} -result {1 {{tile_ties: FAIL scsparefab__inv_2 at (1.840, 0.000) A should reach HI and reaches HI, LO}} {tile_ties: 5 of 6 spare inputs reach their tie level}}
+
 # Tile views agree
 test tile-3.1 {every tie box of the spares file is li1 of the tile} -body {
     set text [read_file tiles/$tile.mag]
