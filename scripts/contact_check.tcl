@@ -665,6 +665,7 @@ set status [catch {
 
     set found [dict create]
     set failed {}
+    set passed {}
     foreach mag $mags {
         set cell [file rootname [file tail $mag]]
         if {[catch {check_cell $mag $rules} result]} {
@@ -691,17 +692,34 @@ set status [catch {
                 incr unlisted
             }
         }
+        lappend passed [regsub {^scsparefab__} $cell ""]
         incr checked
     }
 
-    # A row that no terminal of this run matches is stale, unless its cell
-    # could not be checked
+    # A row is judged when its cell was checked in this run, or when the
+    # library has no such cell, which no run would ever check. Rows of the
+    # library's other cells wait for a run that holds them.
+    set unjudged {}
     foreach key [dict keys $rows] {
-        if {[dict exists $found $key] || [lindex [split $key :] 2] in $failed} {
+        set short [lindex [split $key :] 2]
+        set library_cell scsparefab__$short
+        set drawn [file join $::repository_root cells $library_cell $library_cell.mag]
+        if {[dict exists $found $key] || $short in $failed} {
             continue
         }
-        puts "contact_check: stale row in $shown_pending: $key matches no terminal of this run"
+        if {$short in $passed} {
+            puts "contact_check: stale row in $shown_pending: $key matches no terminal of this run"
+        } elseif {[file isfile $drawn]} {
+            lappend unjudged $key
+            continue
+        } else {
+            puts "contact_check: stale row in $shown_pending: $key names a cell that is neither in this run nor in the library"
+        }
         incr stale
+    }
+    if {[llength $unjudged] > 0} {
+        puts "contact_check: [llength $unjudged] [expr {[llength $unjudged] == 1 ? "row" : "rows"}]\
+            of cells outside this run not judged: [join $unjudged {, }]"
     }
 } message]
 

@@ -64,7 +64,8 @@ proc capture_output {script} {
 # Load one cell and refuse what Magic would accept quietly
 # Magic creates an empty cell for a missing file, and again for a file that
 # fails to parse (keeping whatever it read before the fault), and reports
-# neither as a Tcl error.
+# neither as a Tcl error. Of two files of one cell name it keeps the first
+# and only logs the second.
 proc load_cell {mag} {
     set cell [file rootname [file tail $mag]]
     set shown [repository_path $mag]
@@ -83,10 +84,25 @@ proc load_cell {mag} {
         error "$cell: $shown is not a Magic layout (its first line is not \"magic\")"
     }
     if {[lsearch -exact $lines "tech [tech name]"] < 0} {
+        if {[tech name] eq "minimum"} {
+            error "$cell: [fallback_tech $lines]"
+        }
         error "$cell: $shown is not drawn in tech [tech name]"
     }
     if {[lindex $lines end] ne "<< end >>"} {
         error "$cell: $shown is truncated (no \"<< end >>\" line)"
+    }
+
+    # Another file of this name in memory
+    # Loading by path would quietly switch to the cell that Magic holds.
+    if {[cellname list exists $cell] ne "0"} {
+        set held [held_file $cell]
+        if {$held eq ""} {
+            error "$cell: Magic already holds a cell $cell that was not read from a file, so $shown cannot be read"
+        }
+        if {$held ne [file normalize $mag]} {
+            error [name_clash $cell $cell $mag $held]
+        }
     }
 
     # Subcells are read only when the tree is expanded, so expand it here and
@@ -102,6 +118,36 @@ proc load_cell {mag} {
     if {$fault >= 0 || [lsearch -exact $said "Creating new cell"] >= 0} {
         set reason [string trim [lindex $said [expr {$fault - 1}]]]
         error "$cell: Magic could not parse $shown ($reason)"
+    }
+    # Cells met again while reading
+    # Magic names the folder that it holds a cell from and the folder where it
+    # met the cell again. A use line without a path gives the parent's folder,
+    # which is no clash while no file of that name lies there. Of two files
+    # under one git commit Magic reads only the first and calls them equal.
+    foreach line $said {
+        if {[regexp {^File "(.*)":  The cell was already read and points to conflicting location "(.*)"\.$} \
+                $line -> asked held]} {
+            set name [file tail $asked]
+            set asked [file dirname $asked]
+            set held [file dirname $held]
+        } elseif {![regexp {^Duplicate cell in \S+:  Instance of cell (\S+) is from path (.*) but cell was previously read from (.*)\.$} \
+                $line -> name asked held]
+                && ![regexp {^Cells (\S+) in (.*) and (.*) have matching git repository commits and can be considered equivalent\.$} \
+                $line -> name held asked]} {
+            continue
+        }
+        if {$held eq "the current directory"} {
+            set held [pwd]
+        }
+        set asked [file normalize [file join $asked $name.mag]]
+        set held [file normalize [file join $held $name.mag]]
+        if {[file isfile $asked] && $asked ne $held} {
+            error [name_clash $cell $name $asked $held]
+        }
+    }
+    set renamed [lsearch -inline -glob $said "Cell name conflict:*"]
+    if {$renamed ne ""} {
+        error "$cell: Magic met two cells of one name while reading $shown ([string trim $renamed])"
     }
     set unread [lsearch -glob $said "*couldn't be read*"]
     if {$unread >= 0} {
@@ -134,6 +180,53 @@ proc load_cell {mag} {
     }
 
     return $cell
+}
+
+# The .mag file that Magic holds for a cell name, or "" for a cell made in
+# memory. Magic prints the folder rather than returning it.
+proc held_file {name} {
+    set folder [string trim [capture_output {cellname filepath $name}]]
+    if {$folder eq "" || $folder eq "default"} {
+        return ""
+    }
+    return [file normalize [file join $folder $name.mag]]
+}
+
+proc name_clash {cell name asked held} {
+    return "$cell: two files of cell $name in one run: [repository_path $asked], and\
+        [repository_path $held], which Magic read first"
+}
+
+# Why Magic has its fallback tech "minimum" rather than the layout's own
+# Magic overwrites the "c" of -rcfile in its argv with a NUL, which is put
+# back before the word is matched.
+proc fallback_tech {lines} {
+    set drawn [lindex [lsearch -inline -regexp $lines {^tech \S+$}] 1]
+    if {$drawn eq ""} {
+        return "Magic loaded its fallback tech minimum ([tech filename]), and the layout names no tech"
+    }
+    set said "Magic loaded its fallback tech minimum ([tech filename]), so the kit's setup for tech $drawn was not read"
+
+    set rcfile ""
+    set index 0
+    foreach word $::argv {
+        if {[string map [list \0 c] $word] in {-rc -rcfile}} {
+            set rcfile [lindex $::argv [expr {$index + 1}]]
+            break
+        }
+        incr index
+    }
+    if {$rcfile eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            return "$said, and Magic was given no -rcfile"
+        }
+        set kit [file join $::env(PDK_ROOT) $drawn libs.tech magic $drawn.magicrc]
+        return "$said, as Magic was given no -rcfile (the kit's magicrc under PDK_ROOT is $kit)"
+    }
+    if {![file isfile $rcfile]} {
+        return "$said: the magicrc $rcfile is missing"
+    }
+    return "$said: the magicrc $rcfile loaded no tech $drawn"
 }
 
 # Views of the cell in the window: a block's GDS, and LEF

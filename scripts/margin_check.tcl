@@ -8,6 +8,55 @@ set asked -1
 set checked 0
 set violating 0
 
+# Rules that the checker raises, each of which needs its row in the margin table
+set raised_rules {
+    diff/tap.3  diff/tap.9  diff/tap.11  diff/tap.15a  diff/tap.15b
+    {diff/tap.20 + diff/tap.17,19}  {diff/tap.23 + diff/tap.22}
+    diff/tap.8  diff/tap.10  diff/tap.17  diff/tap.19
+    poly.2  poly.4  poly.5  poly.6  poly.9
+    licon.2  licon.5b  {licon.9 + psdm.5a}  licon.10  licon.11  licon.14
+    licon.5a  licon.5c  licon.7  licon.8  licon.8a
+    li.3  li.c2  li.5
+    mcon.2
+    met1.2  met1.3a  met1.3b  met1.4  met1.5
+}
+
+# A table must hold a row for every rule of the checker and for no other
+proc check_table_rules {rules shown} {
+    set missing {}
+    foreach rule $::raised_rules {
+        if {![dict exists $rules $rule]} {
+            lappend missing $rule
+        }
+    }
+    set extra {}
+    foreach rule [dict keys $rules] {
+        if {$rule ni $::raised_rules} {
+            lappend extra $rule
+        }
+    }
+
+    set faults {}
+    if {[llength $missing] > 0} {
+        lappend faults "no [expr {[llength $missing] == 1 ? "row" : "rows"}] for [joined_names $missing],\
+            which the checker raises"
+    }
+    if {[llength $extra] > 0} {
+        lappend faults "[expr {[llength $extra] == 1 ? "a row" : "rows"}] for [joined_names $extra],\
+            which the checker does not raise"
+    }
+    if {[llength $faults] > 0} {
+        error "margin table $shown has [join $faults {, and }]"
+    }
+}
+
+proc joined_names {words} {
+    if {[llength $words] == 1} {
+        return [lindex $words 0]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+}
+
 # Internal units to um, relative to the cell's place in its row
 # An internal unit is 0.005 um under magscale 1 2, which the script checks.
 proc microns {box offset} {
@@ -189,6 +238,7 @@ set status [catch {
     # Tech copy with the table's rules raised
     set copy [file join $outdir [file tail $kit_tech]]
     set raised [write_raised_tech $kit_tech $copy $rules]
+    check_table_rules $rules [repository_path $table_file]
     set listing [open [file join $outdir raised.txt] w]
     puts $listing "# Written by scripts/margin_check.tcl: the table's rules as raised in [file tail $copy]"
     set lines 0

@@ -166,4 +166,25 @@ test contact-6.5 {a call without cells fails} -body {
     list $code [lines_with contact_check: $output]
 } -result {1 {{contact_check: error: usage: magic ... contact_check.tcl RULES PENDING CELL.mag ...}}}
 
+# Rows of cells outside the run
+test contact-7.1 {a run on inv_2 alone against the project's pending list passes} -body {
+    lassign [contact_check rules/margins.tcl signoff/pending cells/scsparefab__inv_2/scsparefab__inv_2.mag] code output
+    list $code [lindex [lines_with contact_check: $output] end]
+} -result {0 {contact_check: 1 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}
+
+test contact-7.2 {a row of a library cell outside the run is named as not judged, and passes} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/other_cell $cases/pad_650.mag] code output
+    list $code [lrange [lines_with contact_check: $output] end-1 end]
+} -result {0 {{contact_check: 1 row of cells outside this run not judged: plan:contact:nand2_1:gate:A@1.000,1.160} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+test contact-7.3 {a stale row of inv_2 fails a run on inv_2 alone} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/inv_2_stale cells/scsparefab__inv_2/scsparefab__inv_2.mag] code output
+    list $code [lrange [lines_with contact_check: $output] end-2 end]
+} -result {1 {{contact_check: stale row in tests/cases/contact/pending/inv_2_stale: plan:contact:inv_2:gate:A@9.000,1.160 matches no terminal of this run} {contact_check: 1 row of cells outside this run not judged: plan:contact:nand2_1:gate:A@1.000,1.160} {contact_check: 1 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 1 stale rows}}}
+
+test contact-7.4 {a row of a cell that neither the run nor the library holds fails as stale} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/no_cell $cases/pad_650.mag] code output
+    list $code [lrange [lines_with contact_check: $output] end-1 end]
+} -result {1 {{contact_check: stale row in tests/cases/contact/pending/no_cell: plan:contact:nocell:gate:A@0.260,1.160 names a cell that is neither in this run nor in the library} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 1 stale rows}}}
+
 cleanupTests

@@ -74,4 +74,87 @@ test gds-3.2 {Magic leaves no side files next to the cells} -body {
     set stray
 } -result {}
 
+# Two files of one cell name in one run
+set tap cells/scsparefab__tap_1/scsparefab__tap_1.mag
+set moved tests/cases/conflict/scsparefab__tap_1.mag
+
+test gds-4.1 {a moved copy of a cell after the cell itself is refused, naming both files} -body {
+    set folder [scratch gds-moved]
+    lassign [run_magic $folder scripts/gds.tcl $folder/gds $tap $moved] code output
+    list $code [lines_with gds: $output]
+} -result [list 1 [list \
+    "gds: scsparefab__tap_1: wrote build/tests/gds-moved/gds/scsparefab__tap_1.gds" \
+    "gds: error: scsparefab__tap_1: two files of cell scsparefab__tap_1 in one run: $moved, and $tap, which Magic read first" \
+    {gds: 1 of 2 cells written}]]
+
+test gds-4.2 {the cell itself after a moved copy is refused too} -body {
+    set folder [scratch gds-moved-first]
+    lassign [run_magic $folder scripts/gds.tcl $folder/gds $moved $tap] code output
+    list $code [lrange [lines_with gds: $output] end-1 end]
+} -result [list 1 [list \
+    "gds: error: scsparefab__tap_1: two files of cell scsparefab__tap_1 in one run: $tap, and $moved, which Magic read first" \
+    {gds: 1 of 2 cells written}]]
+
+test gds-4.3 {a subcell read from another file of a cell in memory is refused, naming both files} -body {
+    set folder [scratch gds-moved-subcell]
+    lassign [run_magic $folder scripts/gds.tcl $folder/gds $tap tests/cases/conflict/scsparefab__tap_row.mag] code output
+    list $code [lrange [lines_with gds: $output] end-1 end]
+} -result [list 1 [list \
+    "gds: error: scsparefab__tap_row: two files of cell scsparefab__tap_1 in one run: $moved, and $tap, which Magic read first" \
+    {gds: 1 of 2 cells written}]]
+
+test gds-4.4 {a subcell whose parent's folder holds no file of its name is the one in memory} -body {
+    set folder [scratch gds-row-alone]
+    file copy tests/cases/conflict/scsparefab__tap_row.mag $folder
+    lassign [run_magic $folder scripts/gds.tcl $folder/gds $tap build/tests/gds-row-alone/scsparefab__tap_row.mag] code output
+    list $code [lindex [lines_with gds: $output] end]
+} -result {0 {gds: 2 of 2 cells written}}
+
+# Without the kit's tech
+# Magic falls back on its own tech "minimum" when the magicrc is missing.
+# HOME is the scratch folder, so that no ~/.magicrc stands in for the kit's.
+proc run_without_kit {folder rcfile} {
+    set cell [lindex [listed_cells] 0]
+    set here [pwd]
+    cd $folder
+    try {
+        return [run env HOME=$folder magic -dnull -noconsole {*}$rcfile \
+            [file join $::root scripts/gds.tcl] $folder/gds [file join $::root cells/$cell/$cell.mag]]
+    } finally {
+        cd $here
+    }
+}
+
+proc fallback_line {cell reason} {
+    string cat "gds: error: $cell: Magic loaded its fallback tech minimum (*minimum.tech), so the kit's setup for tech sky130A was not read" $reason
+}
+
+test gds-5.1 {a missing magicrc is named, and the run fails} -body {
+    set folder [scratch gds-nokit]
+    set rcfile $folder/nokit/sky130A/libs.tech/magic/sky130A.magicrc
+    lassign [run_without_kit $folder [list -rcfile $rcfile]] code output
+    set lines [lines_with gds: $output]
+    list $code [string match [fallback_line [lindex [listed_cells] 0] ": the magicrc $rcfile is missing"] [lindex $lines 0]] \
+        [lindex $lines end]
+} -result {1 1 {gds: 0 of 1 cells written}}
+
+test gds-5.2 {a magicrc that loads no tech is named} -body {
+    set folder [scratch gds-empty-rc]
+    set rcfile $folder/sky130A.magicrc
+    close [open $rcfile w]
+    lassign [run_without_kit $folder [list -rcfile $rcfile]] code output
+    set lines [lines_with gds: $output]
+    list $code [string match [fallback_line [lindex [listed_cells] 0] ": the magicrc $rcfile loaded no tech sky130A"] [lindex $lines 0]] \
+        [lindex $lines end]
+} -result {1 1 {gds: 0 of 1 cells written}}
+
+test gds-5.3 {without -rcfile the kit's magicrc under PDK_ROOT is named} -body {
+    set folder [scratch gds-no-rc]
+    lassign [run_without_kit $folder {}] code output
+    set lines [lines_with gds: $output]
+    set kit [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    list $code [string match [fallback_line [lindex [listed_cells] 0] ", as Magic was given no -rcfile (the kit's magicrc under PDK_ROOT is $kit)"] [lindex $lines 0]] \
+        [lindex $lines end]
+} -result {1 1 {gds: 0 of 1 cells written}}
+
 cleanupTests

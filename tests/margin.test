@@ -208,6 +208,44 @@ test margin-4.14 {a missing pending list, a row without a reason or a row listed
     1 "margin: error: pending list $cases/pending_twice lists plan:margin:npc twice" \
 ] \n]
 
+# Two files of one cell name
+set tap cells/scsparefab__tap_1/scsparefab__tap_1.mag
+set moved tests/cases/conflict/scsparefab__tap_1.mag
+
+test margin-4.15 {a moved copy of the tap given as the cell fails, naming both files} -body {
+    lassign [check moved-cell [list $moved]] code lines
+    list $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result [list 1 \
+    [list "margin: error: scsparefab__tap_1: two files of cell scsparefab__tap_1 in one run: $moved, and $tap, which Magic read first"] \
+    {margin: 0 of 1 cells checked, 0 with violations}]
+
+test margin-4.16 {the tap given as the cell with a moved copy as the tap fails, naming both files} -body {
+    lassign [check moved-tap [list $tap] -tap $moved] code lines
+    list $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result [list 1 \
+    [list "margin: error: scsparefab__tap_1: two files of cell scsparefab__tap_1 in one run: $tap, and $moved, which Magic read first"] \
+    {margin: 0 of 1 cells checked, 0 with violations}]
+
+# Table rows against the checker's rules
+test margin-4.17 {a table without the li.3 row fails naming li.3, on a cell that passes unless li.3 is raised} -body {
+    lassign [check no-li3 [list $cases/scsparefab__li_short.mag] -table $cases/no_li3.tcl] code lines
+    list $code [lrange $lines end-1 end]
+} -result [list 1 [list \
+    "margin: error: margin table $cases/no_li3.tcl has no row for li.3, which the checker raises" \
+    {margin: 0 of 1 cells checked, 0 with violations}]]
+
+test margin-4.18 {a table row for a rule that the checker does not raise fails} -body {
+    lassign [check extra-row [list $cases/scsparefab__li_margin.mag] -table $cases/extra_row.tcl] code lines
+    list $code [lrange $lines end-1 end]
+} -result [list 1 [list \
+    "margin: error: margin table $cases/extra_row.tcl has a row for met2.2, which the checker does not raise" \
+    {margin: 0 of 1 cells checked, 0 with violations}]]
+
+test margin-4.19 {missing rows and an extra row are named together} -body {
+    lassign [check missing-and-extra [list $cases/scsparefab__li_margin.mag] -table $cases/missing_and_extra.tcl] code lines
+    list $code [lsearch -inline -glob $lines "margin: error: *"]
+} -result [list 1 "margin: error: margin table $cases/missing_and_extra.tcl has no rows for li.3 and met1.4, which the checker raises, and a row for met2.2, which the checker does not raise"]
+
 # Margin fault in a copy of the project
 set copy [scratch margin-fault]/project
 file mkdir $copy
@@ -253,5 +291,26 @@ test margin-5.3 {the margin check fails the fault on li.3 in inv_2 and in the ti
     {margin: scsparefab__tile: li.3 below rule plus margin at 2.545 0.985 2.565 1.335 um} \
     {margin: scsparefab__tile: li.3 below rule plus margin at 2.735 0.795 2.755 1.525 um}] \
     "margin: [expr {[llength [listed_cells]] + 1}] of [expr {[llength [listed_cells]] + 1}] cells checked, 2 with violations"]
+
+test margin-5.4 {with the li.3 row deleted from the copy's table, the fault still fails, naming li.3} -body {
+    set table $copy/rules/margins.tcl
+    set channel [open $table r]
+    set rows [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $rows {^\s*li\.3\s}]
+    if {[llength $kept] != [llength $rows] - 1} {
+        error "the copy's table has [expr {[llength $rows] - [llength $kept]}] li.3 rows, not one"
+    }
+    set channel [open $table w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+
+    lassign [in_copy make --no-print-directory margin-check] code output
+    set lines [lines_with margin: $output]
+    list [expr {$code != 0}] [lsearch -inline -glob $lines "margin: error: *"] \
+        [lsearch -inline -glob $lines "margin: * cells checked, *"]
+} -result [list 1 \
+    {margin: error: margin table rules/margins.tcl has no row for li.3, which the checker raises} \
+    "margin: 0 of [expr {[llength [listed_cells]] + 1}] cells checked, 0 with violations"]
 
 cleanupTests
