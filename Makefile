@@ -28,8 +28,9 @@ LIBERTY = $(CORNERS:%=build/lib/scsparefab__%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.limits.toml
 
-# Parallel characterisation jobs in make test
+# Parallel ngspice processes in characterisation, and OpenROAD's threads
 CHAR_JOBS ?= $(shell nproc)
+ROUTE_THREADS ?= 3
 
 .PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check test clean
 
@@ -37,7 +38,10 @@ all: layout char tile block array eco
 
 layout: $(GDS) $(LEF)
 
-char: lib verilog
+# One ngspice process per cell and corner, CHAR_JOBS at a time, whether or
+# not make itself was given -j
+char:
+	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) lib verilog
 
 # Magic views
 # The .mag files are prerequisites only when they exist, so that a missing
@@ -139,7 +143,7 @@ $(BLOCK).v: flow/block/parity_compare.v flow/block/synth.ys flow/block/abc.scrip
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOCK_LIB)
 	@echo "openroad flow/block/place_route.tcl"
-	@openroad -exit -no_init -threads 3 flow/block/place_route.tcl < /dev/null \
+	@openroad -exit -no_init -threads $(ROUTE_THREADS) flow/block/place_route.tcl < /dev/null \
 	    > build/block/place_route.log 2>&1 \
 	    || { echo "block: OpenROAD failed; its log is build/block/place_route.log"; exit 1; }
 	@grep -E '^block:|utilization' build/block/place_route.log
@@ -171,39 +175,44 @@ $(ARRAY_VIEWS) &: $(wildcard tiles/$(TILE).mag tiles/$(TILE).spares) $(wildcard 
 	exit $$status
 
 # Metal-only ECO
-# One spare gate of one tile is freed in a copy of the array, and every
-# layer below li1 of the copy is compared with the array's.
+# The spare gates listed in ECO, as row, column and gate triples, are freed
+# in a copy of the array, and every layer below li1 of the copy is compared
+# with the array's. Every name carries the list, so a new list builds new
+# files and leaves the old ones alone. The default list is the one signed off.
 ARRAY_MAG = $(ARRAY).mag
 ARRAY_GDS = $(ARRAY).gds
 ARRAY_CDL = tiles/scsparefab__array_4x4.cdl
 TILE_VIEWS = $(addprefix tiles/scsparefab__tile.,mag cdl spares)
-ECO_ROW = 1
-ECO_COLUMN = 2
-ECO_GATE = nand2_1
-ECO = build/eco/scsparefab__array_4x4_eco_r$(ECO_ROW)c$(ECO_COLUMN)
-ECO_VIEWS = $(addprefix $(ECO).,mag gds lef cdl v)
+ECO = 1 2 nand2_1 3 0 aoi21_1 3 0 inv_2
+ECO_NAMES := $(shell tclsh scripts/eco_list.tcl $(ECO))
+ifeq ($(ECO_NAMES),)
+$(error eco: ECO="$(ECO)" is refused)
+endif
+ECO_ARRAY = build/eco/$(firstword $(ECO_NAMES))
+ECO_TILES = $(patsubst %,build/eco/%.mag,$(wordlist 2,$(words $(ECO_NAMES)),$(ECO_NAMES)))
+ECO_VIEWS = $(addprefix $(ECO_ARRAY).,mag gds lef cdl v) $(ECO_TILES)
 
 eco: $(ECO_VIEWS)
-	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO).gds
+	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO_ARRAY).gds
 
-$(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl scripts/magic_common.tcl \
-	    $(wildcard $(MAGS)) $(wildcard $(CDLS)) $(wildcard verilog/*.v)
+$(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl scripts/eco_list.tcl \
+	    scripts/magic_common.tcl $(wildcard $(MAGS)) $(wildcard $(CDLS)) $(wildcard verilog/*.v)
 	@mkdir -p build/magic build/eco
 	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/eco.tcl $(CURDIR)/build/eco $(CURDIR)/$(ARRAY_MAG) \
-	    $(CURDIR)/$(ARRAY_CDL) $(ECO_ROW) $(ECO_COLUMN) $(ECO_GATE) < /dev/null > eco.log 2>&1; \
+	    $(CURDIR)/$(ARRAY_CDL) $(CURDIR)/tiles/$(TILE).spares $(ECO) < /dev/null > eco.log 2>&1; \
 	status=$$?; grep '^eco:' eco.log; \
 	if [ $$status -ne 0 ]; then echo "eco: Magic's log is build/magic/eco.log"; fi; \
 	exit $$status
 
 # The array and the ECO at rule plus margin, each alone, as blocks hold
-# their own taps. The cells and the tile come first so that Magic has them.
+# their own taps. The cells and the tiles come first so that Magic has them.
 margin-check-blocks: $(ARRAY_VIEWS) $(ECO_VIEWS)
 	@mkdir -p build/magic build/margin
 	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
 	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
 	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
 	    $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag $(CURDIR)/$(ARRAY_MAG) \
-	    $(CURDIR)/$(dir $(ECO))scsparefab__tile_eco_r$(ECO_ROW)c$(ECO_COLUMN).mag $(CURDIR)/$(ECO).mag \
+	    $(abspath $(ECO_TILES)) $(CURDIR)/$(ECO_ARRAY).mag \
 	    < /dev/null > margin_check_blocks.log 2>&1 \
 	    || { status=1; echo "margin: Magic's log is build/magic/margin_check_blocks.log"; }; \
 	grep '^margin:' margin_check_blocks.log; \
@@ -273,7 +282,7 @@ test:
 	    elif [ $$stage = margin-check ]; then \
 	        $(MAKE) --no-print-directory margin-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = char ]; then \
-	        $(MAKE) --no-print-directory -j$(CHAR_JOBS) char || failed="$$failed $$stage"; \
+	        $(MAKE) --no-print-directory char || failed="$$failed $$stage"; \
 	    elif [ $$stage = contact-check ]; then \
 	        $(MAKE) --no-print-directory contact-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = tile ]; then \
