@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T2, T5 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - high
      - A li1 cut inside the tile cell frees that gate in all 16 placed copies, and the array has no signal port, so no metal-only change can free one spare gate.
      - An ECO step copies the chosen tile under a new name, cuts its ties and exposes the freed pins in layout, LEF and CDL, and one such ECO is run through DRC and LVS.
-     - ``make eco`` frees the nand2_1 of the tile at row 1 column 2, and sign-off runs drc, lvs, lef and logic on ``scsparefab__array_4x4_eco_r1c2``. ``tests/eco.test`` checks the written CDL and the metal-only comparison, which fails on a moved poly rectangle.
+     - ``make eco`` frees nand2_1 of the tile at row 1 column 2 and aoi21_1 and inv_2 of the tile at row 3 column 0, and sign-off runs drc, lvs, lef and logic on ``scsparefab__array_4x4_eco_r1c2_nand2_1_r3c0_aoi21_1_inv_2``. ``tests/eco.test`` checks the written CDL, Verilog and LEF and the metal-only comparison, which fails on a moved poly rectangle.
    * - S3
      - medium
      - Gate contacts end at y = 1.245 um and the PSDM band starts at 1.355 um, 0.110 um apart. That is licon.9 exactly, against 0.130 um at rule plus margin, while Magic checks only the contact to p-diffusion (0.235 um) and passes it.
@@ -96,7 +96,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - The ECO array has signal ports, so sign-off's logic check needs its Verilog model.
      - The ECO script also writes the changed array's Verilog.
-     - Sign-off's logic check simulates the freed nand2_1 through the extracted array at tt and ss.
+     - Sign-off's logic check simulates each of the three freed gates of the signed-off ECO through the extracted array at tt and ss.
    * - R15
      - medium
      - With the PSDM band at the kit's 1.355 um, every gate contact was 0.110 um from PSDM (case S3), and the stack line "0.235 + 0.02" had put one margin on two rules.
@@ -106,9 +106,24 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Leakage limits taken from the kit's Liberty at ss are about 1000 times what the kit's combined models give, so decap and array limits of 100 pA and 400 nA could never fail.
      - Limits restated against our own ngspice figures in the locked specification (decap_4 2 pA, decap_8 4 pA, diode 10 pA, array 200 pA).
-     - Spec row decap4_leakage at tt and ss. The decap_8, diode and array rows are pending with their cells (``scsparefab:spec:decap8_leakage``, ``scsparefab:spec:diode_leakage``, ``scsparefab:spec:array_leakage``).
+     - Spec rows decap4_leakage and array_leakage at tt and ss. The decap_8 and diode rows are pending with their cells (``scsparefab:spec:decap8_leakage``, ``scsparefab:spec:diode_leakage``).
    * - R17
      - low
      - Sign-off drops a deck's own ``.include`` of kit model files, and its combined library has no n-well diode, so a decap bench that includes that model card from the kit fails.
      - The n-well diode model comes in through ``[spice] include``, or a copy in ``tests/fixtures/`` with a 'tool:' row.
      - The decap4 bench in every ``signoff run``, with the kit's ps2nw model card in ``[spice] include``. Sign-off loads it from the kit, so no copy and no 'tool:' row are needed.
+   * - T2
+     - high
+     - The margin checker given a moved copy of tap_1 beside the committed one reported no error, because Magic keeps the first file of a cell name. A margin table without its li.3 row passed, even with the margin fault applied. The contact checker run on one cell other than nand2_1 failed on nand2_1's row, which it had not checked.
+     - ``load_cell`` in ``scripts/magic_common.tcl`` fails on a second file of a cell name already held, naming both files, so every Magic script does. The margin checker holds its own list of the rules it raises and refuses a table that lacks one of them or adds another. The contact checker judges stale rows only for the cells of its run, and for cells that the library does not hold.
+     - ``tests/gds.test`` (a moved tap_1 in both orders, a subcell read from a second file, and a parent whose folder holds no such file, which passes). ``tests/margin.test`` (the moved tap_1 as the cell and as the tap, the li.3 row deleted, an extra row, and the fault copy with li.3 deleted, each of which fails). ``tests/contact.test`` (inv_2 alone passes, a stale inv_2 row fails, a row of a cell outside the library fails).
+   * - T5
+     - high
+     - ``make eco ECO_GATE=inv_2`` after a nand2_1 ECO at the same position exited 0 and kept the nand2_1 ECO, and two ECOs at one position would share a tile copy's cell name. One ECO could free one gate only.
+     - ``make eco ECO="ROW COLUMN GATE ..."`` frees a list of spares. Every generated name (tile copies, array copy, pins, files) carries the positions and gates, from ``scripts/eco_list.tcl``, so a changed list builds new files and a position and gate given twice is refused.
+     - ``tests/eco.test``: inv_2 after nand2_1 at row 1 column 2 builds both and leaves the first unchanged, make rebuilds on a changed list and finds the signed-off list up to date, and an unknown gate, an odd-length list, a gate given twice, a missing or garbled spares file and a missing, garbled or short array CDL each fail and write nothing. Sign-off's drc, lvs, lef and logic on the ECO of three gates in two tiles.
+   * - R22
+     - medium
+     - An ECO of nand2_1 and aoi21_1 in one tile, made as two per-gate copies at one position, overlays two layouts that each keep the other gate's ties, so neither spare is freed and every device is doubled.
+     - One tile copy per position, which cuts the ties of every gate listed there and is named by the position and its gates (``scsparefab__tile_eco_r3c0_aoi21_1_inv_2``).
+     - ``tests/eco.test`` builds nand2_1 and aoi21_1 of the tile at row 0 column 1 as one copy, checks both gates' inputs are ports on no tie, and runs the metal-only comparison. The signed-off ECO frees aoi21_1 and inv_2 of one tile, and sign-off's lvs and logic pass on it.

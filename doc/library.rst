@@ -72,9 +72,9 @@ Margin check
 
 The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1. A second list in the same file, ``kit_sizes``, holds the kit sizes that the checkers read and never raise, which are the contact sizes licon.1 and mcon.1 (0.17 um).
 
-``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``.
+``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``. The script also holds its own list of the 36 rules that it raises, and stops on a table that lacks a row for one of them or holds a row for any other, so a deleted row can never quietly lower a margin to the kit's rule. Like every Magic script here, it stops when a cell name is read from two files, because Magic would keep the first file and check it in place of the second.
 
-The spare tile is checked in the same way, between two taps, and ``make margin-check-blocks`` checks the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec. The tile, the array and the ECO array also have no violation in ``make margin-check`` and ``make margin-check-blocks`` at commit 2fb7e84.
+The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec. The tile, the array, the two tile copies and the ECO array also have no violation in ``make margin-check`` and ``make margin-check-blocks`` at commit 6738fbf.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ Contact check
 
 Contacts also keep half of their spacing plus margin from the left and right cell sides (0.095 um for licon, 0.105 um for mcon), so that a neighbour's contacts keep the full spacing. The contact size is the kit's width rule (licon.1, mcon.1) and is not raised.
 
-The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row that matches no reported terminal fails as stale.
+The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row of a cell checked in the run that matches no reported terminal fails as stale, and so does a row that names a cell the library does not hold. Rows of the library's other cells are listed as not judged, so that a run on one cell (for example inv_2 alone) passes.
 
 The table gives the result of ``make contact-check`` at commit 26c07dc.
 
@@ -301,7 +301,7 @@ Our logic cells are wider than the kit's because the margins set the contacted p
 Timing and power
 ----------------
 
-Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib`` and ``lib/scsparefab__ss_100C_1v60.lib``, by our own characteriser (``char/``). It simulates the netlist that ``signoff extract`` writes, the same one that sign-off simulates, with the kit's combined models and gmin of 1e-15 S. Each cell and corner is one ngspice process that runs every table point in one ``.control`` loop, and ``make -j`` runs as many as there are cores. aoi21_1 is the longest, at about 36 s per corner.
+Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib`` and ``lib/scsparefab__ss_100C_1v60.lib``, by our own characteriser (``char/``). It simulates the netlist that ``signoff extract`` writes, the same one that sign-off simulates, with the kit's combined models and gmin of 1e-15 S. Each cell and corner is one ngspice process that runs every table point in one ``.control`` loop, and make runs ``CHAR_JOBS`` of them at a time (by default as many as there are cores). aoi21_1 is the longest, at 130.0 s at tt and 132.4 s at ss in the char stage of ``make test`` at commit 6738fbf, against 38.7 and 34.9 s for nand2_1 and 17.3 and 17.9 s for inv_2. That is past the plan's 40 s for a logic cell and corner (``plan:char:budget``).
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,7 @@ The tie bench (``benches/tie.sp``) ramps VPWR from 0 V to vdd in 1 us with both 
      - 0.0053
      - 0.0069
 
-Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop and tie_lo_level) and the kit's from ``signoff sim signoff/scsparefab.toml tie_conb``, both at commit 008e5e6. conb_1 ties its outputs through short poly resistors of about 5 ohm, so its drop is far smaller. The bench's HI drop at tt matches 1 uA times the HI pfet's on-resistance from a DC sweep (5.74 kohm) within 2 %, and LO matches the LO nfet's (1.95 kohm) within 3 % (``tests/tie.test``). Those are lower than the 7.5 and 2.4 mV that the design review expected, and its setup is not recorded well enough to say why.
+Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop and tie_lo_level) and the kit's from ``signoff sim signoff/scsparefab.toml tie_conb``, both at commit 008e5e6. conb_1 ties its outputs through short poly resistors of about 5 ohm, so its drop is far smaller. ``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice``, which ``tests/tie.test`` runs, gives the HI pfet's on-resistance from a DC sweep as 5.74 kohm and the LO nfet's as 1.95 kohm at commit 6738fbf. 1 uA times each matches the bench's HI drop at tt within 2 % and its LO level within 3 %. Those are lower than the 7.5 and 2.4 mV that the design review expected, and its setup is not recorded well enough to say why.
 
 decap_4
 ~~~~~~~
@@ -620,7 +620,7 @@ One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND,
 
 The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else.
 
-The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that (``tests/decap.test``). At ss the leakage equals the junction's js A + jsw P at 100 C. At tt the junction carries only 0.023 fA and the cell's own supply current is ngspice rounding residue of about 0.014 fA, so the tt figure is not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). The n-well's own capacitance is not in the figure, as it is not in the kit's.
+The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that. At ss the leakage equals the junction's js A + jsw P at 100 C (ratio 1.000). Both hand values come from ``tclsh tests/decap_hand.tcl``, which ``tests/decap.test`` runs, on the bench figures of ``make test`` at commit 6738fbf, which equal those above. At tt the junction carries only 0.023 fA and the cell's own supply current is ngspice rounding residue of about 0.014 fA, so the tt figure is not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). The n-well's own capacitance is not in the figure, as it is not in the kit's.
 
 
 tap_1
@@ -658,7 +658,7 @@ Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign
    * - leakage tt / ss (pA), limit 200
      - 144.2 / 130.6
 
-The figures come from ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,spec`` at commit 751673c (rows array_tied_levels, array_capacitance and array_leakage), which also passed drc, lvs (624 devices) and lef on the array. ``tests/array.test`` compares them with hand values. The capacitance at tt is 0.94 of 16 times the decap4 bench's 13.44 fF plus the Liberty capacitance of the six tied inputs of each tile (25.12 fF). By that estimate the tied gates give most of what the decaps do not. The leakage at ss is 1.00 of 16 times the least leakage state of each spare gate in our ss Liberty over vdd (98.7 pA) plus the n-well junction at 100 C (31.5 pA). At tt the inputs tied high are not the least leakage state, because every spare gate leaks least there with its inputs low (5.7 pA for the array in our tt Liberty), so the array leaks more at tt than at ss.
+The figures come from ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,spec`` at commit 751673c (rows array_tied_levels, array_capacitance and array_leakage), which also passed drc, lvs (624 devices) and lef on the array. ``tests/array.test`` compares them with hand values from ``tclsh tests/array_hand.tcl``, whose figures below are from the bench run of ``make test`` at commit 6738fbf (the same bench figures as above). The capacitance at tt is 0.94 of 16 times the decap4 bench's 13.44 fF plus the Liberty capacitance of the six tied inputs of each tile (25.12 fF). By that estimate the tied gates give most of what the decaps do not. The leakage at ss is 1.00 of 16 times the least leakage state of each spare gate in our ss Liberty over vdd (98.7 pA) plus the n-well junction at 100 C (31.5 pA). At tt the inputs tied high are not the least leakage state, because every spare gate leaks least there with its inputs low (5.7 pA for the array in our tt Liberty), so the array leaks more at tt than at ss.
 
 From left to right the tile holds tiehilo_1 (mirrored), inv_2, tiehilo_1 (mirrored), nand2_1, tap_1, tiehilo_1 (mirrored), fill_1, aoi21_1, tiehilo_1 and decap_4. A tie opens HI to one side only, to its left as drawn and to its right when mirrored, and li1 cannot cross a gate's output strip, so each tie sits right beside the inputs it feeds. aoi21_1 opens A1 and A2 to its left and B1 to its right, so it takes a tie on each side, and the tile has four ties. The tap sits near the middle, so every cell of the tile is well within reach of it.
 
@@ -789,56 +789,32 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
 Metal-only ECO
 --------------
 
-Every spare input in the tile is tied to a tiehilo_1 HI on the tile's own li1, so cutting a tie inside the tile cell would free that gate in all 16 tiles of the array. An ECO therefore never edits the tile. ``scripts/eco.tcl`` copies the tile under a new name, erases in the copy the li1 tie boxes that ``tiles/scsparefab__tile.spares`` lists for the chosen gate (and the tie net's label on them), and puts the copy in place of that one tile in a copy of the array, with the same placement and flip. It then brings each freed input and the gate's output up to a met2 pin. A designer frees one gate with, for example::
+Every spare input in the tile is tied to a tiehilo_1 HI on the tile's own li1, so cutting a tie inside the tile cell would free that gate in all 16 tiles of the array. An ECO therefore never edits the tile. A metal change usually rewires several spares at once, so ``scripts/eco.tcl`` takes a list of row, column and gate triples. For each position in the list it copies the tile once, erases in that copy the li1 tie boxes that ``tiles/scsparefab__tile.spares`` lists for every gate freed there (and the tie nets' labels on them), and puts the copy in place of that one tile in a copy of the array, with the same placement and flip. It then brings each freed input and each freed output up to a met2 pin. Two copies of one tile overlaid at one position would tie each other's gates again, which is why a position gets one copy whatever the number of its gates. A designer frees spares with, for example::
 
-    make eco ECO_ROW=3 ECO_COLUMN=0 ECO_GATE=aoi21_1
+    make eco ECO="1 2 nand2_1 3 0 aoi21_1 3 0 inv_2"
 
-Rows are counted from the bottom and columns from the left, both from 0. The gate is one of ``inv_2``, ``nand2_1`` and ``aoi21_1``, and the script refuses any other name and any position outside the 4 x 4 array. Each pin is a stack on the gate's own pad or strip: an mcon, a 0.34 x 0.28 um met1 pad, a via1 and a met2 pad of the same size, labelled as a port in the copy and again in the top cell. The pad is sized for met1.4, met1.5, via.4a, via.5a, met2.4 and met2.5 plus 0.01 um, and each mcon keeps at least 0.19 um from li1 of other nets. Where a pad has room, the mcon sits clear of its licons. inv_2's A pad and aoi21_1's A1 and B1 pads are filled by their two licons, so there the mcon sits between them. Pins take the gate's own names (A, B and Y for nand2_1).
+Rows are counted from the bottom and columns from the left, both from 0. The gate is one of ``inv_2``, ``nand2_1`` and ``aoi21_1``. The script refuses any other name, a position outside the 4 x 4 array, a list that is not a whole number of triples, and a gate given twice at one position. It also refuses a spares file or an array CDL that it cannot read in full, before it writes any file. Each pin is a stack on the gate's own pad or strip: an mcon, a 0.34 x 0.28 um met1 pad, a via1 and a met2 pad of the same size, labelled as a port in the copy and again in the top cell. The pad is sized for met1.4, met1.5, via.4a, via.5a, met2.4 and met2.5 plus 0.01 um, and each mcon keeps at least 0.19 um from li1 of other nets. Where a pad has room, the mcon sits clear of its licons. inv_2's A pad and aoi21_1's A1 and B1 pads are filled by their two licons, so there the mcon sits between them.
 
-The script writes the following files into the output folder (``build/eco/`` for ``make eco``), named after the position, such as ``scsparefab__array_4x4_eco_r1c2``.
+Every name carries the positions and gates, sorted by row, then column, then gate name, so one set of spares always gets one name and two different sets never share one. ``scripts/eco_list.tcl`` makes the names for both the script and the Makefile. A pin is named ``rRcC_GATE_PIN`` (for example ``r3c0_aoi21_1_B1``), a tile copy ``scsparefab__tile_eco_`` followed by its position and gates, and the array copy ``scsparefab__array_4x4_eco_`` followed by every position and its gates. A new list therefore builds new files beside the old ones, and make finds an ECO already built up to date. The script writes the following files into the output folder (``build/eco/`` for ``make eco``).
 
 .. list-table::
    :header-rows: 1
 
    * - file
      - contents
-   * - ``scsparefab__tile_eco_r1c2.mag``
-     - the tile copy with its ties cut and the pin stacks
-   * - ``.mag``, ``.gds``
+   * - ``scsparefab__tile_eco_r3c0_aoi21_1_inv_2.mag``
+     - one tile copy per position, with the ties of its freed gates cut and their pin stacks
+   * - ``scsparefab__array_4x4_eco_r1c2_nand2_1_r3c0_aoi21_1_inv_2.mag``, ``.gds``
      - the array copy
    * - ``.lef``
      - CLASS BLOCK, with the freed pins and VPWR and VGND on met2
    * - ``.cdl``
-     - the tile, the tile copy with the gate's pins as ports, and the array copy, written from ``tiles/scsparefab__tile.cdl`` and the array's CDL by text, never from the layout
+     - the tile, each tile copy with its freed gates' pins as ports, and the array copy, written from ``tiles/scsparefab__tile.cdl`` and the array's CDL by text, never from the layout
    * - ``.v``
-     - a module with the array copy's ports and the gate's ``assign`` line taken from the gate's own Verilog model, with no delays
+     - a module with the array copy's ports and one ``assign`` per freed gate, taken from the gate's own Verilog model with its pins renamed, with no delays
 
 Only li1, mcon, met1, via1 and met2 change. ``scripts/metal_only.py`` flattens the original array's GDS and the ECO's, and compares every layer that is not li1, a metal or a via between them (diffusion, tap, poly, licon, the wells, the implants, HVTP, NPC, areaid, the pin and label layers of the wells and the boundary), each as a merged region with its texts. Layer names come from the kit's KLayout layer properties. Any difference fails with the layer and the place in um. A missing or unreadable GDS is an error, and so is a file that lacks any of the layers that every array of our cells holds (diffusion, tap, poly, licon, n-well, NSDM, PSDM, HVTP, NPC and areaid.standardc). ``make eco`` runs it after the build.
 
-CI builds one ECO, the nand2_1 of the tile at row 1 column 2, which is in a flipped row. ``make test`` runs it as stage ``eco``, and sign-off runs drc, lvs, lef and logic on it as one more cell. Its logic check simulates the freed nand2_1 through the extracted array at both corners. Its pins are these, in the array's own coordinates.
+CI builds the list above, which frees nand2_1 of the tile at row 1 column 2 and two gates of the tile at row 3 column 0, both in flipped rows. ``make test`` runs it as stage ``eco``, and sign-off runs drc, lvs, lef and logic on it as one more cell. Its logic check simulates each freed gate through the extracted array at both corners. ``make margin-check-blocks`` runs the margin check on the array, on each tile copy and on the ECO array, and finds no violation, although via1 and met2 of the pin stacks have no margin row in the table. The tiehilo_1 that tied a freed gate stays in place with its HI output open.
 
-.. list-table::
-   :header-rows: 1
-
-   * - pin
-     - direction
-     - layer
-     - rectangle (um)
-   * - A
-     - input
-     - met2
-     - 43.150 3.515 43.490 3.795
-   * - B
-     - input
-     - met2
-     - 42.750 4.140 43.090 4.420
-   * - Y
-     - output
-     - met2
-     - 43.600 4.140 43.940 4.420
-   * - VPWR, VGND
-     - supply
-     - met2
-     - the array's straps
-
-The rectangles are from ``build/eco/scsparefab__array_4x4_eco_r1c2.lef`` as written by ``make eco`` at commit e056273, where the LEF's origin is the array's own. ``signoff run signoff/scsparefab.toml`` at that commit passed drc, lvs, lef and logic on this ECO: no DRC violation, 624 devices and 5 ports matched in LVS, its LEF true to the layout, and Y agreeing with the Verilog in all 48 steps at tt and at ss. ``make margin-check-blocks`` runs the margin check on the array and on the ECO, each alone, and finds no violation, although via1 and met2 of the pin stacks have no margin row in the table. The tiehilo_1 that tied the freed gate stays in place with its HI output open. ``tests/eco.test`` builds a second ECO (aoi21_1 at row 3 column 3) and runs the metal-only comparison on it, but sign-off sees only the nand2_1 one.
+``signoff run signoff/scsparefab.toml`` at commit 6738fbf passed drc, lvs, lef and logic on this ECO: no DRC violation, its 11 ports matched in LVS, its LEF true to the layout, and each of the three outputs agreeing with the Verilog in all 225 steps at tt and at ss. ``tests/eco.test`` also builds nand2_1 and aoi21_1 of the tile at row 0 column 1 (an unflipped row) as one copy, aoi21_1 at row 3 column 3, and inv_2 after nand2_1 at row 1 column 2, and runs the metal-only comparison on the first two. Sign-off sees only the signed-off list.

@@ -22,17 +22,19 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__tile | one spare each of inv_2, nand2_1 and aoi21_1 with every input tied high, four tiehilo_1, tap_1, fill_1 and decap_4 | 18.40 x 2.72 um |
 | scsparefab__array_4x4 | 16 tiles in 4 rows, rows 1 and 3 flipped, met2 straps on VPWR and VGND | 73.60 x 10.88 um |
 
+The block sizes are between rail centres, from the tile's FIXED_BBOX and the array's placement, as `make array` at commit 6738fbf wrote them (the array's LEF adds the outer half rails, 73.60 x 11.36 um).
+
 The cells still to come are listed in `signoff/pending`.
 
 ## Building and testing
 
     make                # GDS, LEF, extracted netlists, Liberty, Verilog, the tile check, the routed block, the array and one ECO into build/
-    make -j8 char       # characterisation alone, one ngspice process per cell and corner
+    make char           # characterisation alone, one ngspice process per cell and corner, CHAR_JOBS at a time
     make block          # the routed block: Yosys, OpenROAD and Magic into build/block/
     make tile           # tie level of each spare input from the ss Liberty, checked on the tile's li1
     make array          # the 4 x 4 spare array's .mag, GDS and LEF into build/array/
-    make eco            # frees nand2_1 of the tile at row 1 column 2 into build/eco/, then the metal-only comparison
-    make eco ECO_ROW=3 ECO_COLUMN=0 ECO_GATE=aoi21_1   # any other spare gate of the array
+    make eco            # frees the signed-off list of spares into build/eco/, then the metal-only comparison
+    make eco ECO="1 2 nand2_1 3 0 aoi21_1"   # any list of row, column and gate triples
     make margin-check-blocks  # the array and the ECO against the raised rules, each alone
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
@@ -44,7 +46,7 @@ The cells still to come are listed in `signoff/pending`.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, and the sky130A PDK under `$PDK_ROOT`. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
+The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, Yosys and OpenROAD (for the routed block), and the sky130A PDK under `$PDK_ROOT`. `make` and `make test` run characterisation as `nproc` ngspice processes at a time, each on one thread, and OpenROAD on 3 threads. `make CHAR_JOBS=2 ROUTE_THREADS=1` limits both. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
 
 ## Open items
 
