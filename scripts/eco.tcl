@@ -139,19 +139,21 @@ proc subckt_ports {block} {
     lrange [regexp -all -inline {\S+} [lindex $block 0]] 2 end
 }
 
-# Words of the one instance line of a block with that name
-proc instance_words {block instance path} {
+# Index of the one instance line of a block with that name
+proc instance_index {block instance path} {
     set found [lsearch -all -regexp $block "(?i)^[string map {. \\.} $instance]\\s"]
     if {[llength $found] != 1} {
         error "[repository_path $path]: [llength $found] instances named $instance, expected one"
     }
-    return [regexp -all -inline {\S+} [lindex $block [lindex $found 0]]]
+    return [lindex $found 0]
+}
+
+proc instance_words {block instance path} {
+    regexp -all -inline {\S+} [lindex $block [instance_index $block $instance $path]]
 }
 
 proc replace_instance {block instance line path} {
-    instance_words $block $instance $path
-    set found [lsearch -regexp $block "(?i)^[string map {. \\.} $instance]\\s"]
-    lset block $found $line
+    lset block [instance_index $block $instance $path] $line
     return $block
 }
 
@@ -590,11 +592,7 @@ set status [catch {
     write_file [file join $outdir $array_copy.v] $verilog_text
     incr written
 
-    set gate_count 0
-    dict for {position gates} $requests {
-        incr gate_count [llength $gates]
-    }
-    puts "eco: $array_copy: $gate_count spare gates in [dict size $requests] tiles freed as [llength $pin_names] pins"
+    puts "eco: $array_copy: [llength [concat {*}[dict values $requests]]] spare gates in [dict size $requests] tiles freed as [llength $pin_names] pins"
 } message]
 
 if {$status} {
