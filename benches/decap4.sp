@@ -22,6 +22,9 @@ set num_threads=1
 op
 let leak_fa = -(i(vsupply) + i(vwell)) * 1e15
 print leak_fa
+* The junction alone, which the datasheets' n-well figures are scaled from
+let junction_fa = -i(vwell) * 1e15
+print junction_fa
 ac lin 1 1e6 1e6
 let c_ff = -imag(i(vsupply)) / (2 * pi * 1e6) * 1e15
 print c_ff

@@ -5,6 +5,7 @@
 # tclsh scripts/datasheet.tcl check-bench COMMITTED VALUES LIMITS
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] char common.tcl]
+source [file join [file dirname [file normalize [info script]]] nwell_junction.tcl]
 
 namespace eval datasheet {
     variable generator scripts/datasheet.tcl
@@ -62,8 +63,29 @@ namespace eval datasheet {
         }
         scsparefab__decap_4 {
             "Supply decoupling capacitor"
-            "It is an nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um. Its Liberty leakage comes from the characteriser without the n-well junction, which the bench figures include."
+            "It is an nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um."
         }
+    }
+
+    # Cells whose Liberty leakage is a bench's supply current, which holds
+    # the n-well junction already
+    variable junction_in_liberty {
+        scsparefab__decap_4 decap4
+    }
+
+    # Rows of the tie cell's Drive table: words and unit
+    variable drive_cell scsparefab__tiehilo_1
+    variable drive_figures {
+        hi_v_1ua {"HI at 1 uA load" V}
+        hi_v_10ua {"HI at 10 uA load" V}
+        hi_v_100ua {"HI at 100 uA load" V}
+        lo_mv_1ua {"LO at 1 uA load" mV}
+        lo_mv_10ua {"LO at 10 uA load" mV}
+        lo_mv_100ua {"LO at 100 uA load" mV}
+        hi_load_10pct_ua {"load at which HI is 10 % from VPWR" uA}
+        lo_load_10pct_ua {"load at which LO is 10 % from VGND" uA}
+        hi_powerup_vpwr_v {"VPWR at which HI comes within 10 % on power-up" V}
+        lo_powerup_vpwr_v {"VPWR at which LO comes within 10 % on power-up" V}
     }
 
     # Words for the Liberty pin kinds
@@ -657,6 +679,144 @@ proc datasheet::limit_words {limit} {
     return [join $words " and "]
 }
 
+# N-well junction figures of the cells, as cell -> "" for a cell without
+# n-well, or area, perimeter and currents (corner -> fA), and the run line
+proc datasheet::junction_figures {path cells corners} {
+    lassign [junction::read_figures $path] run rows
+    set figures [dict create]
+    foreach row $rows {
+        lassign $row cell area perimeter corner current
+        if {$area eq "none"} {
+            dict set figures $cell ""
+        } else {
+            dict set figures $cell area $area
+            dict set figures $cell perimeter $perimeter
+            dict set figures $cell currents $corner $current
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $figures $cell]} {
+            error "$path has no n-well figures of $cell"
+        }
+        if {[dict get $figures $cell] eq ""} {
+            continue
+        }
+        foreach corner $corners {
+            if {![dict exists $figures $cell currents $corner]} {
+                error "$path has no n-well current of $cell at $corner"
+            }
+        }
+    }
+    return [list $run $figures]
+}
+
+# Lines of the leakage section on the n-well junction
+proc datasheet::junction_lines {cell inputs} {
+    set corners [dict get $inputs corners]
+    set figures [dict get $inputs junction]
+    if {$figures eq ""} {
+        return [list "The cell has no n-well, so it has no n-well junction." ""]
+    }
+    set words "The table below gives the reverse current of the drawn n-well's junction to the substrate\
+        ([dict get $figures area] um2 with a perimeter of [dict get $figures perimeter] um) at VPWR,\
+        from ngspice runs of the kit's n-well diode card by [dict get $inputs junction_run]."
+    if {[dict exists $datasheet::junction_in_liberty $cell]} {
+        append words " Our Liberty leakage of this cell is the supply current of the\
+            [dict get $datasheet::junction_in_liberty $cell] bench, which holds this junction already,\
+            so the junction must not be added to it a second time."
+    } else {
+        append words " Our Liberty leaves the junction out because sign-off re-simulates every Liberty\
+            leakage figure on the extracted netlist, which has no n-well junction, and allows a factor of\
+            1.35 between the two, which adding the junction would exceed at ss in aoi21_1 and nand2_1."
+    }
+    set current [list "n-well junction current (fA)"]
+    set power [list "n-well junction power at VPWR (pW)"]
+    foreach corner $corners {
+        set value [dict get $figures currents $corner]
+        lappend current $value
+        lappend power [datasheet::significant [expr {$value * [dict get $inputs supplies $corner] * 1e-3}]]
+    }
+    return [list $words "" [datasheet::table [list figure {*}$corners] [list $current $power]] ""]
+}
+
+# Tie drive figures of our tie cell and the kit's, as the run line and
+# figure -> cell -> corner -> value
+proc datasheet::drive_figures {path corners} {
+    set text [datasheet::read_text $path "tie drive figures"]
+    set lines [split [string trimright $text \n] \n]
+    if {![string match "# *" [lindex $lines 0]]} {
+        error "$path: first line is no comment naming the file's source"
+    }
+    if {![regexp {^# run: (.+)$} [lindex $lines 1] -> run]} {
+        error "$path: second line does not name the run"
+    }
+    if {[lindex $lines 2] ne "figure cell corner value unit"} {
+        error "$path: third line is not \"figure cell corner value unit\""
+    }
+    set cells [list $datasheet::drive_cell [lindex [dict get $datasheet::kit_cells $datasheet::drive_cell] 0]]
+    set values [dict create]
+    set number 3
+    foreach line [lrange $lines 3 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 5 || ![char::is_number [lindex $words 3]]} {
+            error "$path:$number: cannot read this line: $line"
+        }
+        lassign $words figure cell corner value unit
+        if {![dict exists $datasheet::drive_figures $figure]} {
+            error "$path:$number: unknown figure $figure"
+        }
+        if {$cell ni $cells} {
+            error "$path:$number: $cell is neither [join $cells { nor }]"
+        }
+        if {$corner ni $corners} {
+            error "$path:$number: corner $corner is not one of [join $corners {, }]"
+        }
+        if {$unit ne [lindex [dict get $datasheet::drive_figures $figure] 1]} {
+            error "$path:$number: $figure is in $unit, not [lindex [dict get $datasheet::drive_figures $figure] 1]"
+        }
+        if {[dict exists $values $figure $cell $corner]} {
+            error "$path:$number: $figure of $cell at $corner is given twice"
+        }
+        dict set values $figure $cell $corner $value
+    }
+    foreach figure [dict keys $datasheet::drive_figures] {
+        foreach cell $cells {
+            foreach corner $corners {
+                if {![dict exists $values $figure $cell $corner]} {
+                    error "$path has no $figure of $cell at $corner"
+                }
+            }
+        }
+    }
+    return [list $run $values]
+}
+
+proc datasheet::drive_lines {inputs} {
+    lassign [dict get $inputs drive] run values
+    set corners [dict get $inputs corners]
+    set kit_cell [dict get $inputs kit_cell]
+    set short [regsub {^sky130_fd_sc_hd__} $kit_cell ""]
+    set rows {}
+    dict for {figure about} $datasheet::drive_figures {
+        lassign $about words unit
+        set row [list "$words ($unit)"]
+        foreach cell [list $datasheet::drive_cell $kit_cell] {
+            foreach corner $corners {
+                lappend row [dict get $values $figure $cell $corner]
+            }
+        }
+        lappend rows $row
+    }
+    set headings [list figure {*}[lmap corner $corners {string cat "ours, " $corner}] \
+        {*}[lmap corner $corners {string cat "$short, " $corner}]]
+    return [list Drive ----- "" \
+        "HI and LO of our cell and of the kit's $kit_cell under a load current and while VPWR ramps up from 0 V\
+        in 1 us, from $run. A load row gives the current that moves the output 10 % of VPWR from its rail, and\
+        a power-up row the VPWR at which the output comes within 10 % of its rail." "" \
+        [datasheet::table $headings $rows] ""]
+}
+
 # Page writing
 
 proc datasheet::table {headings rows {title ""}} {
@@ -730,7 +890,7 @@ proc datasheet::page {cell inputs} {
     # Design
     set about [lindex [dict get $datasheet::designs $cell] 1]
     set lines [list \
-        ".. Generated by $datasheet::generator from lib/, lef/, cells/, doc/datasheets/bench_figures.txt and the kit's sky130_fd_sc_hd Liberty and LEF; do not edit." \
+        ".. Generated by $datasheet::generator from lib/, lef/, cells/, the kit's sky130_fd_sc_hd Liberty and LEF, and doc/datasheets/bench_figures.txt, nwell_junction.txt and tie_drive.txt; do not edit." \
         "" $cell [string repeat = [string length $cell]] "" \
         "[datasheet::opening $cell [dict get $ours $typical] { and }]. $about The kit cell beside it is $kit_cell." ""]
 
@@ -831,7 +991,13 @@ proc datasheet::page {cell inputs} {
             give (design review R16), so its ss figure cannot be set against ours."
     }
     lappend lines Leakage ------- "" $words "" \
-        [datasheet::table [list state {*}[lmap corner $corners {string cat $corner " (pW)"}]] $rows] ""
+        [datasheet::table [list state {*}[lmap corner $corners {string cat $corner " (pW)"}]] $rows] "" \
+        {*}[datasheet::junction_lines $cell $inputs]
+
+    # Tie drive
+    if {$cell eq $datasheet::drive_cell} {
+        lappend lines {*}[datasheet::drive_lines $inputs]
+    }
 
     # Bench figures
     set bench {}
@@ -959,13 +1125,14 @@ proc datasheet::index {cells summaries} {
     return [join [list \
         ".. Generated by $datasheet::generator; do not edit." \
         "" Datasheets ========== "" \
-        "Each cell of the library has a page with its pins, size, timing, leakage and devices beside the matching sky130_fd_sc_hd cell. The pages are generated by ``make datasheets`` from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``bench_figures.txt``, which holds sign-off's spec figures of the cells." \
+        "Each cell of the library has a page with its pins, size, timing, leakage and devices beside the matching sky130_fd_sc_hd cell. The pages are generated by ``make datasheets`` from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, ``bench_figures.txt``, which holds sign-off's spec figures of the cells, ``nwell_junction.txt``, which holds the reverse current of each cell's n-well junction, and ``tie_drive.txt``, which holds the tie cell's drive figures." \
         "" [datasheet::table {cell function "width (um)"} $rows]] \n]\n
 }
 
 proc datasheet::pages_main {arguments} {
     set usage "usage: tclsh scripts/datasheet.tcl pages FOLDER \[--lib PATTERN\] \[--lef PATTERN\]\
-        \[--cdl PATTERN\] \[--kit-lib PATTERN\] \[--kit-lef PATH\] \[--bench PATH\] \[--limits PATH\] CELL ..."
+        \[--cdl PATTERN\] \[--kit-lib PATTERN\] \[--kit-lef PATH\] \[--bench PATH\] \[--junction PATH\]\
+        \[--tie-drive PATH\] \[--limits PATH\] CELL ..."
     set kit_folder ""
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
         set kit_folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
@@ -977,6 +1144,8 @@ proc datasheet::pages_main {arguments} {
         --kit-lib [expr {$kit_folder eq "" ? "" : [file join $kit_folder lib sky130_fd_sc_hd__{corner}.lib]}] \
         --kit-lef [expr {$kit_folder eq "" ? "" : [file join $kit_folder lef sky130_fd_sc_hd.lef]}] \
         --bench doc/datasheets/bench_figures.txt \
+        --junction doc/datasheets/nwell_junction.txt \
+        --tie-drive doc/datasheets/tie_drive.txt \
         --limits signoff/scsparefab.limits.toml]
     set positional {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
@@ -1013,11 +1182,17 @@ proc datasheet::pages_main {arguments} {
         }
     }
 
-    set corners [dict keys [char::corners [dict get $options --limits]]]
+    set supplies [dict map {name corner} [char::corners [dict get $options --limits]] {dict get $corner vdd}]
+    set corners [dict keys $supplies]
     if {[llength $corners] == 0} {
         error "[dict get $options --limits] names no corner"
     }
     lassign [datasheet::bench_figures [dict get $options --bench]] run bench
+    lassign [datasheet::junction_figures [dict get $options --junction] $cells $corners] junction_run junction
+    set drive ""
+    if {$datasheet::drive_cell in $cells} {
+        set drive [datasheet::drive_figures [dict get $options --tie-drive] $corners]
+    }
 
     # Both libraries at each corner
     set ours [dict create]
@@ -1039,7 +1214,8 @@ proc datasheet::pages_main {arguments} {
     set summaries [dict create]
     foreach cell $cells {
         lassign [dict get $datasheet::kit_cells $cell] kit_cell kit_views
-        set inputs [dict create corners $corners kit_cell $kit_cell bench $bench run $run kit ""]
+        set inputs [dict create corners $corners supplies $supplies kit_cell $kit_cell bench $bench run $run \
+            junction [dict get $junction $cell] junction_run $junction_run drive $drive kit ""]
         set sources [list ours $cell $ours]
         if {$kit_views eq "liberty"} {
             lappend sources kit $kit_cell $kit

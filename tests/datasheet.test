@@ -2,6 +2,21 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cases tests/cases/datasheet
 set inv scsparefab__inv_2
+set tie scsparefab__tiehilo_1
+
+# N-well junction figures of the stand-in kit (1 fA per um2 and per um at
+# 30 C) for the hand case's corner
+proc junction_case {name args} {
+    set folder [scratch datasheet_junction_$name]
+    lassign [run tclsh scripts/nwell_junction.tcl write $folder/nwell_junction.txt 0000000 \
+        --limits $::cases/limits.toml --config tests/cases/nwell/signoff.toml \
+        --models tests/cases/nwell/kit/sky130.lib.spice --work $folder {*}$args] code output
+    if {$code != 0} {
+        error "junction case $name: $output"
+    }
+    return $folder/nwell_junction.txt
+}
+set junction [junction_case hand $inv]
 
 # Pages of the hand case, with any input swapped for another case file
 proc case_pages {name args} {
@@ -12,6 +27,7 @@ proc case_pages {name args} {
         --kit-lib $::cases/kit.lib \
         --kit-lef $::cases/kit.lef \
         --bench $::cases/bench_figures.txt \
+        --junction $::junction \
         --limits $::cases/limits.toml]
     foreach {option path} $args {
         dict set inputs $option $path
@@ -176,12 +192,13 @@ test datasheet-2.5 {the opening gives the function from the Liberty} -body {
 # Missing inputs
 test datasheet-3.1 {a missing Liberty, LEF, CDL, kit Liberty or bench file fails} -body {
     set results {}
-    foreach {option what} {--lib Liberty --lef LEF --cdl CDL --kit-lib Liberty --kit-lef LEF --bench "bench figures"} {
+    foreach {option what} {--lib Liberty --lef LEF --cdl CDL --kit-lib Liberty --kit-lef LEF --bench "bench figures"
+            --junction "n-well junction figures"} {
         lassign [case_pages missing $option $cases/absent] code output page
         lappend results [list $code [string match "*cannot read $what $cases/absent" $output] $page]
     }
     set results
-} -result [lrepeat 6 {1 1 {}}]
+} -result [lrepeat 7 {1 1 {}}]
 
 test datasheet-3.2 {a cell missing from our Liberty or the kit's fails} -body {
     lassign [case_pages no_cell --lib $cases/other_cell.lib] code output
@@ -272,7 +289,7 @@ test datasheet-4.15 {a constant output needs no timing group, and the page says 
 test datasheet-4.16 {tiehilo_1's page from the committed views has its constants and no arcs} -body {
     set cell scsparefab__tiehilo_1
     set folder [scratch datasheet_tiehilo]
-    lassign [run tclsh scripts/datasheet.tcl pages $folder $cell] code output
+    lassign [run tclsh scripts/datasheet.tcl pages $folder --tie-drive $cases/tie_drive.txt $cell] code output
     set page [char_file $folder/$cell.rst]
     list $code [string match "*\nThe cell has no timing arcs.\n*" $page] \
         [string match "Tie cell, HI = 1 and LO = 0. *" [lindex [split $page \n] 5]]
@@ -304,6 +321,153 @@ test datasheet-5.3 {committed bench figures equal to the run pass, and one chang
 test datasheet-5.4 {the bench check fails without the run's values} -body {
     lindex [run tclsh scripts/datasheet.tcl check-bench $cases/bench_figures.txt $cases/absent.csv $cases/limits.toml] 0
 } -result 1
+
+# N-well junction
+# The stand-in diode gives inv_2's n-well of 3.5631 um2 and 7.650 um 11.21 fA
+# at 30 C and 5.265 fA at 25 C, and gmin adds 0.0018 fA at 1.8 V.
+test datasheet-7.1 {the hand case's page gives the junction's current and its power at VPWR} -body {
+    lassign [case_pages junction] code output page
+    list $code [row_after $page "n-well junction current (fA)"] [row_after $page "n-well junction power at VPWR (pW)"] \
+        [string match "*(3.5631 um2 with a perimeter of 7.650 um) at VPWR*" $page] \
+        [string match "*Our Liberty leaves the junction out because*a factor of 1.35*aoi21_1 and nand2_1.*" $page] \
+        [string match "*by tclsh scripts/nwell_junction.tcl write at commit 0000000.*" $page]
+} -result {0 5.267 0.00948 1 1 1}
+
+test datasheet-7.2 {a cell without n-well gets a sentence and no junction table} -body {
+    lassign [case_pages no_well --junction [junction_case no_well --mag tests/cases/nwell/no_well.mag $inv]] \
+        code output page
+    list $code [string match "*\nThe cell has no n-well, so it has no n-well junction.\n*" $page] \
+        [row_after $page "n-well junction current (fA)"]
+} -result {0 1 {}}
+
+test datasheet-7.3 {junction figures without the cell, without its corner, or garbled fail and write no page} -body {
+    set other [junction_case other --mag tests/cases/nwell/well.mag well]
+    set corner [junction_case corner --limits tests/cases/nwell/limits.toml $inv]
+    set garbled [file join [scratch datasheet_junction_garbled] nwell_junction.txt]
+    set channel [open $garbled w]
+    puts -nonewline $channel [regsub -line {^(scsparefab__inv_2 \S+ \S+ \S+) \S+$} [char_file $junction] {\1}]
+    close $channel
+    set results {}
+    foreach path [list $other $corner $garbled] {
+        lassign [case_pages junction_bad --junction $path] code output page
+        lappend results $code [regsub {^datasheet: error: \S+/} $output ""] $page
+    }
+    set results
+} -result {1 {nwell_junction.txt has no n-well figures of scsparefab__inv_2} {} 1 {nwell_junction.txt has no n-well current of scsparefab__inv_2 at tt_025C_1v80} {} 1 {nwell_junction.txt:4: cannot read this line: scsparefab__inv_2 3.5631 7.650 tt_025C_1v80} {}}
+
+test datasheet-7.4 {decap_4's page keeps the junction out of its Liberty figure, and aoi21_1's gives the reason and the committed figure} -body {
+    set folder [scratch datasheet_junction_pages]
+    lassign [run tclsh scripts/datasheet.tcl pages $folder scsparefab__decap_4 scsparefab__aoi21_1] code output
+    set decap [char_file $folder/scsparefab__decap_4.rst]
+    set aoi [char_file $folder/scsparefab__aoi21_1.rst]
+    set committed [lsearch -inline -regexp [split [char_file doc/datasheets/nwell_junction.txt] \n] \
+        {^scsparefab__aoi21_1 .* ss_100C_1v60 }]
+    list $code [string match "*decap4 bench, which holds this junction already, so the junction must not be added*" $decap] \
+        [string match "*Our Liberty leaves the junction out*" $decap] \
+        [string match "*Our Liberty leaves the junction out*" $aoi] \
+        [expr {[lindex [row_after $aoi "n-well junction current (fA)"] end] eq [lindex $committed end]}]
+} -result {0 1 0 1 1}
+
+# Tie drive
+proc drive_page {name path} {
+    set folder [scratch datasheet_drive_$name]
+    lassign [run tclsh scripts/datasheet.tcl pages $folder --tie-drive $path $::tie] code output
+    set page ""
+    if {[file exists $folder/$::tie.rst]} {
+        set page [char_file $folder/$::tie.rst]
+    }
+    return [list $code $output $page]
+}
+
+# Copy of the tie drive case with one line changed
+proc drive_case {name pattern replacement} {
+    set path [file join [scratch datasheet_drive_case_$name] tie_drive.txt]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line $pattern [char_file $::cases/tie_drive.txt] $replacement]
+    close $channel
+    return $path
+}
+
+test datasheet-8.1 {tiehilo_1's Drive table has a row per figure, ours then conb_1 at each corner, and names the run} -body {
+    lassign [drive_page case $cases/tie_drive.txt] code output page
+    set section [string range $page [string first "\nDrive\n" $page] [string first "\nBench figures\n" $page]]
+    list $code [row_after $page "HI at 10 uA load (V)"] [row_after $page "LO at 100 uA load (mV)"] \
+        [row_after $page "VPWR at which LO comes within 10 % on power-up (V)"] \
+        [string match "*conb_1 under a load current and while VPWR ramps up from 0 V in 1 us, from a hand-written case at commit 0000000.*" $page] \
+        [llength [lsearch -all [split $section \n] "   \\* - *"]] [row_after $section figure]
+} -result {0 {1.7570 1.5100 1.7600 1.5200} {250 400 180 300} {0.58 0.70 0.52 0.64} 1 11 {{ours, tt_025C_1v80} {ours, ss_100C_1v60} {conb_1, tt_025C_1v80} {conb_1, ss_100C_1v60}}}
+
+test datasheet-8.2 {no other cell's page has a Drive section, and one without tiehilo_1 reads no drive file} -body {
+    set folder [scratch datasheet_drive_inv]
+    lassign [run tclsh scripts/datasheet.tcl pages $folder --tie-drive $cases/absent $inv] code output
+    list $code [string match "*\nDrive\n*" [char_file $folder/$inv.rst]]
+} -result {0 0}
+
+test datasheet-8.3 {an unknown or missing figure, a garbled line, another unit, cell or corner, a repeat or a missing file fails} -body {
+    set changes [list twice {^(hi_v_1ua scsparefab__tiehilo_1 ss_100C_1v60 .*)$} "\\1\n\\1"]
+    lappend changes {*}{
+        unknown {^hi_v_1ua scsparefab__tiehilo_1 tt_025C_1v80} {hi_v_2ua scsparefab__tiehilo_1 tt_025C_1v80}
+        missing {^lo_powerup_vpwr_v sky130_fd_sc_hd__conb_1 ss_100C_1v60 .*$} {}
+        garbled {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80) .*$} {\1 1.7570}
+        number {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80) \S+} {\1 1.75.70}
+        unit {^(lo_mv_1ua scsparefab__tiehilo_1 tt_025C_1v80 \S+) mV$} {\1 V}
+        cell {^hi_v_1ua sky130_fd_sc_hd__conb_1} {hi_v_1ua sky130_fd_sc_hd__conb_2}
+        corner {^(hi_v_1ua scsparefab__tiehilo_1) tt_025C_1v80} {\1 ff_000C_1v95}
+        run {^# run: .*$} {# ran}
+        heading {^figure cell corner value unit$} {figure cell corner value}
+    }
+    set results {}
+    foreach {name pattern replacement} $changes {
+        lassign [drive_page bad [drive_case $name $pattern $replacement]] code output page
+        lappend results $name $code [regsub {^datasheet: error: \S+/} $output ""] [string length $page]
+    }
+    lassign [drive_page absent $cases/absent] code output page
+    lappend results absent $code $output [string length $page]
+    join $results \n
+} -result {twice
+1
+tie_drive.txt:7: hi_v_1ua of scsparefab__tiehilo_1 at ss_100C_1v60 is given twice
+0
+unknown
+1
+tie_drive.txt:4: unknown figure hi_v_2ua
+0
+missing
+1
+tie_drive.txt has no lo_powerup_vpwr_v of sky130_fd_sc_hd__conb_1 at ss_100C_1v60
+0
+garbled
+1
+tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 1.7570
+0
+number
+1
+tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 1.75.70 V
+0
+unit
+1
+tie_drive.txt:16: lo_mv_1ua is in V, not mV
+0
+cell
+1
+tie_drive.txt:5: sky130_fd_sc_hd__conb_2 is neither scsparefab__tiehilo_1 nor sky130_fd_sc_hd__conb_1
+0
+corner
+1
+tie_drive.txt:4: corner ff_000C_1v95 is not one of tt_025C_1v80, ss_100C_1v60
+0
+run
+1
+tie_drive.txt: second line does not name the run
+0
+heading
+1
+tie_drive.txt: third line is not "figure cell corner value unit"
+0
+absent
+1
+datasheet: error: cannot read tie drive figures tests/cases/datasheet/absent
+0}
 
 # Comparison with rebuilt pages
 proc copied_pages {name} {

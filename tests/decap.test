@@ -9,12 +9,17 @@ set cases tests/cases/decap
 set hand [list tclsh tests/decap_hand.tcl]
 
 # Bench figures at both corners, from one run
-lassign [run signoff extract signoff/scsparefab.toml $cell] extract_code extract_output
-lassign [run signoff sim signoff/scsparefab.toml decap4] sim_code sim_output
+# Runs go under build/tests, since sign-off may be running in build/signoff
+lassign [run signoff extract signoff/scsparefab.toml $cell --out build/tests/decap/extract] \
+    extract_code extract_output
+lassign [run signoff sim signoff/scsparefab.toml decap4 --out build/tests/decap/sim] sim_code sim_output
 set figures [dict create]
-foreach {-> corner leak capacitance} [regexp -all -inline -line \
-        {^decap4 (\S+): leak_fa=(\S+), c_ff=(\S+)$} $sim_output] {
-    dict set figures $corner [dict create leak_fa $leak c_ff $capacitance]
+foreach {-> corner pairs} [regexp -all -inline -line {^decap4 (\S+): (.*)$} $sim_output] {
+    foreach pair [split $pairs ,] {
+        if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+            dict set figures $corner $name $value
+        }
+    }
 }
 
 proc figure {corner name} {

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 0 200 100
+rect 200 0 400 100
+<< end >>

@@ -1,0 +1,7 @@
+magic
+tech nokit
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect 0 0 200 400
+<< end >>
