@@ -812,8 +812,9 @@ proc datasheet::drive_lines {inputs} {
         {*}[lmap corner $corners {string cat "$short, " $corner}]]
     return [list Drive ----- "" \
         "HI and LO of our cell and of the kit's $kit_cell under a load current and while VPWR ramps up from 0 V\
-        in 1 us, from $run. A load row gives the current that moves the output 10 % of VPWR from its rail, and\
-        a power-up row the VPWR at which the output comes within 10 % of its rail." "" \
+        in 1 us, from $run. A load row gives the current that moves the output 10 % of VPWR from its rail.\
+        A power-up row gives the VPWR at which the output last comes within 10 % of VPWR of its rail during\
+        the ramp, and 0 V means that it never left that band." "" \
         [datasheet::table $headings $rows] ""]
 }
 
