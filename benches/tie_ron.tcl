@@ -1,8 +1,9 @@
-# Tie bench at tt against 1 uA times the output device's on-resistance: tclsh benches/tie_ron.tcl NETLIST
+# Tie benches at tt against the load current times the output device's on-resistance: tclsh benches/tie_ron.tcl NETLIST
 
 set cell scsparefab__tiehilo_1
 set vdd 1.8
 set load 1e-6
+set drive_load 1e-5
 set lowest 0.7
 set highest 1.4
 
@@ -173,7 +174,67 @@ proc main {argv} {
         puts [format "tie_ron: %s %.3f in the bench, %.3f from 1 uA times on-resistance, ratio %s, %s" \
             $name $bench $product $ratio $verdict]
     }
+
+    if {![drive_agrees $netlist $root $folder]} {
+        set status 1
+    }
     exit $status
+}
+
+# Drive bench's HI at 10 uA against 10 uA times the pfet's on-resistance,
+# its gate held at the level it has at the bench's reading
+proc drive_agrees {netlist root folder} {
+    set bench [file join $root benches tie_drive.sp]
+    if {![file isfile $bench]} {
+        fail "$bench is missing"
+    }
+    set text [read_file $bench]
+    if {![regexp -line {^\s*meas\s+tran\s+hi_v_10ua\s+find\s+v\((\w+)\)\s+at=(\S+)} $text -> node reading]} {
+        fail "$bench has no hi_v_10ua reading at a fixed time"
+    }
+    if {![regexp -line "^\\s*(x\\w+)\\s+$node\\s+\\w+\\s+0\\s+0\\s+vpwr\\s+vpwr\\s+$::cell\\s*$" $text -> instance]} {
+        fail "$bench has no $::cell instance with HI on $node"
+    }
+    set lines [split $text \n]
+    set end [lsearch -regexp $lines {(?i)^\s*\.endc}]
+    if {$end < 1} {
+        fail "$bench has no .endc line"
+    }
+    set gate "meas tran hi_gate_10ua_v find v($instance.hi_gate) at=$reading"
+    set deck [join [list [lindex $lines 0] [header $netlist] \
+        {*}[lrange $lines 1 [expr {$end - 1}]] $gate {*}[lrange $lines $end end]] \n]
+    set output [simulate $folder drive $deck]
+    set drop [expr {($::vdd - [figure $output hi_v_10ua]) * 1000}]
+    set hi_gate [figure $output hi_gate_10ua_v]
+
+    # DC sweep of HI's current around 10 uA
+    set deck [join [list \
+        "* $::cell HI on-resistance at 10 uA" \
+        [header $netlist] \
+        "xdut hi lo 0 0 vpwr vpwr $::cell" \
+        "vpwr vpwr 0 $::vdd" \
+        "vhi_gate xdut.hi_gate 0 $hi_gate" \
+        "ihi hi 0 dc $::drive_load" \
+        ".control" \
+        "set num_threads=1" \
+        "dc ihi 5u 15u 5u" \
+        "meas dc hi_light find v(hi) at=5u" \
+        "meas dc hi_heavy find v(hi) at=15u" \
+        ".endc" \
+        ".end" ""] \n]
+    set output [simulate $folder sweep_10ua $deck]
+    set pfet [expr {([figure $output hi_light] - [figure $output hi_heavy]) / 1e-5}]
+
+    set product [expr {$::drive_load * $pfet * 1000}]
+    set ratio undefined
+    if {$product > 0} {
+        set ratio [format %.3f [expr {$drop / $product}]]
+    }
+    set agrees [agrees $drop $product]
+    puts [format "tie_ron: HI pfet at 10 uA %.3f kohm with its gate at %.3f V" [expr {$pfet / 1000}] $hi_gate]
+    puts [format "tie_ron: hi_drop_10ua_mv %.3f in the drive bench, %.3f from 10 uA times on-resistance, ratio %s, %s" \
+        $drop $product $ratio [expr {$agrees ? "agrees" : "disagrees"}]]
+    return $agrees
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
