@@ -292,9 +292,9 @@ proc tie_drive::main {arguments} {
             set misses [compare $committed [collect $folder]]
             if {[llength $misses] > 0} {
                 error "[llength $misses] of [dict size $committed] figures more than\
-                    [expr {100 * $tolerance}] % off $path:\n[join $misses \n]"
+                    [format %g [expr {100 * $tolerance}]] % off $path:\n[join $misses \n]"
             }
-            puts "tie_drive: [dict size $committed] figures of $folder within [expr {100 * $tolerance}] % of $path"
+            puts "tie_drive: [dict size $committed] figures of $folder within [format %g [expr {100 * $tolerance}]] % of $path"
         }
         default {
             error $usage
