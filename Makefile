@@ -111,10 +111,12 @@ $(EXTRACTED) &: $(wildcard $(MAGS)) $(wildcard $(CDLS)) signoff/scsparefab.toml
 	signoff extract signoff/scsparefab.toml $(CELLS)
 
 # One ngspice process per cell and corner
-# and one Liberty per corner
+# and one Liberty per corner. decap_4's leakage comes from its bench.
 define char_corner
 build/char/$(1)/%.result: build/extracted/%.spice char/char.tcl $(CHAR_COMMON)
 	tclsh char/char.tcl $$* $(1)
+
+build/char/$(1)/scsparefab__decap_4.result: benches/decap4.sp signoff/scsparefab.toml
 
 build/lib/scsparefab__$(1).lib: $(CELLS:%=build/char/$(1)/%.result) $(LEF) char/liberty.tcl $(CHAR_COMMON)
 	tclsh char/liberty.tcl $(1) $$@

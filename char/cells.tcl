@@ -1,6 +1,8 @@
 # Cells of the library
 # kind is logic, constant or none. Pins are listed in the Verilog module's
-# order: outputs, then inputs, then supplies and bodies.
+# order: outputs, then inputs, then supplies and bodies. A cell with a
+# leakage_bench takes its leakage from that bench deck's figure in fA,
+# because its netlist has no leakage path of its own.
 
 namespace eval cells {
     variable entries [dict create]
@@ -27,6 +29,7 @@ namespace eval cells {
         kind none
         about "supply decoupling"
         use decap
+        leakage_bench {benches/decap4.sp leak_fa}
         pins {VPWR power VGND ground VPB nwell VNB pwell}
     }
     dict set entries scsparefab__inv_2 {

@@ -136,6 +136,10 @@ proc char::deck {cell corner netlist ports} {
             lappend lines "      echo \"measurement failed in case $number at point \$&row \$&column\""
             lappend lines "      quit 1"
             lappend lines "    end"
+            set far [expr {$out eq "RISE" ? "upper_time" : "lower_time"}]
+            lappend lines "    let points = length(time)"
+            lappend lines "    let settle = mean(time gt $far) * points"
+            lappend lines "    echo \"steps $number \$&row \$&column \$&points \$&settle\""
             lappend lines "    let last = length(time) - 1"
             lappend lines "    let end_time = time\[last\]"
             lappend lines "    let final = v($output)\[last\]"
@@ -149,6 +153,7 @@ proc char::deck {cell corner netlist ports} {
             incr number
         }
     }
+    lappend lines "rusage all"
     lappend lines "echo \"deck done\""
     lappend lines ".endc"
     lappend lines ".end"
@@ -170,6 +175,11 @@ proc char::simulate {deck log} {
     set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
     set problems {}
     foreach line [split $text \n] {
+        # The kit's n-well diode card sets IKR to 0, so ngspice turns off high
+        # injection, which a reverse-biased junction never reaches.
+        if {[regexp {^Warning: sky130_fd_pr__model__parasitic__diode_ps2nw: IKR too small - model effect disabled!$} $line]} {
+            continue
+        }
         if {[regexp -nocase {error|failed|abort|too small|singular|cannot|not found|unknown} $line]} {
             lappend problems [string trim $line]
         }
@@ -217,6 +227,11 @@ proc char::results {cell corner text deck} {
     set sum 0.0
     set whens {}
     foreach state $states power $leakage {
+        if {$power < 0} {
+            set name [expr {[dict size $state] ? "in state [char::when $state]" : "with no inputs"}]
+            error "$cell: leakage $name is negative ([char::number $power] nW at\
+                [dict get $corner process], [dict get $corner temp] C), a residue of ngspice and no figure"
+        }
         set sum [expr {$sum + $power}]
         lappend whens [char::when $state] $power
     }
@@ -332,6 +347,133 @@ proc char::results {cell corner text deck} {
     return $result
 }
 
+# Where the run's time went, from ngspice's summary and the steps lines
+# settle is the share of accepted time points after the output's far threshold.
+proc char::profile {text deck} {
+    set profile [dict create]
+    foreach {key pattern} {
+        models {^Netlist loading time = (\S+)}
+        analysis {^Total analysis time \(seconds\) = (\S+)}
+        points {^Transient timepoints = (\S+)}
+        rejected {^Rejected timepoints = (\S+)}
+    } {
+        set found [regexp -all -line -inline $pattern $text]
+        if {[llength $found] != 2} {
+            error "$deck: ngspice's summary has [expr {[llength $found] / 2}] lines of $key, one wanted"
+        }
+        dict set profile $key [char::value [lindex $found 1] $deck]
+    }
+
+    set transients 0
+    set accepted 0.0
+    set late 0.0
+    foreach line [regexp -all -line -inline {^steps .*$} $text] {
+        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $words] != 5} {
+            error "$deck: unreadable steps line: $line"
+        }
+        foreach word $words {
+            char::value $word $deck
+        }
+        set accepted [expr {$accepted + [lindex $words 3]}]
+        set late [expr {$late + [lindex $words 4]}]
+        incr transients
+    }
+    set points [regexp -all -line {^point } $text]
+    if {$transients != $points} {
+        error "$deck: $transients steps lines for $points points"
+    }
+    dict set profile transients $transients
+    dict set profile settle [expr {$accepted > 0 ? $late / $accepted : 0.0}]
+    return $profile
+}
+
+proc char::profile_words {profile} {
+    set words [format "model load %.1f s, analysis %.1f s" \
+        [dict get $profile models] [dict get $profile analysis]]
+    if {[dict get $profile transients] > 0} {
+        append words [format ", %d transients, %d time points (%d rejected), %.0f %% of them after the output's far threshold" \
+            [dict get $profile transients] [dict get $profile points] [dict get $profile rejected] \
+            [expr {100.0 * [dict get $profile settle]}]]
+    }
+    return $words
+}
+
+# [spice] options and includes of the sign-off configuration, as sign-off
+# adds them to every bench
+proc char::spice_settings {{path ""}} {
+    if {$path eq ""} {
+        set path [file join $char::root signoff scsparefab.toml]
+    }
+    if {![file readable $path]} {
+        error "cannot read the \[spice\] table in $path"
+    }
+    set text [char::read_file $path]
+    if {![regexp {(?:^|\n)\[spice\]\n(.*?)(?=\n\[|$)} $text -> table]} {
+        error "$path has no \[spice\] table"
+    }
+    regsub -all -line {#.*$} $table "" table
+    set settings [dict create options "" include {}]
+    if {[regexp {(?:^|\n)\s*options\s*=\s*"([^"]*)"} $table -> options]} {
+        dict set settings options $options
+    }
+    if {[regexp {(?:^|\n)\s*include\s*=\s*\[([^\]]*)\]} $table -> list]} {
+        foreach {-> item} [regexp -all -inline {"([^"]*)"} $list] {
+            set item [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $item]
+            if {![file readable $item]} {
+                error "$path: \[spice\] include $item cannot be read"
+            }
+            dict lappend settings include $item
+        }
+    }
+    return $settings
+}
+
+# A bench deck of the cell, with the models, corner and netlist that
+# sign-off would give it
+proc char::bench_deck {cell corner netlist bench} {
+    set path [file join $char::root $bench]
+    if {![file readable $path]} {
+        error "$cell: cannot read its bench $path"
+    }
+    set lines [split [string trimright [char::read_file $path]] \n]
+    set ends [lsearch -all -regexp $lines {(?i)^\s*\.endc\s*$}]
+    if {[llength $ends] != 1} {
+        error "$cell: $path has [llength $ends] .endc lines, one wanted"
+    }
+    set settings [char::spice_settings]
+    set header [list ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" [dict get $corner process]"]
+    foreach include [dict get $settings include] {
+        lappend header ".include \"$include\""
+    }
+    lappend header ".include \"$netlist\"" ".temp [dict get $corner temp]" \
+        ".param vdd=[char::number [dict get $corner vdd]]"
+    if {[dict get $settings options] ne ""} {
+        lappend header ".option [dict get $settings options]"
+    }
+    set end [lindex $ends 0]
+    set deck [list [lindex $lines 0] "* $cell at [dict get $corner process], written by char/char.tcl from $bench" \
+        {*}$header {*}[lrange $lines 1 [expr {$end - 1}]] "rusage all" "echo \"deck done\"" \
+        {*}[lrange $lines $end end]]
+    return "[join $deck \n]\n"
+}
+
+# Leakage of a cell from its bench's supply current in fA
+proc char::bench_results {cell corner text deck figure} {
+    set found [regexp -all -line -inline "^$figure = (\\S+)$" $text]
+    if {[llength $found] != 2} {
+        error "$deck: [expr {[llength $found] / 2}] values of $figure, one wanted"
+    }
+    set current [char::value [lindex $found 1] $deck]
+    set power [expr {$current * 1e-15 * [dict get $corner vdd] * 1e9}]
+    if {$power < 0} {
+        error "$cell: leakage from its bench is negative ([char::number $current] fA at\
+            [dict get $corner process], [dict get $corner temp] C), a residue of ngspice and no figure"
+    }
+    return [dict create cell $cell vdd [dict get $corner vdd] process [dict get $corner process] \
+        temp [dict get $corner temp] leakage [list {} $power] leakage_average $power]
+}
+
 # A state dict in the inputs' order
 proc char::ordered {state inputs} {
     set ordered [dict create]
@@ -365,17 +507,29 @@ proc char::main {arguments} {
     set deck [file join $out $cell.sp]
     set log [file join $out $cell.spice.log]
     file delete -force [file join $out $cell.result]
-    char::write_file $deck [char::deck $cell $corner $netlist $ports]
+    set entry [char::entry $cell]
+    if {[dict exists $entry leakage_bench]} {
+        lassign [dict get $entry leakage_bench] bench figure
+        char::write_file $deck [char::bench_deck $cell $corner $netlist $bench]
+    } else {
+        char::write_file $deck [char::deck $cell $corner $netlist $ports]
+    }
     set started [clock milliseconds]
     set text [char::simulate $deck $log]
-    set result [char::results $cell $corner $text $deck]
+    if {[dict exists $entry leakage_bench]} {
+        set result [char::bench_results $cell $corner $text $deck $figure]
+    } else {
+        set result [char::results $cell $corner $text $deck]
+    }
+    set profile [char::profile $text $deck]
     dict set result corner $corner_name
     set lines {}
     dict for {key value} $result {
         lappend lines [list $key $value]
     }
     char::write_file [file join $out $cell.result] "[join $lines \n]\n"
-    puts "char: $cell $corner_name: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+    puts "char: $cell $corner_name: [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s;\
+        [char::profile_words $profile]"
 }
 
 if {[info script] eq $::argv0} {

@@ -185,6 +185,114 @@ test char-3.7 {an output 18.2 mV from its rail at the end fails, falling or risi
     list [settle {{0 3 3} 0.0182}] [settle {{1 3 3} 1.7818}]
 } -result {{synthetic, case 0 (A rise), point 3 3: output at 0.0182 V at the end, not settled} {synthetic, case 1 (A fall), point 3 3: output at 1.7818 V at the end, not settled}}
 
+# Leakage: a negative supply current is no figure
+proc negative_log {cell power} {
+    set log [synthetic_log $cell 1.8]
+    regsub -line {^leakage 1 \S+$} $log "leakage 1 $power" log
+    return $log
+}
+
+test char-3.8 {a negative leakage state stops the cell with its name and state} -body {
+    char::results $inv [char::corner $typical] [negative_log $inv -2e-20] synthetic
+} -returnCodes error -result {scsparefab__inv_2: leakage in state A is negative (-2e-11 nW at tt, 25 C), a residue of ngspice and no figure}
+
+test char-3.9 {a leakage of zero is taken} -body {
+    dict get [char::results $inv [char::corner $typical] [negative_log $inv 0] synthetic] leakage
+} -result {!A 0.001 A 0.0}
+
+test char-3.10 {a run whose supply current is negative fails and writes no result} -body {
+    set folder [scratch char_negative]
+    lassign [run tclsh char/char.tcl scsparefab__fill_1 $typical \
+        --netlist tests/cases/char/negative_fill.spice --out $folder] code output
+    list $code [string match "*scsparefab__fill_1: leakage with no inputs is negative (-1.8 nW at tt, 25 C)*" $output] \
+        [file exists $folder/scsparefab__fill_1.result]
+} -result {1 1 0}
+
+# decap_4's leakage from its bench
+test char-3.11 {a bench figure in fA becomes leakage in nW at the corner's vdd} -body {
+    set result [char::bench_results scsparefab__decap_4 [char::corner ss_100C_1v60] \
+        "leak_fa = 5.941414e+02\ndeck done" synthetic leak_fa]
+    list [format %.5g [dict get $result leakage_average]] [dict get $result vdd]
+} -result {0.00095063 1.6}
+
+test char-3.12 {a negative, missing or doubled bench figure stops the cell} -body {
+    set corner [char::corner $typical]
+    lmap text {"leak_fa = -3.9e-02" "c_ff = 13.4" "leak_fa = 1\nleak_fa = 2" "leak_fa = 1e99"} {
+        catch {char::bench_results scsparefab__decap_4 $corner $text synthetic leak_fa} message
+        set message
+    }
+} -result {{scsparefab__decap_4: leakage from its bench is negative (-0.039 fA at tt, 25 C), a residue of ngspice and no figure} {synthetic: 0 values of leak_fa, one wanted} {synthetic: 2 values of leak_fa, one wanted} {synthetic: a measurement gave '1e99', not a figure}}
+
+test char-3.13 {the bench deck gets the models, the diode card, the netlist and the corner} -body {
+    set deck [char::bench_deck scsparefab__decap_4 [char::corner ss_100C_1v60] /none.spice benches/decap4.sp]
+    list [regexp -line {^\.lib ".*/combined/sky130.lib.spice" ss$} $deck] \
+        [regexp -line {^\.include ".*diode_ps2nw.model.spice"$} $deck] \
+        [regexp -line {^\.include "/none.spice"$} $deck] [regexp -line {^\.temp 100$} $deck] \
+        [regexp -line {^\.param vdd=1.6$} $deck] [regexp {rusage all\necho "deck done"\n\.endc} $deck] \
+        [string match "decap_4 supply capacitance and leakage\n*" $deck]
+} -result {1 1 1 1 1 1 1}
+
+test char-3.14 {a bench without .endc, or a missing bench, stops the cell} -body {
+    set corner [char::corner $typical]
+    list [catch {char::bench_deck scsparefab__decap_4 $corner n.spice tests/cases/char/bench_no_endc.sp} one] \
+        [string match "scsparefab__decap_4: */tests/cases/char/bench_no_endc.sp has 0 .endc lines, one wanted" $one] \
+        [catch {char::bench_deck scsparefab__decap_4 $corner n.spice benches/nokit.sp} two] \
+        [string match "*cannot read its bench*benches/nokit.sp" $two]
+} -result {1 1 1 1}
+
+test char-3.15 {a configuration without a [spice] table or with an unreadable include is refused} -body {
+    list [catch {char::spice_settings tests/cases/char/spice_none.toml} one] [string match "*has no \\\[spice\\\] table" $one] \
+        [catch {char::spice_settings tests/cases/char/spice_missing_include.toml} two] \
+        [string match "*include */nokit_diode.model.spice cannot be read" $two]
+} -result {1 1 1 1}
+
+# The built Liberty against sign-off's own run of the decap4 bench, as the
+# datasheets' bench figures record it
+test char-3.16 {decap_4's Liberty leakage is the decap4 bench's leak_fa times vdd} -body {
+    set figures [char::read_file doc/datasheets/bench_figures.txt]
+    set wrong {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        if {![regexp -line "^decap4_leakage scsparefab__decap_4 $corner (\\S+) fA" $figures -> current]} {
+            lappend wrong "$corner: no decap4_leakage figure"
+            continue
+        }
+        set library [char::read_liberty build/lib/scsparefab__$corner.lib]
+        set power [char::liberty_attribute [char::liberty_cell [lindex $library 2] scsparefab__decap_4] \
+            cell_leakage_power]
+        set vdd [dict get [char::corner $corner] vdd]
+        set ratio [expr {$power / ($current * 1e-6 * $vdd)}]
+        if {$ratio < 0.99 || $ratio > 1.01} {
+            lappend wrong "$corner: $power nW against $current fA, ratio $ratio"
+        }
+    }
+    set wrong
+} -result {}
+
+# Time profile
+proc profile_log {steps} {
+    set lines [list "Netlist loading time = 8.9" "Total analysis time (seconds) = 12.3" \
+        "Transient timepoints = 400" "Rejected timepoints = 4"]
+    set number 0
+    foreach step $steps {
+        lappend lines "point 0 $number 0 1 2 3 4 5 6 7 8" "steps 0 $number 0 [join $step]"
+        incr number
+    }
+    return [join $lines \n]
+}
+
+test char-3.17 {the settle share is points after the far threshold over all points} -body {
+    set profile [char::profile [profile_log {{100 90} {300 210}}] synthetic]
+    list [dict get $profile transients] [dict get $profile settle] [dict get $profile points] \
+        [dict get $profile models] [char::profile_words $profile]
+} -result {2 0.75 400 8.9 {model load 8.9 s, analysis 12.3 s, 2 transients, 400 time points (4 rejected), 75 % of them after the output's far threshold}}
+
+test char-3.18 {a missing summary, a garbled steps line or a missing steps line stops the cell} -body {
+    set log [profile_log {{100 90}}]
+    list [catch {char::profile [string map {"Rejected timepoints = 4" ""} $log] synthetic} one] $one \
+        [catch {char::profile [string map {"steps 0 0 0 100 90" "steps 0 0 0 100"} $log] synthetic} two] $two \
+        [catch {char::profile "$log\npoint 0 1 0 1 2 3 4 5 6 7 8" synthetic} three] $three
+} -result {1 {synthetic: ngspice's summary has 0 lines of rejected, one wanted} 1 {synthetic: unreadable steps line: steps 0 0 0 100} 1 {synthetic: 1 steps lines for 2 points}}
+
 # Netlists and ngspice
 test char-4.1 {a missing netlist stops the run} -body {
     lassign [run_char missing build/tests/char_missing/none.spice] code output

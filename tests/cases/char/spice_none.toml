@@ -1,0 +1,4 @@
+include = "signoff/scsparefab.limits.toml"
+
+[library]
+cells = ["scsparefab__decap_4"]
