@@ -2,7 +2,10 @@
 # kind is logic, constant or none. Pins are listed in the Verilog module's
 # order: outputs, then inputs, then supplies and bodies. A cell with a
 # leakage_bench takes its leakage from that bench deck's figure in fA,
-# because its netlist has no leakage path of its own.
+# because its netlist has no leakage path of its own. max_capacitance of a
+# tie output, in pF, is the largest load with which it still comes within
+# 10 % of its level before a 1 us VPWR ramp passes 1.6 V, at tt; the tie_drive
+# bench with its cload parameter measures it.
 
 namespace eval cells {
     variable entries [dict create]
@@ -55,5 +58,6 @@ namespace eval cells {
         about "HI = 1, LO = 0"
         pins {HI output LO output VPWR power VGND ground VPB nwell VNB pwell}
         functions {HI "1" LO "0"}
+        max_capacitance {HI 0.8 LO 3.5}
     }
 }

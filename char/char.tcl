@@ -93,6 +93,11 @@ proc char::deck {cell corner netlist ports} {
         set swing [expr {($grid::slew_upper - $grid::slew_lower) / 100.0}]
         set start [char::number $char::start]
 
+        # Transients take ngspice's own step control, tightened, with a longest
+        # step of a fiftieth of the run. A step fixed at the edge's scale spent
+        # nine in ten time points on the settle wait after the edge.
+        lappend lines "option reltol=1e-5 trtol=0.25"
+
         set number 0
         foreach case [char::cases $cell] {
             set pin [dict get $case pin]
@@ -115,9 +120,10 @@ proc char::deck {cell corner netlist ports} {
             lappend lines "    let ramp_end = $start + slews\[row\] / $swing"
             lappend lines "    let stop = ramp_end + 2e-9 + 2e5 * loads\[column\]"
             lappend lines "    let step = (ramp_end - $start + 2e4 * loads\[column\]) / 200"
+            lappend lines "    let longest = (stop - $start) / 50"
             lappend lines "    alter @[char::source $pin]\[pwl\] = \[ 0 $from $start $from \$&ramp_end $to \]"
             lappend lines "    alter cload = loads\[column\]"
-            lappend lines "    tran \$&step \$&stop 0 \$&step"
+            lappend lines "    tran \$&step \$&stop 0 \$&longest"
             # A failed meas leaves its vector at the mark, and the run stops there.
             set names {input_time output_time lower_time upper_time supply_charge input_charge}
             foreach name $names {

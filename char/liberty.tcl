@@ -192,6 +192,9 @@ proc liberty::cell {cell result area} {
             "        function : \"[char::function $cell $pin]\";" \
             {*}$related
         if {[dict get $entry kind] ne "logic"} {
+            if {[dict exists $entry max_capacitance $pin]} {
+                lappend lines "        max_capacitance : [liberty::number [dict get $entry max_capacitance $pin]];"
+            }
             lappend lines "    \}"
             continue
         }

@@ -305,4 +305,49 @@ test tie-9.5 {no form, or a form without its file, fails} -body {
     list [run tclsh benches/tie_drive.tcl] [run tclsh benches/tie_drive.tcl check]
 } -result {{1 {tie_drive: error: usage: tclsh benches/tie_drive.tcl write OUTPUT | check COMMITTED [RUNS]}} {1 {tie_drive: error: usage: tclsh benches/tie_drive.tcl write OUTPUT | check COMMITTED [RUNS]}}}
 
+# max_capacitance of HI and LO: the largest load with which each output is
+# within 10 % of its level before the 1 us ramp passes 1.6 V at tt
+set cload_run [run signoff sim signoff/scsparefab.toml tie_drive --corner tt_025C_1v80 -j 2 \
+    --at cload=0.8p,0.85p,3.5p,3.7p --out build/tests/tie_cload]
+
+proc cload_powerup {output cload} {
+    lassign $::cload_run code text
+    if {$code != 0} {
+        return "signoff sim failed: $text"
+    }
+    set pattern "^tie_drive tt_025C_1v80 cload=$cload: .*\\m${output}_powerup_vpwr_v=(\\S+?)(,|$)"
+    if {![regexp -line $pattern $text -> value]} {
+        return "no ${output}_powerup_vpwr_v at cload=$cload"
+    }
+    return $value
+}
+
+proc below {value limit} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    expr {$value <= $limit}
+}
+
+test tie-10.1 {HI with 0.8 pF comes within 10 % before VPWR passes 1.6 V, and with 0.85 pF after} -body {
+    list [below [cload_powerup hi 0.8p] 1.6] [below [cload_powerup hi 0.85p] 1.6]
+} -result {1 0}
+
+test tie-10.2 {LO with 3.5 pF comes within 10 % before VPWR passes 1.6 V, and with 3.7 pF after} -body {
+    list [below [cload_powerup lo 3.5p] 1.6] [below [cload_powerup lo 3.7p] 1.6]
+} -result {1 0}
+
+test tie-10.3 {both Liberty files give HI 0.8 pF and LO 3.5 pF as max_capacitance} -body {
+    source char/common.tcl
+    set found {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        set library [char::read_liberty build/lib/scsparefab__$corner.lib]
+        set cell [char::liberty_cell [lindex $library 2] scsparefab__tiehilo_1]
+        foreach {arguments pin} [char::liberty_groups $cell pin] {
+            lappend found $corner [lindex $arguments 0] [char::liberty_attribute $pin max_capacitance]
+        }
+    }
+    set found
+} -result {tt_025C_1v80 HI 0.8 tt_025C_1v80 LO 3.5 ss_100C_1v60 HI 0.8 ss_100C_1v60 LO 3.5}
+
 cleanupTests
