@@ -32,7 +32,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 CHAR_JOBS ?= $(shell nproc)
 ROUTE_THREADS ?= 3
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check test clean
+.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check nwell-junction tie-drive tie-drive-check test clean
 
 all: layout char tile block array eco
 
@@ -253,20 +253,42 @@ SPEC_VALUES = build/signoff/scsparefab/spec/values.csv
 LIMITS = signoff/scsparefab.limits.toml
 
 datasheets: signoff
-	@git diff --quiet HEAD -- benches cells signoff || { \
-	    echo "datasheets: benches/, cells/ or signoff/ differ from the last commit; commit them first"; \
+	@git diff --quiet HEAD -- benches cells signoff scripts/nwell_junction.tcl || { \
+	    echo "datasheets: benches/, cells/, signoff/ or scripts/nwell_junction.tcl differ from the last commit; commit them first"; \
 	    exit 1; }
 	@mkdir -p build/datasheets
 	tclsh scripts/datasheet.tcl bench $(SPEC_VALUES) $(LIMITS) $$(git rev-parse --short HEAD) \
 	    build/datasheets/bench_figures.txt
-	tclsh scripts/datasheet.tcl pages build/datasheets --bench build/datasheets/bench_figures.txt $(CELLS)
+	tclsh scripts/nwell_junction.tcl write build/datasheets/nwell_junction.txt $$(git rev-parse --short HEAD) \
+	    --work build/datasheets/nwell_junction $(CELLS)
+	tclsh scripts/datasheet.tcl pages build/datasheets --bench build/datasheets/bench_figures.txt \
+	    --junction build/datasheets/nwell_junction.txt $(CELLS)
 	mkdir -p doc/datasheets
 	rm -f doc/datasheets/*.rst
-	cp build/datasheets/*.rst build/datasheets/bench_figures.txt doc/datasheets/
+	cp build/datasheets/*.rst build/datasheets/bench_figures.txt build/datasheets/nwell_junction.txt doc/datasheets/
+
+# n-well junction current of each cell's drawn n-well, for the datasheets
+nwell-junction:
+	@git diff --quiet HEAD -- cells signoff scripts/nwell_junction.tcl || { \
+	    echo "nwell-junction: cells/, signoff/ or scripts/nwell_junction.tcl differ from the last commit; commit them first"; \
+	    exit 1; }
+	tclsh scripts/nwell_junction.tcl write doc/datasheets/nwell_junction.txt $$(git rev-parse --short HEAD) \
+	    --work build/nwell_junction $(CELLS)
+
+# Tie cell drive beside conb_1, from signoff sim of the tie_drive benches
+tie-drive:
+	tclsh benches/tie_drive.tcl write doc/datasheets/tie_drive.txt
+
+tie-drive-check:
+	tclsh benches/tie_drive.tcl check doc/datasheets/tie_drive.txt
 
 datasheet-check:
 	@rm -rf build/datasheets/check
 	@status=0; \
+	tclsh scripts/nwell_junction.tcl write build/datasheets/check/nwell_junction.txt $$(git rev-parse --short HEAD) \
+	    --work build/datasheets/check/nwell_junction $(CELLS) || status=1; \
+	tclsh scripts/nwell_junction.tcl compare doc/datasheets/nwell_junction.txt \
+	    build/datasheets/check/nwell_junction.txt || status=1; \
 	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) | tail -1 || status=1; \
 	tclsh scripts/datasheet.tcl compare doc/datasheets build/datasheets/check || status=1; \
 	tclsh scripts/datasheet.tcl check-bench doc/datasheets/bench_figures.txt $(SPEC_VALUES) $(LIMITS) || status=1; \
@@ -277,7 +299,7 @@ datasheet-check:
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char tile block array eco unit signoff datasheets; do \
+	for stage in build margin-check contact-check char tile block array eco unit signoff datasheets tie-drive; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -299,6 +321,8 @@ test:
 	        $(MAKE) --no-print-directory unit 2>&1 | tee build/unit.log || failed="$$failed $$stage"; \
 	    elif [ $$stage = datasheets ]; then \
 	        $(MAKE) --no-print-directory datasheet-check || failed="$$failed $$stage"; \
+	    elif [ $$stage = tie-drive ]; then \
+	        $(MAKE) --no-print-directory tie-drive-check || failed="$$failed $$stage"; \
 	    else \
 	        $(MAKE) --no-print-directory signoff || failed="$$failed $$stage"; \
 	    fi; \
