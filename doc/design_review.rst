@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T2, T5 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T2, T4, T5, R19 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,11 +117,21 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - The margin checker given a moved copy of tap_1 beside the committed one reported no error, because Magic keeps the first file of a cell name. A margin table without its li.3 row passed, even with the margin fault applied. The contact checker run on one cell other than nand2_1 failed on nand2_1's row, which it had not checked.
      - ``load_cell`` in ``scripts/magic_common.tcl`` fails on a second file of a cell name already held, naming both files, so every Magic script does. The margin checker holds its own list of the rules it raises and refuses a table that lacks one of them or adds another. The contact checker judges stale rows only for the cells of its run, and for cells that the library does not hold.
      - ``tests/gds.test`` (a moved tap_1 in both orders, a subcell read from a second file, and a parent whose folder holds no such file, which passes). ``tests/margin.test`` (the moved tap_1 as the cell and as the tap, the li.3 row deleted, an extra row, and the fault copy with li.3 deleted, each of which fails). ``tests/contact.test`` (inv_2 alone passes, a stale inv_2 row fails, a row of a cell outside the library fails).
+   * - T4
+     - low
+     - decap_4's tt Liberty leakage was -3.7e-8 nW, a negative figure from numerical residue, and no cell's leakage figure said anything of its n-well junction, which the benches add (0.6 pA for a decap_4 n-well at ss).
+     - A negative leakage stops the cell's run with its name and input state. decap_4's Liberty leakage is its decap4 bench's supply current times vdd, because its netlist has no leakage path. Every other cell keeps the extracted netlist's leakage, and each datasheet states the junction current of the cell's drawn n-well at tt and ss beside it (``scripts/nwell_junction.tcl``).
+     - ``tests/char.test`` (a negative state in a log, a state of exactly zero, a run on a netlist whose supply current is negative, which writes no result, bench figures that are negative, missing or doubled, and decap_4's Liberty against sign-off's decap4 figures at both corners). ``tests/nwell.test`` (every cell's junction figure against the decap4 bench's junction current scaled by area and perimeter, within 0.75 to 1.33, a doubled figure and a doubled area that fail, and missing or garbled inputs).
    * - T5
      - high
      - ``make eco ECO_GATE=inv_2`` after a nand2_1 ECO at the same position exited 0 and kept the nand2_1 ECO, and two ECOs at one position would share a tile copy's cell name. One ECO could free one gate only.
      - ``make eco ECO="ROW COLUMN GATE ..."`` frees a list of spares. Every generated name (tile copies, array copy, pins, files) carries the positions and gates, from ``scripts/eco_list.tcl``, so a changed list builds new files and a position and gate given twice is refused.
      - ``tests/eco.test``: inv_2 after nand2_1 at row 1 column 2 builds both and leaves the first unchanged, make rebuilds on a changed list and finds the signed-off list up to date, and an unknown gate, an odd-length list, a gate given twice, a missing or garbled spares file and a missing, garbled or short array CDL each fail and write nothing. Sign-off's drc, lvs, lef and logic on the ECO of three gates in two tiles.
+   * - R19
+     - high
+     - Adding the n-well junction to Liberty leakage fails sign-off's arcs check at ss, which re-simulates the least leakage state on a netlist without the junction within a factor of 1.35: aoi21_1 4.60 against 3.137 pW (1.47), nand2_1 1.36.
+     - The Liberty keeps the netlist's leakage. The junction is stated in the datasheets and added in the benches (T4).
+     - Sign-off's arcs check on every cell in ``signoff run``. The datasheets' junction figures, checked by ``tests/nwell.test`` and by ``make datasheet-check`` against a fresh run of ``scripts/nwell_junction.tcl``.
    * - R22
      - medium
      - An ECO of nand2_1 and aoi21_1 in one tile, made as two per-gate copies at one position, overlays two layouts that each keep the other gate's ties, so neither spare is freed and every device is doubled.

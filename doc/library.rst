@@ -301,7 +301,7 @@ Our logic cells are wider than the kit's because the margins set the contacted p
 Timing and power
 ----------------
 
-Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib`` and ``lib/scsparefab__ss_100C_1v60.lib``, by our own characteriser (``char/``). It simulates the netlist that ``signoff extract`` writes, the same one that sign-off simulates, with the kit's combined models and gmin of 1e-15 S. Each cell and corner is one ngspice process that runs every table point in one ``.control`` loop, and make runs ``CHAR_JOBS`` of them at a time (by default as many as there are cores). aoi21_1 is the longest, at 130.0 s at tt and 132.4 s at ss in the char stage of ``make test`` at commit 6738fbf, against 38.7 and 34.9 s for nand2_1 and 17.3 and 17.9 s for inv_2. That is past the plan's 40 s for a logic cell and corner (``plan:char:budget``).
+Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib`` and ``lib/scsparefab__ss_100C_1v60.lib``, by our own characteriser (``char/``). It simulates the netlist that ``signoff extract`` writes, the same one that sign-off simulates, with the kit's combined models and gmin of 1e-15 S. Each cell and corner is one ngspice process with one thread that runs every table point in one ``.control`` loop, and make runs ``CHAR_JOBS`` of them at a time (by default as many as there are cores). Each transient takes ngspice's own step control, with reltol 1e-5, trtol 0.25 and a longest step of a fiftieth of the run (see run time below).
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib``
    * - leakage
      - one ``leakage_power`` group per input state, and their mean as ``cell_leakage_power``
 
-A measurement that fails stops the cell's run with the name of its deck, and nothing is written in its place. The Verilog models (``verilog/``) are generated from the tt Liberty. Each specify delay is the table entry at 0.05 ns and 0.005 pF, rounded to 1 ps, and each file says so. Input pins have no ``internal_power`` group, so the energy of an input edge that leaves the output still is not characterised (``plan:char:input_power``).
+A measurement that fails stops the cell's run with the name of its deck, and nothing is written in its place. So does a negative leakage, with the cell and its input state named, because a negative supply current at this level is ngspice's residue and not a figure (``tests/char.test`` runs a netlist whose supply current is negative). The Verilog models (``verilog/``) are generated from the tt Liberty. Each specify delay is the table entry at 0.05 ns and 0.005 pF, rounded to 1 ps, and each file says so. Input pins have no ``internal_power`` group, so the energy of an input edge that leaves the output still is not characterised (``plan:char:input_power``).
 
 The table compares our logic cells with the kit's at tt, at an input slew of 0.05 ns and a load of 0.005 pF, which is a point of our grid. The figures come from ``tclsh char/point.tcl LIBERTY 0.05 0.005 CELL ...`` at commit 008e5e6, on our tt Liberty and on the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``, whose tables are interpolated there. Kit leakage is the kit's Liberty figure, and ours is our own ngspice.
 
@@ -449,6 +449,129 @@ The table compares our logic cells with the kit's at tt, at an input slew of 0.0
      - 2.32
      -
      -
+
+Run time
+~~~~~~~~
+
+The plan allows 40 s for a logic cell at one corner. Every run prints where its time went, from ngspice's own summary (``rusage``) and a count of the time points after the output's far threshold (80 % for a rising output, 20 % for a falling one). The table gives aoi21_1 at tt before and after the step control changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - run
+     - ``make char CHAR_JOBS=6`` at commit 8768ec1
+     - ``make char`` at commit 505c5d2
+   * - the cell's run
+     - 150.9 s
+     - 30.4 s
+   * - model load
+     - 8.0 s
+     - 11.6 s
+   * - transient analysis
+     - 140.9 s
+     - 16.6 s
+   * - transients
+     - 490
+     - 490
+   * - time points (rejected)
+     - 1349840 (0)
+     - 98436 (13821)
+   * - share after the far threshold
+     - 91 %
+     - 49 %
+
+Before, the longest step of every transient was its print step, 1/200 of the ramp plus 20 kohm times the load. That suits the edge. Each run then waits 2 ns plus 200 kohm times the load so that the energy integral is complete, and 91 % of the time points fell in that wait, after the output had passed its far threshold. The stop time and the settle wait stay as they were, because the energy needs them. The side states are not the cause (aoi21_1 runs ten cases where one side state per edge would give six, and sign-off asks for the slowest state), and neither are writes to disk (ngspice keeps its vectors in memory, and aoi21_1's log is 0.76 MB).
+
+Now the truncation error control sets the step, tightened from ngspice's reltol 1e-3 and trtol 7 to 1e-5 and 0.25, with a longest step of 1/50 of the run. The model load of about 9 s per process is now a third of the run. Comparing the result files of the two runs entry by entry, delays moved by at most 1.8 % (0.9 ps), transitions by at most 1.0 % (2.7 ps), internal energy by at most 0.46 fJ and pin capacitance by at most 1.0 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - tt before (s)
+     - ss before (s)
+     - tt after (s)
+     - ss after (s)
+   * - scsparefab__inv_2
+     - 25.7
+     - 27.7
+     - 11.2
+     - 10.9
+   * - scsparefab__nand2_1
+     - 43.5
+     - 45.9
+     - 15.1
+     - 13.0
+   * - scsparefab__aoi21_1
+     - 150.9
+     - 159.4
+     - 30.4
+     - 27.1
+
+Other simulations ran on the machine during the run before. The run after had it to itself. With other runs beside it the model load alone can reach 16 s, and aoi21_1 took 37.2 s at tt in one such run at commit 505c5d2.
+
+Leakage and the n-well junction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included: 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), from ``make char`` at commit 8768ec1. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
+
+Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does. ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. At commit 015bfad every ratio was 1.000 at ss and 0.974 to 1.056 at tt, where gmin carries about 0.002 fA of each figure.
+
+The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``make datasheets`` ran at commit e065c41 (``doc/datasheets/nwell_junction.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - n-well area (um2)
+     - perimeter (um)
+     - tt (fA)
+     - ss (fA)
+   * - scsparefab__tap_1
+     - 1.3482
+     - 4.890
+     - 0.01487
+     - 354.2
+   * - scsparefab__fill_1
+     - 1.3482
+     - 4.890
+     - 0.01487
+     - 354.2
+   * - scsparefab__fill_2
+     - 2.0865
+     - 5.810
+     - 0.01826
+     - 434.1
+   * - scsparefab__inv_2
+     - 3.5631
+     - 7.650
+     - 0.02506
+     - 594.1
+   * - scsparefab__nand2_1
+     - 5.0397
+     - 9.490
+     - 0.03185
+     - 754.1
+   * - scsparefab__tiehilo_1
+     - 3.5631
+     - 7.650
+     - 0.02506
+     - 594.1
+   * - scsparefab__aoi21_1
+     - 6.5163
+     - 11.330
+     - 0.03865
+     - 914.1
+   * - scsparefab__decap_4
+     - 3.5631
+     - 7.650
+     - 0.02506
+     - 594.1
+
+In a row the wells of neighbouring cells merge, so the drawn perimeter of each cell overstates what a placed cell adds. At ss the sidewall term is most of the figure.
 
 Our nand2_1 and aoi21_1 fall faster than the kit's because their series nfets are twice the unit width, and their inputs load the driver more for the same reason. Their rising edges are slower than the kit's nand2_1 because our outputs carry more drain and wiring capacitance. In nand2_1, B is slower than A because B's devices sit next to VGND, so a rising output also charges the middle nodes of the n stacks.
 
@@ -590,6 +713,102 @@ The tie bench (``benches/tie.sp``) ramps VPWR from 0 V to vdd in 1 us with both 
      - 0.0069
 
 Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop and tie_lo_level) and the kit's from ``signoff sim signoff/scsparefab.toml tie_conb``, both at commit 008e5e6. conb_1 ties its outputs through short poly resistors of about 5 ohm, so its drop is far smaller. ``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice``, which ``tests/tie.test`` runs, gives the HI pfet's on-resistance from a DC sweep as 5.74 kohm and the LO nfet's as 1.95 kohm at commit 6738fbf. 1 uA times each matches the bench's HI drop at tt within 2 % and its LO level within 3 %. Those are lower than the 7.5 and 2.4 mV that the design review expected, and its setup is not recorded well enough to say why.
+
+The drive bench (``benches/tie_drive.sp``, and ``benches/tie_drive_conb.sp`` for conb_1) has no limit row, and ``make tie-drive`` runs it through ``signoff sim`` at tt and ss and writes ``doc/datasheets/tie_drive.txt``. VPWR ramps from 0 V to vdd in 1 us and every level is read 2 us after the ramp, as in the tie bench, so the diode-held gates are where power-up leaves them and not at their DC levels. Each load is a current sink connected from the start that fades out over the last 50 mV before the far rail, because an ideal source would drag an output beyond the rail. The 10 % load comes from a load that grows tenfold every 50 ns after the reading time, and the power-up figure is the VPWR at which the output enters its band of 10 % of VPWR for the last time during the ramp, with the 1 uA resistor loads of the tie bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - sky130_fd_sc_hd__conb_1, tt
+     - sky130_fd_sc_hd__conb_1, ss
+   * - HI at 1 / 10 / 100 uA (V)
+     - 1.794 / 1.740 / 0.051
+     - 1.592 / 1.518 / 0.028
+     - 1.800 / 1.800 / 1.800
+     - 1.600 / 1.600 / 1.599
+   * - LO at 1 / 10 / 100 uA (mV)
+     - 1.94 / 19.8 / 262
+     - 3.07 / 31.7 / 1204
+     - 0.005 / 0.051 / 0.51
+     - 0.007 / 0.067 / 0.67
+   * - load that moves HI 10 % from VPWR (uA)
+     - 28.5
+     - 19.2
+     - 35250
+     - 24040
+   * - load that moves LO 10 % from VGND (uA)
+     - 79.4
+     - 45.6
+     - 35250
+     - 24040
+   * - VPWR at which HI is within 10 % (V)
+     - 1.308
+     - 1.161
+     - 0
+     - 0
+   * - VPWR at which LO is within 10 % (V)
+     - 1.149
+     - 1.061
+     - 0
+     - 0
+
+The figures come from ``make tie-drive`` at commit 321c1fd, and ``make tie-drive-check`` reruns the benches in CI and compares them within 1 %. HI at 100 uA is no level at all. The load is more than HI can source after power-up, so HI collapses onto the sink's fade-out near 0 V. A DC operating point would overstate the drive, because it puts the diode-held gates at the final levels that they reach only several microseconds after power-up. Our tie outputs are therefore meant for gate inputs, which draw no DC current, and not for loads of tens of microamperes. ``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice`` at commit e065c41 gives the HI pfet 6.36 kohm around 10 uA with its gate at 0.296 V, as the drive bench leaves it. 10 uA times that is 63.6 mV, against a drop of 60.0 mV in the bench (ratio 0.943).
+
+The Liberty gives HI a max_capacitance of 0.8 pF and LO 3.5 pF, in both files. A tie output has no timing, so the limit comes from power-up. With a load capacitor to the rail it must leave, and the 1 uA load, the output must come within 10 % of its level before a 1 us VPWR ramp passes 1.6 V, the lowest vdd of our corners. The table gives that VPWR from ``signoff sim signoff/scsparefab.toml tie_drive --at cload=...`` at commit e065c41. "none" means the output was still outside its band at the end of the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load (pF)
+     - HI, tt (V)
+     - LO, tt (V)
+     - HI, ss (V)
+     - LO, ss (V)
+   * - 0.1
+     - 1.399
+     - 1.219
+     - 1.255
+     - 1.133
+   * - 0.8
+     - 1.594
+     - 1.387
+     - 1.468
+     - 1.299
+   * - 1.7
+     - 1.713
+     - 1.478
+     - 1.594
+     - 1.392
+   * - 1.8
+     - 1.723
+     - 1.486
+     - none
+     - 1.400
+   * - 1.9038
+     - 1.734
+     - 1.494
+     - none
+     - 1.408
+   * - 3.5
+     - none
+     - 1.591
+     - none
+     - 1.511
+   * - 5.0
+     - none
+     - 1.661
+     - none
+     - 1.585
+   * - 5.5
+     - none
+     - 1.681
+     - none
+     - none
+
+tt sets the limit, and its figures go into the ss file too, so that a check at ss alone cannot pass a load that fails at tt. ``tests/tie.test`` runs HI at 0.8 and 0.85 pF and LO at 3.5 and 3.7 pF at tt, on either side of the limit. The on-resistance at full supply would allow far more (about 17 pF for a time constant of 0.1 us), but the pfet is barely on during the ramp, and 0.1 pF alone moves HI's entry from 1.31 to 1.40 V. The kit's conb_1 gives 1.9038 pF. With that load our HI enters its band only at 1.734 V at tt, and not at all during the ss ramp.
 
 decap_4
 ~~~~~~~

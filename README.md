@@ -38,9 +38,12 @@ The cells still to come are listed in `signoff/pending`.
     make margin-check-blocks  # the array and the ECO against the raised rules, each alone
     make margin-check   # every cell against the kit's rules raised by the margin table
     make contact-check  # terminals with one contact where two would fit
-    make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets and the pending list
-    make datasheets     # sign-off, then one page per cell into doc/datasheets/
-    make datasheet-check  # after sign-off: committed pages and bench figures against rebuilt ones
+    make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
+    make datasheets     # sign-off, then the n-well junction figures and one page per cell into doc/datasheets/
+    make datasheet-check  # after sign-off: committed pages, bench figures and junction figures against rebuilt ones
+    make tie-drive      # tiehilo_1 and conb_1 on the drive bench at tt and ss into doc/datasheets/tie_drive.txt
+    make tie-drive-check  # the drive bench again, against the committed figures within 1 %
+    make nwell-junction # the n-well junction figures alone into doc/datasheets/nwell_junction.txt
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
 
