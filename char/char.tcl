@@ -166,46 +166,6 @@ proc char::deck {cell corner netlist ports} {
     return "[join $lines \n]\n"
 }
 
-# Runs ngspice and returns its log, failing on any error it printed
-# ngspice runs in the deck's folder, where any side file it writes belongs
-proc char::simulate {deck log} {
-    set deck [file normalize $deck]
-    set log [file normalize $log]
-    set here [pwd]
-    cd [file dirname $deck]
-    try {
-        set code [catch {exec ngspice -b $deck > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
-    set problems {}
-    foreach line [split $text \n] {
-        # The kit's n-well diode card sets IKR to 0, so ngspice turns off high
-        # injection, which a reverse-biased junction never reaches.
-        if {[regexp {^Warning: sky130_fd_pr__model__parasitic__diode_ps2nw: IKR too small - model effect disabled!$} $line]} {
-            continue
-        }
-        if {[regexp -nocase {error|failed|abort|too small|singular|cannot|not found|unknown} $line]} {
-            lappend problems [string trim $line]
-        }
-    }
-    set stop [lsearch -inline -glob $problems "measurement failed in case *"]
-    if {$stop ne ""} {
-        error "ngspice failed on $deck: $stop (log: $log)"
-    }
-    if {[llength $problems] > 0} {
-        error "ngspice failed on $deck: [join [lrange $problems 0 4] {; }] (log: $log)"
-    }
-    if {$code != 0} {
-        error "ngspice failed on $deck: $message (log: $log)"
-    }
-    if {![regexp -line {^deck done$} $text]} {
-        error "ngspice stopped before the end of $deck (log: $log)"
-    }
-    return $text
-}
-
 proc char::value {text deck} {
     if {![char::is_number $text] || abs($text) > 1e90} {
         error "$deck: a measurement gave '$text', not a figure"

@@ -286,6 +286,46 @@ proc char::netlist_ports {path cell} {
     return $ports
 }
 
+# Runs ngspice and returns its log, failing on any error it printed
+# ngspice runs in the deck's folder, where any side file it writes belongs
+proc char::simulate {deck log} {
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set code [catch {exec ngspice -b $deck > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
+    set problems {}
+    foreach line [split $text \n] {
+        # The kit's n-well diode card sets IKR to 0, so ngspice turns off high
+        # injection, which a reverse-biased junction never reaches.
+        if {[regexp {^Warning: sky130_fd_pr__model__parasitic__diode_ps2nw: IKR too small - model effect disabled!$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {error|fatal|failed|abort|too small|singular|cannot|not found|no such|unknown} $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    set stop [lsearch -inline -glob $problems "measurement failed in case *"]
+    if {$stop ne ""} {
+        error "ngspice failed on $deck: $stop (log: $log)"
+    }
+    if {[llength $problems] > 0} {
+        error "ngspice failed on $deck: [join [lrange $problems 0 4] {; }] (log: $log)"
+    }
+    if {$code != 0} {
+        error "ngspice failed on $deck: $message (log: $log)"
+    }
+    if {![regexp -line {^deck done$} $text]} {
+        error "ngspice stopped before the end of $deck (log: $log)"
+    }
+    return $text
+}
+
 # Cell area in um2 from the LEF SIZE line
 proc char::lef_area {path} {
     if {![file readable $path]} {
@@ -495,9 +535,9 @@ proc char::bracket {index value} {
     return $last
 }
 
-# Options with a value each, given as a dict of defaults, and a count of
-# positional arguments. Returns the options and the positional arguments.
-proc char::arguments {arguments options count usage} {
+# Options with a value each, given as a dict of defaults, and the
+# positional arguments. An unknown option is an error.
+proc char::options {arguments options usage} {
     set positional {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
@@ -506,10 +546,18 @@ proc char::arguments {arguments options count usage} {
                 error "$word needs a value; $usage"
             }
             dict set options $word [lindex $arguments [incr index]]
+        } elseif {[string match --* $word]} {
+            error "unknown option $word; $usage"
         } else {
             lappend positional $word
         }
     }
+    return [list $options $positional]
+}
+
+# As char::options, with an exact count of positional arguments
+proc char::arguments {arguments options count usage} {
+    lassign [char::options $arguments $options $usage] options positional
     if {[llength $positional] != $count} {
         error $usage
     }

@@ -1148,20 +1148,7 @@ proc datasheet::pages_main {arguments} {
         --junction doc/datasheets/nwell_junction.txt \
         --tie-drive doc/datasheets/tie_drive.txt \
         --limits signoff/scsparefab.limits.toml]
-    set positional {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[dict exists $options $word]} {
-            if {$index + 1 >= [llength $arguments]} {
-                error "$word needs a value; $usage"
-            }
-            dict set options $word [lindex $arguments [incr index]]
-        } elseif {[string match --* $word]} {
-            error "unknown option $word; $usage"
-        } else {
-            lappend positional $word
-        }
-    }
+    lassign [char::options $arguments $options $usage] options positional
     if {[llength $positional] < 2} {
         error $usage
     }

@@ -225,28 +225,8 @@ proc junction::deck {name corner wells models includes} {
 
 # Runs a deck in its folder and returns the current of each diode in fA
 proc junction::simulate {deck count} {
-    set deck [file normalize $deck]
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd [file dirname $deck]
-    try {
-        set code [catch {exec ngspice -b $deck > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
-    set problems [lsearch -all -inline -regexp [split $text \n] \
-        {(?i)error|fatal|abort|cannot|not found|unknown|singular|failed|no such}]
-    if {[llength $problems] > 0} {
-        error "ngspice failed on $deck: [join [lmap line [lrange $problems 0 2] {string trim $line}] {; }]\
-            (log: $log)"
-    }
-    if {$code != 0} {
-        error "ngspice failed on $deck: [lindex [split $message \n] 0] (log: $log)"
-    }
-    if {![regexp -line {^deck done$} $text]} {
-        error "ngspice stopped before the end of $deck (log: $log)"
-    }
+    set log [file rootname [file normalize $deck]].log
+    set text [char::simulate $deck $log]
 
     set currents {}
     for {set index 1} {$index <= $count} {incr index} {
@@ -279,20 +259,7 @@ proc junction::write_main {arguments} {
         --config signoff/scsparefab.toml \
         --models $models \
         --work build/nwell_junction]
-    set positional {}
-    for {set index 0} {$index < [llength $arguments]} {incr index} {
-        set word [lindex $arguments $index]
-        if {[dict exists $options $word]} {
-            if {$index + 1 >= [llength $arguments]} {
-                error "$word needs a value; $usage"
-            }
-            dict set options $word [lindex $arguments [incr index]]
-        } elseif {[string match --* $word]} {
-            error "unknown option $word; $usage"
-        } else {
-            lappend positional $word
-        }
-    }
+    lassign [char::options $arguments $options $usage] options positional
     if {[llength $positional] < 3} {
         error $usage
     }
