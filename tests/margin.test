@@ -227,24 +227,53 @@ test margin-4.16 {the tap given as the cell with a moved copy as the tap fails, 
     {margin: 0 of 1 cells checked, 0 with violations}]
 
 # Table rows against the checker's rules
+# Each table is the library's own with rows dropped or added, so that it
+# follows every other change to the library's rows.
+proc table_variant {name drop add} {
+    set channel [open rules/margins.tcl r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split [string trimright $text] \n] {
+        if {[lindex [regexp -inline {^\s*(\S+)} $line] 1] in $drop} {
+            continue
+        }
+        lappend lines $line
+        if {[string trim $line] eq "set margin_rules \{"} {
+            lappend lines {*}$add
+        }
+    }
+    scratch margin-table-$name
+    set path [file join build tests margin-table-$name $name.tcl]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set met2_row "    met2.2                           spacing    0.14   0.02  {met2 to met2}"
+set no_li3 [table_variant no_li3 {li.3} {}]
+set extra_row [table_variant extra_row {} [list $met2_row]]
+set missing_and_extra [table_variant missing_and_extra {li.3 met1.4} [list $met2_row]]
+
 test margin-4.17 {a table without the li.3 row fails naming li.3, on a cell that passes unless li.3 is raised} -body {
-    lassign [check no-li3 [list $cases/scsparefab__li_short.mag] -table $cases/no_li3.tcl] code lines
+    lassign [check no-li3 [list $cases/scsparefab__li_short.mag] -table $no_li3] code lines
     list $code [lrange $lines end-1 end]
 } -result [list 1 [list \
-    "margin: error: margin table $cases/no_li3.tcl has no row for li.3, which the checker raises" \
+    "margin: error: margin table $no_li3 has no row for li.3, which the checker raises" \
     {margin: 0 of 1 cells checked, 0 with violations}]]
 
 test margin-4.18 {a table row for a rule that the checker does not raise fails} -body {
-    lassign [check extra-row [list $cases/scsparefab__li_margin.mag] -table $cases/extra_row.tcl] code lines
+    lassign [check extra-row [list $cases/scsparefab__li_margin.mag] -table $extra_row] code lines
     list $code [lrange $lines end-1 end]
 } -result [list 1 [list \
-    "margin: error: margin table $cases/extra_row.tcl has a row for met2.2, which the checker does not raise" \
+    "margin: error: margin table $extra_row has a row for met2.2, which the checker does not raise" \
     {margin: 0 of 1 cells checked, 0 with violations}]]
 
 test margin-4.19 {missing rows and an extra row are named together} -body {
-    lassign [check missing-and-extra [list $cases/scsparefab__li_margin.mag] -table $cases/missing_and_extra.tcl] code lines
+    lassign [check missing-and-extra [list $cases/scsparefab__li_margin.mag] -table $missing_and_extra] code lines
     list $code [lsearch -inline -glob $lines "margin: error: *"]
-} -result [list 1 "margin: error: margin table $cases/missing_and_extra.tcl has no rows for li.3 and met1.4, which the checker raises, and a row for met2.2, which the checker does not raise"]
+} -result [list 1 "margin: error: margin table $missing_and_extra has no rows for li.3 and met1.4, which the checker raises, and a row for met2.2, which the checker does not raise"]
 
 # Margin fault in a copy of the project
 set copy [scratch margin-fault]/project
