@@ -4,10 +4,8 @@ import sys
 
 import klayout.db as kdb
 
-from gds_layers import read_top, region
+from gds_layers import gate_contacts, read_top, region
 
-LICON = (66, 44)
-POLY = (66, 20)
 PSDM = (94, 20)
 
 # Farther than this a gap is not measured, and counts as met
@@ -18,7 +16,7 @@ def gap(path):
     """Returns (cell name, least gap in um, or a reason why there is none)."""
     layout, top = read_top(path)
 
-    contacts = region(layout, top, LICON) & region(layout, top, POLY)
+    contacts = gate_contacts(layout, top)
     if contacts.is_empty():
         return top.name, "no gate contact"
     psdm = region(layout, top, PSDM)

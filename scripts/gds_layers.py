@@ -2,6 +2,9 @@
 
 import klayout.db as kdb
 
+LICON = (66, 44)
+POLY = (66, 20)
+
 
 def read_top(path):
     """Returns the layout and its one top cell."""
@@ -19,3 +22,8 @@ def region(layout, cell, layer):
     if index is None:
         return kdb.Region()
     return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def gate_contacts(layout, cell):
+    """Merged licon that lands on poly."""
+    return region(layout, cell, LICON) & region(layout, cell, POLY)
