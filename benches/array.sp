@@ -5,7 +5,7 @@ scsparefab__array_4x4 tied levels, supply capacitance and leakage
 * The DC current is the extracted array's channel and junction leakage
 * (the models have no gate tunnelling) plus the n-well to substrate diode
 * added below. The array has two n-wells, each shared by a pair of rows
-* (73.98 x 2.83 um, perimeter 153.62 um). The diode has its own source, so
+* (75.82 x 2.83 um, perimeter 157.30 um). The diode has its own source, so
 * c_ff is the array as extracted, without the n-well's own capacitance.
 
 * cj and cjsw scaling of the n-well card; c_ff does not see it
@@ -15,7 +15,7 @@ scsparefab__array_4x4 tied levels, supply capacitance and leakage
 vsupply vpwr 0 dc {vdd} ac 1
 vwell well 0 dc {vdd}
 xdut 0 vpwr scsparefab__array_4x4
-dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area=418.7268 pj=307.24
+dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area=429.1412 pj=314.6
 
 .control
 set num_threads=1

@@ -9,16 +9,16 @@ set written 0
 set array scsparefab__array_4x4
 set rows 4
 set columns 4
-set tile_width 3680
+set tile_width 3772
 set tile_height 544
 
 # Rail half width, as in every cell
 set rail 48
 
-# Met2 straps over each tile's decap_4 (tile x 3312 to 3680)
+# Met2 straps over each tile's decap_4 (tile x 3404 to 3772)
 # Each strap is 0.70 um wide and holds two via1 squares per rail of its net,
 # 0.02 um inside the strap and 0.14 um apart.
-set straps {VPWR {3332 3472} VGND {3520 3660}}
+set straps {VPWR {3424 3564} VGND {3612 3752}}
 set via 52
 set via_inset 4
 set via_gap 28

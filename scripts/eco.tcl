@@ -11,7 +11,7 @@ set expected 0
 set rows 4
 set columns 4
 set tile scsparefab__tile
-set tile_size {0 0 3680 544}
+set tile_size {0 0 3772 544}
 
 # Pin stacks, by the mcon's centre in tile units (0.005 um)
 # Each mcon sits on the gate's own pad or strip, clear of its licons where
@@ -19,8 +19,8 @@ set tile_size {0 0 3680 544}
 # by two licons, so the mcon goes between them.
 set pin_sites {
     inv_2   {A {456 232} Y {564 232}}
-    nand2_1 {A {1304 357} B {1224 232} Y {1394 232}}
-    aoi21_1 {A1 {2448 232} A2 {2325 304} B1 {2854 232} Y {2728 232}}
+    nand2_1 {A {1383 232} B {1207 232} Y {1548 232}}
+    aoi21_1 {A1 {2540 232} A2 {2417 304} B1 {2946 232} Y {2820 232}}
 }
 
 # Stack sizes as half widths, in tile units

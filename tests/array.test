@@ -61,7 +61,7 @@ test array-2.1 {the .mag places 16 tiles, rows 1 and 3 flipped about x, abutting
         set denominator 1
     }
     # Tile pitch in this file's units
-    set width [expr {3680 * $denominator / $numerator / 2}]
+    set width [expr {3772 * $denominator / $numerator / 2}]
     set height [expr {544 * $denominator / $numerator / 2}]
     set placed {}
     foreach index [lsearch -all -regexp $lines {^use scsparefab__tile\s}] {
@@ -85,7 +85,7 @@ test array-2.1 {the .mag places 16 tiles, rows 1 and 3 flipped about x, abutting
 test array-2.2 {the GDS has 16 tiles, two rows of four flipped, and a VPWR and a VGND strap over each decap_4} -body {
     lassign [run [python] tests/array_layout.py $array.gds] code output
     list $code [lrange [split $output \n] 0 13]
-} -result {0 {{instances 16} {row 0 scsparefab__tile N x=0 18.4 36.8 55.2} {row 1 scsparefab__tile FS x=0 18.4 36.8 55.2} {row 2 scsparefab__tile N x=0 18.4 36.8 55.2} {row 3 scsparefab__tile FS x=0 18.4 36.8 55.2} {strap x=16.66..17.36 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=17.6..18.3 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=35.06..35.76 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=36..36.7 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=53.46..54.16 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=54.4..55.1 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=71.86..72.56 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=72.8..73.5 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {vias 40}}}
+} -result {0 {{instances 16} {row 0 scsparefab__tile N x=0 18.86 37.72 56.58} {row 1 scsparefab__tile FS x=0 18.86 37.72 56.58} {row 2 scsparefab__tile N x=0 18.86 37.72 56.58} {row 3 scsparefab__tile FS x=0 18.86 37.72 56.58} {strap x=17.12..17.82 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=18.06..18.76 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=35.98..36.68 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=36.92..37.62 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=54.84..55.54 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=55.78..56.48 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {strap x=73.7..74.4 y=-0.24..11.12 VPWR vias=4 at y=2.72,8.16 off_met1=0} {strap x=74.64..75.34 y=-0.24..11.12 VGND vias=6 at y=0,5.44,10.88 off_met1=0} {vias 40}}}
 
 test array-2.3 {every spare output has its schematic name on li1 in the top cell} -body {
     lassign [run [python] tests/array_layout.py $array.gds] code output
@@ -99,11 +99,11 @@ test array-2.4 {the bench's n-well diode has the GDS's merged n-well area and pe
     close $channel
     regexp -line {^dwell .* area=(\S+) pj=(\S+)$} $deck -> area perimeter
     list $code [lines_with nwell $output] "nwell 2 area $area perimeter $perimeter"
-} -result {0 {{nwell 2 area 418.7268 perimeter 307.240}} {nwell 2 area 418.7268 perimeter 307.24}}
+} -result {0 {{nwell 2 area 429.1412 perimeter 314.600}} {nwell 2 area 429.1412 perimeter 314.6}}
 
 test array-2.5 {the LEF is a block with VPWR and VGND on met2} -body {
     list [lef_value $array.lef CLASS] [lef_value $array.lef SIZE] [lef_pins $array.lef]
-} -result {BLOCK {73.600 BY 11.360} {VGND {use GROUND layers met2} VPWR {use POWER layers {met2 nwell}}}}
+} -result {BLOCK {75.440 BY 11.360} {VGND {use GROUND layers met2} VPWR {use POWER layers {met2 nwell}}}}
 
 # Bench figures at both corners, from one run of each bench
 set figures [file join [scratch array-figures] figures.txt]

@@ -247,7 +247,7 @@ test eco-5.2 {one poly rectangle moved one grid step fails, with its layer and p
     run [python] tests/cases/metal_only/move_poly.py $eco.gds scsparefab__nand2_1 $cases/moved.gds
     lassign [run [python] scripts/metal_only.py $array.gds $cases/moved.gds] code output
     list $code [lindex [lines_with metal_only: $output] 0] [lindex [lines_with metal_only: $output] end]
-} -result {1 {metal_only: poly.drawing 66/20 differs at (7.125, 1.335) to (7.130, 2.605) um} {metal_only: 15 layers below li1 compared, 1 differ}}
+} -result {1 {metal_only: poly.drawing 66/20 differs at (7.970, 1.335) to (7.975, 2.605) um} {metal_only: 15 layers below li1 compared, 1 differ}}
 
 test eco-5.3 {the moved poly fails in either order of the files} -body {
     lassign [run [python] scripts/metal_only.py $cases/moved.gds $array.gds] code output

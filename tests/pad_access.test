@@ -75,15 +75,18 @@ test pad_access-1.4 {every cell of the pad list is in the library} -body {
 } -result {}
 
 # Hand values for nand2_1, in um, with the wire body (0.085 past its centre
-# line) added to each li1 edge. B right: its pad ends at x 2.665, so the
-# centre line can start at 2.75, between the grown corners of VGND's and
-# VPWR's strips at (2.54, 0.815) and (2.54, 1.44); at y 1.1275 the spacing is
-# sqrt(0.21^2 + 0.3125^2) = 0.3765, a channel of 0.923. A left: the line
-# leaves A's pad (grown edge at x 0.83) above B's left pad and keeps 0.36 from
-# VPWR's left strip (grown edge at x 1.19), a channel of 0.89.
-test pad_access-1.3 {nand2_1 opens A to the left and B to both sides} -body {
+# line) added to each li1 edge. A right: the line leaves A's pad upward
+# between VPWR's right strip (grown edge at x 1.55, from y 1.44) and B's right
+# pad (grown edge at x 2.195, up to y 1.42), sqrt(0.645^2 + 0.02^2) = 0.645
+# apart, a channel of 0.815. B left: at x 0.09, the grown edge of B's left
+# pad, the line passes between the grown corners of VGND's and VPWR's left
+# strips at (0.11, 0.815) and (0.29, 1.44), each 0.345 away, a channel of
+# 0.86. B right: the pad's grown corner at (3.055, 1.42) lies
+# sqrt(0.16^2 + 0.605^2) = 0.626 from the grown corner of VGND's right strip
+# at (2.895, 0.815), a channel of 1.42.
+test pad_access-1.3 {nand2_1 opens A to the right and B to both sides} -body {
     lsearch -all -inline $library_lines "pad_access: scsparefab__nand2_1 *"
-} -result {{pad_access: scsparefab__nand2_1 A: left 0.890 um} {pad_access: scsparefab__nand2_1 B: left 1.380 um, right 0.920 um}}
+} -result {{pad_access: scsparefab__nand2_1 A: right 0.815 um} {pad_access: scsparefab__nand2_1 B: left 0.860 um, right 1.420 um}}
 
 # Small GDS cases, written by KLayout for the rest of this file
 set cases [scratch pad_access]

@@ -79,7 +79,7 @@ test tile-2.2 {nand2_1's A cut from its tie fails} -body {
     set gds [patched_tile_gds nand_a $cases/nand_a_open.patch]
     lassign [run [python] scripts/tile_ties.py $gds $tile $levels] code output
     list $code [lines_with "tile_ties: FAIL" $output] [lindex [split $output \n] end]
-} -result {1 {{tile_ties: FAIL scsparefab__nand2_1 at (5.520, 0.000) A should reach HI and reaches no tie}} {tile_ties: 5 of 6 spare inputs reach their tie level}}
+} -result {1 {{tile_ties: FAIL scsparefab__nand2_1 at (8.740, 0.000) A should reach HI and reaches no tie}} {tile_ties: 5 of 6 spare inputs reach their tie level}}
 
 test tile-2.3 {an input asked to sit low and tied high fails} -body {
     lassign [run [python] scripts/tile_ties.py $built $tile $cases/levels_low.txt] code output

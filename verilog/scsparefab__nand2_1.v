@@ -34,8 +34,8 @@ module scsparefab__nand2_1 (
 
     // Delays from the tt_025C_1v80 Liberty tables at input slew 0.05 ns and load 0.005 pF
     specify
-        (A => Y) = (0.085, 0.042);
-        (B => Y) = (0.107, 0.046);
+        (A => Y) = (0.085, 0.041);
+        (B => Y) = (0.109, 0.047);
     endspecify
 endmodule
 `endcelldefine
