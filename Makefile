@@ -63,16 +63,20 @@ $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 	$(call magic_view,lef)
 
 # Margin check
-# The gate contact to PSDM gap is measured on the GDS, because Magic has no
-# PSDM rule to raise. Its limit is licon.9 (0.11 um) plus the 0.02 um spacing
-# margin. Magic's summary comes last.
+# The gate contact to PSDM gap and the NPC enclosure of gate contacts are
+# measured on the GDS, because Magic has no PSDM or NPC rule to raise. Their
+# limits are licon.9 (0.11 um) plus the 0.02 um spacing margin, and the
+# 0.10 um by which Magic's tech grows NPC around a gate contact plus the
+# 0.01 um enclosure margin. Magic's summary comes last.
 TAP = scsparefab__tap_1
 PSDM_LIMIT = 0.130
+NPC_LIMIT = 0.110
 
 margin-check: $(GDS)
 	@mkdir -p build/magic build/margin
 	@status=0; \
 	$(PYTHON_EXE) scripts/contact_psdm.py $(PSDM_LIMIT) $(GDS) || status=1; \
+	$(PYTHON_EXE) scripts/contact_npc.py $(NPC_LIMIT) $(GDS) || status=1; \
 	cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
 	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
 	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \

@@ -160,6 +160,6 @@ string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 736 203
 string MASKHINTS_PSDM 0 275 736 582
 string MASKHINTS_HVTP 0 250 736 544
-string MASKHINTS_NPC 0 195 736 269
+string MASKHINTS_NPC 0 193 736 271
 string MASKHINTS_STDCELL 0 0 736 544
 << end >>

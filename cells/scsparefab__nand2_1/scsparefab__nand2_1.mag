@@ -115,6 +115,6 @@ string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 644 203
 string MASKHINTS_PSDM 0 275 644 582
 string MASKHINTS_HVTP 0 250 644 544
-string MASKHINTS_NPC 0 195 644 269
+string MASKHINTS_NPC 0 193 644 271
 string MASKHINTS_STDCELL 0 0 644 544
 << end >>

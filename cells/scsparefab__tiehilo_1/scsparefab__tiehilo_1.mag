@@ -91,6 +91,6 @@ string LEFsymmetry X Y R90
 string MASKHINTS_NSDM 0 -38 368 203
 string MASKHINTS_PSDM 0 275 368 582
 string MASKHINTS_HVTP 0 250 368 544
-string MASKHINTS_NPC 0 195 368 269
+string MASKHINTS_NPC 0 193 368 271
 string MASKHINTS_STDCELL 0 0 368 544
 << end >>
