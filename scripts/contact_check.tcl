@@ -18,12 +18,23 @@ set families {
     ntap  {nsubdiff nsubdiffcont}
     poly  {poly polycont}
     li1   {locali ndiffc pdiffc polycont psubdiffcont nsubdiffcont viali}
-    met1  {metal1 viali}
+    met1  {metal1 viali via1}
 }
 set ngates {scnmos}
 set pgates {scpmos scpmoshvt}
 set licons {ndiffc pdiffc polycont psubdiffcont nsubdiffcont}
 set passive {nwell pwell}
+
+# Layers of the array that make no terminal
+# Magic writes metal1 under a via1 cut as via1, so via1 is read as met1
+# above. Met2 is left out, and with it the joins that the straps make
+# between rows, which only merge net names.
+set ignored {metal2}
+
+# Bin size for the spatial index, 1.28 um
+# The flat array holds some 16000 rectangles, and pairwise tests over all
+# of them took 14 minutes on it.
+set bin_size 256
 
 # Terminal kinds: region family, contact type, words for the report
 set kinds {
@@ -100,7 +111,7 @@ proc read_layout {path} {
     set lines [split [string trimright [read $channel]] \n]
     close $channel
 
-    set known [concat $::ngates $::pgates $::passive]
+    set known [concat $::ngates $::pgates $::passive $::ignored]
     foreach {family types} $::families {
         lappend known {*}$types
     }
@@ -126,12 +137,12 @@ proc read_layout {path} {
                 continue
             }
             {^use } {
-                error "subcells are not read by the contact checker"
+                error "Magic's copy still holds a subcell: $line"
             }
         }
         switch -- $section {
             labels {
-                if {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 text]
+                if {[regexp {^flabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 text]
                         || [regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 text]} {
                     lappend labels [list $layer [list $x1 $y1 $x2 $y2] $text]
                 } elseif {![regexp {^port } $line]} {
@@ -192,40 +203,88 @@ proc overlap {a b} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Groups of items joined by the test, as lists of indices
-proc groups {items test} {
-    set count [llength $items]
-    set parent {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend parent $index
-    }
-    for {set first 0} {$first < $count} {incr first} {
-        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
-            if {[{*}$test [lindex $items $first] [lindex $items $second]]} {
-                set root1 [find_root $parent $first]
-                set root2 [find_root $parent $second]
-                if {$root1 != $root2} {
-                    lset parent $root2 $root1
-                }
+# Spatial index: bin -> indices of the rectangles that reach into it
+# Rectangles that share only an edge or a corner still share a bin.
+proc spatial_index {rects} {
+    set index [dict create]
+    set number 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set bin_x2 [expr {$x2 / $::bin_size}]
+        set bin_y2 [expr {$y2 / $::bin_size}]
+        for {set bin_x [expr {$x1 / $::bin_size}]} {$bin_x <= $bin_x2} {incr bin_x} {
+            for {set bin_y [expr {$y1 / $::bin_size}]} {$bin_y <= $bin_y2} {incr bin_y} {
+                dict lappend index $bin_x,$bin_y $number
             }
         }
-    }
-    set found [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        dict lappend found [find_root $parent $index] $index
-    }
-    return [dict values $found]
-}
-
-proc find_root {parent index} {
-    while {[lindex $parent $index] != $index} {
-        set index [lindex $parent $index]
+        incr number
     }
     return $index
 }
 
+# Indices of rectangles in the bins that the box reaches, in order
+proc near {index box} {
+    lassign $box x1 y1 x2 y2
+    set found {}
+    set bin_x2 [expr {$x2 / $::bin_size}]
+    set bin_y2 [expr {$y2 / $::bin_size}]
+    for {set bin_x [expr {$x1 / $::bin_size}]} {$bin_x <= $bin_x2} {incr bin_x} {
+        for {set bin_y [expr {$y1 / $::bin_size}]} {$bin_y <= $bin_y2} {incr bin_y} {
+            if {[dict exists $index $bin_x,$bin_y]} {
+                lappend found {*}[dict get $index $bin_x,$bin_y]
+            }
+        }
+    }
+    lsort -integer -unique $found
+}
+
+proc grown {box by} {
+    lassign $box x1 y1 x2 y2
+    list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]
+}
+
+# Groups of items joined by the test, as lists of indices in order
+# Only items whose boxes share a bin are tested.
+proc groups {items boxes test} {
+    set index [spatial_index $boxes]
+    set parent {}
+    set count [llength $items]
+    for {set number 0} {$number < $count} {incr number} {
+        lappend parent $number
+    }
+    set first 0
+    foreach item $items box $boxes {
+        foreach second [near $index $box] {
+            if {$second > $first && [{*}$test $item [lindex $items $second]]} {
+                set root1 [find_root parent $first]
+                set root2 [find_root parent $second]
+                if {$root1 != $root2} {
+                    lset parent [expr {max($root1, $root2)}] [expr {min($root1, $root2)}]
+                }
+            }
+        }
+        incr first
+    }
+    set found [dict create]
+    for {set number 0} {$number < $count} {incr number} {
+        dict lappend found [find_root parent $number] $number
+    }
+    return [dict values $found]
+}
+
+# Root of an item, halving the path on the way
+proc find_root {name number} {
+    upvar 1 $name parent
+    while {[set up [lindex $parent $number]] != $number} {
+        set above [lindex $parent $up]
+        lset parent $number $above
+        set number $above
+    }
+    return $number
+}
+
 proc components {rects} {
-    groups $rects touching
+    groups $rects $rects touching
 }
 
 proc bounding_box {rects} {
@@ -372,46 +431,94 @@ proc same_net {first second} {
     expr {$rect1 eq $rect2 || ($family1 eq $family2 && [touching $rect1 $rect2])}
 }
 
-proc net_names {rects labels} {
+proc net_names {rects labels instances} {
     set conductors {}
+    set boxes {}
     foreach {family types} $::families {
         if {$family eq "poly"} {
             lappend types {*}$::ngates {*}$::pgates
         }
         foreach rect [layer_rects $rects $types] {
             lappend conductors [list $family $rect]
+            lappend boxes $rect
+        }
+    }
+    set group_of {}
+    set number 0
+    foreach group [groups $conductors $boxes same_net] {
+        foreach member $group {
+            dict set group_of $member $number
+        }
+        incr number
+    }
+
+    # Labels onto the groups they touch
+    set index [spatial_index $boxes]
+    set label_family {locali li1 metal1 met1 poly poly}
+    set texts [dict create]
+    foreach label $labels {
+        lassign $label layer box text
+        if {![dict exists $label_family $layer]} {
+            continue
+        }
+        set touched {}
+        foreach member [near $index $box] {
+            lassign [lindex $conductors $member] family rect
+            if {$family eq [dict get $label_family $layer] && [touching $rect $box]} {
+                lappend touched [dict get $group_of $member]
+            }
+        }
+        foreach group [lsort -integer -unique $touched] {
+            dict lappend texts $group $text
         }
     }
 
-    set label_family {locali li1 metal1 met1 poly poly}
+    set names [dict map {group group_texts} $texts {net_name $group_texts $instances}]
     set named {}
-    foreach group [groups $conductors same_net] {
-        set members [lmap index $group {lindex $conductors $index}]
-        set names {}
-        foreach label $labels {
-            lassign $label layer box text
-            if {![dict exists $label_family $layer]} {
-                continue
-            }
-            foreach member $members {
-                lassign $member family rect
-                if {$family eq [dict get $label_family $layer] && [touching $rect $box]} {
-                    lappend names $text
-                    break
-                }
-            }
-        }
-        set name [expr {[llength $names] ? [join [lsort -unique $names] /] : "unnamed"}]
-        foreach member $members {
-            lappend named [list {*}$member $name]
-        }
+    set member 0
+    foreach conductor $conductors {
+        set group [dict get $group_of $member]
+        set name [expr {[dict exists $names $group] ? [dict get $names $group] : "unnamed"}]
+        lappend named [list {*}$conductor $name]
+        incr member
     }
-    return $named
+    return [list $named $index]
 }
 
-proc net_of {named family rect} {
-    foreach entry $named {
-        lassign $entry entry_family entry_rect name
+# Name of a net from its label texts
+# Magic prefixes the label of a subcell with its instance path on
+# flattening (r0c0.scsparefab__inv_2_inv.Y). The labels nearest the top
+# name the net, and where these differ only in their paths, as the rail
+# labels of a row of tiles do, the paths are dropped.
+proc net_name {texts instances} {
+    set least ""
+    set found {}
+    foreach text [lsort -unique $texts] {
+        set depth 0
+        set leaf $text
+        while {[regexp {^([^.]+)\.(.+)$} $leaf -> instance rest] && [dict exists $instances $instance]} {
+            set leaf $rest
+            incr depth
+        }
+        if {$least eq "" || $depth < $least} {
+            set least $depth
+            set found {}
+        }
+        if {$depth == $least} {
+            lappend found $text $leaf
+        }
+    }
+    set leaves [lsort -unique [dict values $found]]
+    if {[llength $leaves] == 1 && [dict size $found] > 1} {
+        return [lindex $leaves 0]
+    }
+    join [dict keys $found] /
+}
+
+proc net_of {nets family rect} {
+    lassign $nets named index
+    foreach number [near $index $rect] {
+        lassign [lindex $named $number] entry_family entry_rect name
         if {$entry_family eq $family && [touching $entry_rect $rect]} {
             return $name
         }
@@ -424,12 +531,15 @@ proc terminals {rects kind} {
     lassign [dict get $::kinds $kind] family contact_type
     if {$kind eq "mcon"} {
         set region_rects {}
+        set seen [dict create]
         set li1 [layer_rects $rects [dict get $::families li1]]
         set met1 [layer_rects $rects [dict get $::families met1]]
+        set index [spatial_index $met1]
         foreach lower $li1 {
-            foreach upper $met1 {
-                set part [overlap $lower $upper]
-                if {$part ne "" && $part ni $region_rects} {
+            foreach number [near $index $lower] {
+                set part [overlap $lower [lindex $met1 $number]]
+                if {$part ne "" && ![dict exists $seen $part]} {
+                    dict set seen $part 1
                     lappend region_rects $part
                 }
             }
@@ -439,28 +549,43 @@ proc terminals {rects kind} {
     }
     set contact_rects [layer_rects $rects $contact_type]
 
-    set found {}
-    foreach group [components $region_rects] {
-        set region [lmap index $group {lindex $region_rects $index}]
-        set contacts {}
-        foreach contact $contact_rects {
-            foreach rect $region {
-                if {[overlap $contact $rect] ne ""} {
-                    lappend contacts $contact
-                    break
-                }
+    set regions [components $region_rects]
+    set group_of {}
+    set number 0
+    foreach group $regions {
+        foreach member $group {
+            dict set group_of $member $number
+        }
+        incr number
+    }
+    set index [spatial_index $region_rects]
+    set contacts_of [dict create]
+    foreach contact $contact_rects {
+        set hit {}
+        foreach member [near $index $contact] {
+            if {[overlap $contact [lindex $region_rects $member]] ne ""} {
+                lappend hit [dict get $group_of $member]
             }
         }
-        if {[llength $contacts] > 0} {
-            lappend found [list $region $contacts]
+        foreach group [lsort -integer -unique $hit] {
+            dict lappend contacts_of $group $contact
         }
+    }
+
+    set found {}
+    set number 0
+    foreach group $regions {
+        if {[dict exists $contacts_of $number]} {
+            set region [lmap member $group {lindex $region_rects $member}]
+            lappend found [list $region [dict get $contacts_of $number]]
+        }
+        incr number
     }
     return $found
 }
 
-# Free positions for one contact in a terminal, as domain and ruled-out
-# rectangles per enclosure direction
-proc free_sets {rects kind region contacts rules bbox} {
+# Sizes and shapes that bound a contact of one kind, with their indices
+proc kind_shapes {rects kind rules} {
     if {$kind eq "mcon"} {
         set size [dict get $rules mcon_size]
         set spacing [dict get $rules mcon_space]
@@ -498,41 +623,52 @@ proc free_sets {rects kind region contacts rules bbox} {
         }
     }
 
-    # Shapes to keep clear of, with their spacing
+    # Shapes to keep clear of, as shape, spacing and whether it is a contact
     set clear {}
-    set others [layer_rects $rects [expr {$kind eq "mcon" ? "viali" : $::licons}]]
-    foreach other $others {
-        if {$other ni $contacts} {
-            lappend clear $other $spacing
-        }
+    foreach other [layer_rects $rects [expr {$kind eq "mcon" ? "viali" : $::licons}]] {
+        lappend clear [list $other $spacing 1]
     }
     switch -- $kind {
         ndiff - pdiff {
             foreach gate [layer_rects $rects [concat $::ngates $::pgates]] {
-                lappend clear $gate [dict get $rules diff_gate]
+                lappend clear [list $gate [dict get $rules diff_gate] 0]
             }
         }
         ptap {
             foreach shape [layer_rects $rects [concat [dict get $::families ndiff] $::ngates]] {
-                lappend clear $shape [dict get $rules tap_butting]
+                lappend clear [list $shape [dict get $rules tap_butting] 0]
             }
         }
         ntap {
             foreach shape [layer_rects $rects [concat [dict get $::families pdiff] $::pgates]] {
-                lappend clear $shape [dict get $rules tap_butting]
+                lappend clear [list $shape [dict get $rules tap_butting] 0]
             }
         }
         gate {
             set pside [concat [dict get $::families pdiff] [dict get $::families ptap] $::pgates]
             foreach shape [layer_rects $rects [concat [dict get $::families ndiff] \
                     [dict get $::families ntap] $::ngates]] {
-                lappend clear $shape [dict get $rules gate_diff]
+                lappend clear [list $shape [dict get $rules gate_diff] 0]
             }
             foreach shape [layer_rects $rects $pside] {
-                lappend clear $shape [expr {max([dict get $rules gate_diff], [dict get $rules gate_pdiff])}]
+                lappend clear [list $shape [expr {max([dict get $rules gate_diff], [dict get $rules gate_pdiff])}] 0]
             }
         }
     }
+    set widest 0
+    foreach entry $clear {
+        set widest [expr {max($widest, [lindex $entry 1])}]
+    }
+
+    dict create size $size spacing $spacing all $all one $one widest $widest \
+        enclosing $enclosing enclosing_index [spatial_index $enclosing] \
+        clear $clear clear_index [spatial_index [lmap entry $clear {lindex $entry 0}]]
+}
+
+# Free positions for one contact in a terminal, as domain and ruled-out
+# rectangles per enclosure direction
+proc free_sets {shapes region contacts bbox} {
+    dict with shapes {}
 
     # Positions inside the region, and half a spacing in from the cell's
     # sides, so that a neighbour's own contacts still keep their spacing
@@ -546,7 +682,8 @@ proc free_sets {rects kind region contacts rules bbox} {
     set frame [list [expr {$rx1 - $reach}] [expr {$ry1 - $reach}] \
         [expr {$rx2 + $reach}] [expr {$ry2 + $reach}]]
     set outside [complement $region $frame]
-    set bare [complement $enclosing $frame]
+    set nearby [lmap number [near $enclosing_index $frame] {lindex $enclosing $number}]
+    set bare [complement $nearby $frame]
 
     set ruled {}
     foreach shape $outside {
@@ -557,8 +694,13 @@ proc free_sets {rects kind region contacts rules bbox} {
             lappend ruled [ruled_out $shape $size $all $all]
         }
     }
-    foreach {shape gap} $clear {
-        lappend ruled [ruled_out $shape $size $gap $gap]
+
+    # Only shapes that can rule out a place in the frame
+    foreach number [near $clear_index [grown $frame [expr {$size + $widest}]]] {
+        lassign [lindex $clear $number] shape gap contact
+        if {!($contact && $shape in $contacts)} {
+            lappend ruled [ruled_out $shape $size $gap $gap]
+        }
     }
 
     set sets {}
@@ -580,27 +722,99 @@ proc um {units} {
     format %.3f [expr {$units * $::grid}]
 }
 
+# Instance names under a cell, as a dict
+# Every subcell must come from its own file and must not have failed
+# earlier in the run. Magic makes an empty cell for a .mag that it cannot
+# read, and says so only while loading the first parent that uses it.
+proc instance_names {cell} {
+    set instances [dict create]
+    set seen [list $cell]
+    set waiting [list $cell]
+    while {[llength $waiting] > 0} {
+        set waiting [lassign $waiting parent]
+        foreach name [cellname list childinst $parent] {
+            dict set instances $name 1
+        }
+        foreach child [cellname list children $parent] {
+            if {$child in $seen} {
+                continue
+            }
+            lappend seen $child
+            lappend waiting $child
+            if {$child in $::failed_cells} {
+                error "$cell: its subcell $child failed earlier in this run"
+            }
+            set held [held_file $child]
+            if {$held eq "" || ![file isfile $held]} {
+                error "$cell: its subcell $child was read from no file, so Magic holds it empty"
+            }
+        }
+    }
+    return $instances
+}
+
+# Flat copy of the cell in the window, as a new cell
+# Flattening into a name that exists leaves that cell as it was, so the
+# copy must have no children and the layers and paint box of the expanded
+# tree.
+proc flat_copy {cell} {
+    set flat contact_flat_$cell
+    if {[cellname list exists $flat] ne "0"} {
+        error "$cell: cell $flat is already in Magic"
+    }
+    select top cell
+    expand
+    select area
+    set layers [lsort [lindex [what -list] 0]]
+    set box [select bbox]
+    select clear
+    unexpand
+
+    flatten $flat
+    load $flat
+    select top cell
+    select area
+    set flat_layers [lsort [lindex [what -list] 0]]
+    set flat_box [select bbox]
+    select clear
+    if {[cellname list window] ne $flat || [llength [cellname list children $flat]] > 0
+            || [llength $flat_layers] == 0 || $flat_layers ne $layers || $flat_box ne $box} {
+        error "$cell: flattening failed (layers $flat_layers in box $flat_box, where the cell has\
+            $layers in $box)"
+    }
+    return $flat
+}
+
 # Findings of one cell, as {key line} pairs, and its counts
+# Every cell is read through a flat copy. Saving the cell itself would
+# rename it after the file, and a parent later in the run would then not
+# find it.
 proc check_cell {mag rules} {
     set cell [load_cell $mag]
     set bbox [property FIXED_BBOX]
+    set instances [instance_names $cell]
+    flat_copy $cell
 
     set copy [file normalize ${cell}_contact_copy.mag]
     file delete $copy
     save [file rootname $copy]
+    set saved [cellname list window]
+    load $cell
+    cellname delete $saved
     if {![file isfile $copy]} {
         error "$cell: Magic wrote no copy of the cell"
     }
     lassign [read_layout $copy] rects labels
     file delete $copy
 
-    set named [net_names $rects $labels]
+    set nets [net_names $rects $labels $instances]
     set short [regsub {^scsparefab__} $cell ""]
     set counts [dict create terminals 0 contacts 0 single 0]
     set findings {}
     set singles {}
     foreach kind {ndiff pdiff ptap ntap gate mcon} {
         lassign [dict get $::kinds $kind] family contact_type words
+        set shapes [kind_shapes $rects $kind $rules]
         foreach terminal [terminals $rects $kind] {
             lassign $terminal region contacts
             dict incr counts terminals
@@ -611,11 +825,11 @@ proc check_cell {mag rules} {
             }
             dict incr counts single
 
-            lassign [free_sets $rects $kind $region $contacts $rules $bbox] size spacing sets
+            lassign [free_sets $shapes $region $contacts $bbox] size spacing sets
             set pair [widest_pair $sets]
             lassign [lindex $contacts 0] x1 y1 x2 y2
             set where [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]]
-            set net [net_of $named [expr {$kind eq "mcon" ? "met1" : "li1"}] [lindex $contacts 0]]
+            set net [net_of $nets [expr {$kind eq "mcon" ? "met1" : "li1"}] [lindex $contacts 0]]
             set terminal "$words $net at ([join $where {, }]) um has 1 contact"
             set need [um [expr {$size + $spacing}]]
 
@@ -643,6 +857,7 @@ proc check_cell {mag rules} {
 }
 
 # Magic exits 0 after a Tcl error, so every error ends here with exit 1
+set failed_cells {}
 set unlisted 0
 set listed 0
 set stale 0
@@ -673,6 +888,7 @@ set status [catch {
                 set result "$cell: $result"
             }
             puts "contact_check: error: $result"
+            lappend failed_cells $cell
             lappend failed [regsub {^scsparefab__} $cell ""]
             continue
         }
@@ -698,18 +914,21 @@ set status [catch {
 
     # A row is judged when its cell was checked in this run, or when the
     # library has no such cell, which no run would ever check. Rows of the
-    # library's other cells wait for a run that holds them.
+    # library's other cells wait for a run that holds them. The tile and
+    # the array count as the library's by their schematics in tiles/,
+    # because the array's layout exists only once it is built.
     set unjudged {}
     foreach key [dict keys $rows] {
         set short [lindex [split $key :] 2]
         set library_cell scsparefab__$short
         set drawn [file join $::repository_root cells $library_cell $library_cell.mag]
+        set block [file join $::repository_root tiles $library_cell.cdl]
         if {[dict exists $found $key] || $short in $failed} {
             continue
         }
         if {$short in $passed} {
             puts "contact_check: stale row in $shown_pending: $key matches no terminal of this run"
-        } elseif {[file isfile $drawn]} {
+        } elseif {[file isfile $drawn] || [file isfile $block]} {
             lappend unjudged $key
             continue
         } else {

@@ -89,6 +89,10 @@ test contact-3.2 {an li1-met1 overlap of 0.55 um with one mcon is reported, one 
     {1 {{contact_check: mcon_550: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: mcon_550: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.610, 1.085) um, 0.380 um apart in x where two need 0.380; not listed (plan:contact:mcon_550:mcon:unnamed@0.230,1.085)}}} \
     [quiet mcon_545 1 {{li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and room for one only: centres at most 0.375 um apart where two need 0.380}}]]
 
+test contact-3.3 {a via1 on the met1 is read as met1, and met2 is left out} -body {
+    lindex [findings mcon_550_via1] 1 1
+} -result {contact_check: mcon_550_via1: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.610, 1.085) um, 0.380 um apart in x where two need 0.380; not listed (plan:contact:mcon_550_via1:mcon:unnamed@0.230,1.085)}
+
 test contact-4.1 {the pair is taken along the longer side, x or y} -body {
     list [lindex [findings wide_x] 1 1] [lindex [findings tall_y] 1 1]
 } -result {{contact_check: wide_x: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.630, 1.085) um, 0.400 um apart in x where two need 0.380; not listed (plan:contact:wide_x:mcon:unnamed@0.230,1.085)} {contact_check: tall_y: li1-met1 connection unnamed at (0.230, 1.085) um has 1 contact, and two fit with centres (0.230, 1.085) and (0.230, 1.485) um, 0.400 um apart in y where two need 0.380; not listed (plan:contact:tall_y:mcon:unnamed@0.230,1.085)}}
@@ -98,6 +102,12 @@ test contact-4.2 {findings and counts do not depend on the order of the cells} -
     lassign [check_cases strip_625 pad_650] second_code second
     list $first_code $second_code [expr {[lsort $first] eq [lsort $second]}] [lindex $first end]
 } -result {1 1 1 {contact_check: 2 of 2 cells checked, 0 listed and 1 unlisted terminals with one contact where two fit, 0 stale rows}}
+
+# The tap's second part starts at y = 1.28 um (-1.28 um below), a bin edge of
+# the checker's spatial index, and the second contact lies across it
+test contact-4.3 {shapes that meet on a bin edge are one region, above and below zero} -body {
+    lrange [lindex [check_cases tap_bins tap_bins_below] 1] 0 end-1
+} -result {{contact_check: tap_bins: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: tap_bins: substrate tie unnamed at (0.230, 0.815) um has 1 contact, and two fit with centres (0.230, 0.815) and (0.230, 1.235) um, 0.420 um apart in y where two need 0.360; not listed (plan:contact:tap_bins:ptap:unnamed@0.230,0.815)} {contact_check: tap_bins_below: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: tap_bins_below: substrate tie unnamed at (0.230, -1.745) um has 1 contact, and two fit with centres (0.230, -1.745) and (0.230, -1.325) um, 0.420 um apart in y where two need 0.360; not listed (plan:contact:tap_bins_below:ptap:unnamed@0.230,-1.745)}}
 
 # Pending rows
 test contact-5.1 {a finding with its pending row is listed and passes} -body {
@@ -159,7 +169,7 @@ test contact-6.3 {a missing or garbled margin table fails} -body {
 
 test contact-6.4 {a layer the checker does not know fails} -body {
     check_cases other_layer
-} -result {1 {{contact_check: error: other_layer: layer metal2 is not known to the contact checker} {contact_check: 0 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+} -result {1 {{contact_check: error: other_layer: layer metal3 is not known to the contact checker} {contact_check: 0 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
 
 test contact-6.5 {a call without cells fails} -body {
     lassign [contact_check rules/margins.tcl $cases/pending/listed] code output
@@ -186,5 +196,49 @@ test contact-7.4 {a row of a cell that neither the run nor the library holds fai
     lassign [contact_check rules/margins.tcl $cases/pending/no_cell $cases/pad_650.mag] code output
     list $code [lrange [lines_with contact_check: $output] end-1 end]
 } -result {1 {{contact_check: stale row in tests/cases/contact/pending/no_cell: plan:contact:nocell:gate:A@0.260,1.160 names a cell that is neither in this run nor in the library} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 1 stale rows}}}
+
+test contact-7.5 {rows of the tile and the array outside the run are not judged} -body {
+    lassign [contact_check rules/margins.tcl $cases/pending/blocks $cases/pad_650.mag] code output
+    list $code [lrange [lines_with contact_check: $output] end-1 end]
+} -result {0 {{contact_check: 2 rows of cells outside this run not judged: plan:contact:tile:gate:nand_ab@6.520,1.160, plan:contact:array_4x4:gate:r0c0.nand_ab@6.520,1.160} {contact_check: 1 of 1 cells checked, 1 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+# Layouts with subcells
+# hier places strip_630 as it is and pad_650 flipped about x at x = 1.38 um,
+# as the array flips rows 1 and 3.
+test contact-8.1 {a parent holds the findings of its children alone, each at its place} -body {
+    findings hier
+} -result {1 {{contact_check: hier: 2 terminals, 2 contacts, 2 with one contact, 2 where two fit} {contact_check: hier: n strip unnamed at (0.740, 0.380) um has 1 contact, and two fit with centres (0.740, 0.380) and (0.740, 0.740) um, 0.360 um apart in y where two need 0.360; not listed (plan:contact:hier:ndiff:unnamed@0.740,0.380)} {contact_check: hier: gate pad pad.A at (1.640, 1.560) um has 1 contact, and two fit with centres (1.640, 1.560) and (2.000, 1.560) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier:gate:pad.A@1.640,1.560)}}}
+
+# Two pads side by side, their li1 joined in the parent. Sorted, the
+# parent's label pads falls between left.A and right.A.
+test contact-8.2 {labels that differ only in instance path give one name, and a label of the parent wins} -body {
+    list [lrange [lindex [findings hier_names] 1] 1 end] [lrange [lindex [findings hier_label] 1] 1 end]
+} -result {{{contact_check: hier_names: gate pad A at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier_names:gate:A@0.260,1.160)} {contact_check: hier_names: gate pad A at (1.640, 1.160) um has 1 contact, and two fit with centres (1.640, 1.160) and (2.000, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier_names:gate:A@1.640,1.160)}} {{contact_check: hier_label: gate pad pads at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier_label:gate:pads@0.260,1.160)} {contact_check: hier_label: gate pad pads at (1.640, 1.160) um has 1 contact, and two fit with centres (1.640, 1.160) and (2.000, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier_label:gate:pads@1.640,1.160)}}}
+
+test contact-8.3 {labels of one depth with different names are joined} -body {
+    lindex [findings hier_joined] 1 1
+} -result {contact_check: hier_joined: gate pad left.A/right.B at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:hier_joined:gate:left.A/right.B@0.260,1.160)}
+
+# Magic says that a subcell's file cannot be read only while loading the
+# first parent that uses it
+test contact-8.4 {a missing subcell fails, in the second parent that uses it too} -body {
+    lassign [check_cases hier_missing hier_missing_again] code lines
+    list $code [string map [list $::root/ ""] $lines]
+} -result {1 {{contact_check: error: hier_missing: a cell that tests/cases/contact/hier_missing.mag uses did not load (File tests/cases/contact/absent_cell.mag couldn't be read)} {contact_check: error: hier_missing_again: its subcell absent_cell was read from no file, so Magic holds it empty} {contact_check: 0 of 2 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+
+test contact-8.5 {a garbled subcell fails in its parent, alone or after the subcell itself failed} -body {
+    list [check_cases hier_garbled] [check_cases garbled hier_garbled]
+} -result {{1 {{contact_check: error: hier_garbled: Magic could not parse tests/cases/contact/hier_garbled.mag (Expected "use" line but saw: string FIXED_BBOX 0 0 276 544)} {contact_check: 0 of 1 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}} {1 {{contact_check: error: garbled: Magic could not parse tests/cases/contact/garbled.mag (Expected "use" line but saw: string FIXED_BBOX 0 0 276 544)} {contact_check: error: hier_garbled: its subcell garbled failed earlier in this run} {contact_check: 0 of 2 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}}
+
+# The tile and the array that make array built, after the library's cells
+# so that Magic holds every subcell
+test contact-9.1 {the tile and the array have no terminal with one contact where two fit} -body {
+    set mags [lmap cell [listed_cells] {file join cells $cell $cell.mag}]
+    lassign [contact_check rules/margins.tcl signoff/pending {*}$mags tiles/scsparefab__tile.mag \
+        build/array/scsparefab__array_4x4.mag] code output
+    set lines [lines_with contact_check: $output]
+    list $code [lsearch -all -inline -regexp $lines {^contact_check: scsparefab__(tile|array_4x4): \d+ terminals}] \
+        [lindex $lines end]
+} -result {0 {{contact_check: scsparefab__tile: 75 terminals, 197 contacts, 31 with one contact, 0 where two fit} {contact_check: scsparefab__array_4x4: 1173 terminals, 2660 contacts, 496 with one contact, 0 where two fit}} {contact_check: 10 of 10 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}
 
 cleanupTests
