@@ -234,11 +234,14 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 unit: all
 	tclsh tests/all.tcl
 
-# Terminals with one contact where two fit, against the pending list
-contact-check:
+# Terminals with one contact where two fit, against the pending list, in
+# every cell, the tile and the array. The cells come first, because the
+# array's uses name no folder and Magic must already hold each subcell.
+contact-check: $(ARRAY_MAG)
 	@mkdir -p build/contact
 	@cd build/contact && $(MAGIC) $(CURDIR)/scripts/contact_check.tcl $(CURDIR)/rules/margins.tcl \
-	    $(CURDIR)/signoff/pending $(abspath $(MAGS)) < /dev/null > contact_check.log 2>&1; \
+	    $(CURDIR)/signoff/pending $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag $(CURDIR)/$(ARRAY_MAG) \
+	    < /dev/null > contact_check.log 2>&1; \
 	status=$$?; grep '^contact_check:' contact_check.log; \
 	if [ $$status -ne 0 ]; then echo "contact_check: Magic's log is build/contact/contact_check.log"; fi; \
 	exit $$status

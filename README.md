@@ -12,17 +12,17 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__fill_1 | rails and wells | 1 |
 | scsparefab__fill_2 | rails and wells | 2 |
 | scsparefab__inv_2 | Y = !A | 4 |
-| scsparefab__nand2_1 | Y = !(A & B) | 6 |
+| scsparefab__nand2_1 | Y = !(A & B) | 7 |
 | scsparefab__aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | scsparefab__tiehilo_1 | HI = 1, LO = 0 | 4 |
 | scsparefab__decap_4 | supply decoupling | 4 |
 
 | block | contents | size |
 |---|---|---|
-| scsparefab__tile | one spare each of inv_2, nand2_1 and aoi21_1 with every input tied high, four tiehilo_1, tap_1, fill_1 and decap_4 | 18.40 x 2.72 um |
-| scsparefab__array_4x4 | 16 tiles in 4 rows, rows 1 and 3 flipped, met2 straps on VPWR and VGND | 73.60 x 10.88 um |
+| scsparefab__tile | one spare each of inv_2, nand2_1 and aoi21_1 with every input tied high, four tiehilo_1, tap_1, fill_1 and decap_4 | 18.86 x 2.72 um |
+| scsparefab__array_4x4 | 16 tiles in 4 rows, rows 1 and 3 flipped, met2 straps on VPWR and VGND | 75.44 x 10.88 um |
 
-The block sizes are between rail centres, from the tile's FIXED_BBOX and the array's placement, as `make array` at commit 6738fbf wrote them (the array's LEF adds the outer half rails, 73.60 x 11.36 um).
+The block sizes are between rail centres, from the tile's FIXED_BBOX and the array's placement, as `make array` at commit 09c96b7 wrote them (the array's LEF adds the outer half rails, 75.44 x 11.36 um).
 
 The cells still to come are listed in `signoff/pending`.
 
@@ -37,7 +37,7 @@ The cells still to come are listed in `signoff/pending`.
     make eco ECO="1 2 nand2_1 3 0 aoi21_1"   # any list of row, column and gate triples
     make margin-check-blocks  # the array and the ECO against the raised rules, each alone
     make margin-check   # every cell against the kit's rules raised by the margin table
-    make contact-check  # terminals with one contact where two would fit
+    make contact-check  # terminals with one contact where two would fit, in every cell, the tile and the array
     make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
     make datasheets     # sign-off, then the n-well junction figures and one page per cell into doc/datasheets/
     make datasheet-check  # after sign-off: committed pages, bench figures and junction figures against rebuilt ones
