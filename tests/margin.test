@@ -275,6 +275,203 @@ test margin-4.19 {missing rows and an extra row are named together} -body {
     list $code [lsearch -inline -glob $lines "margin: error: *"]
 } -result [list 1 "margin: error: margin table $missing_and_extra has no rows for li.3 and met1.4, which the checker raises, and a row for met2.2, which the checker does not raise"]
 
+# Junctions of two cells
+# Runs the pair checker like check. The case cells are two sites wide, with
+# one li1 bar at the distance from an edge that their name gives in nm.
+proc check_pairs {name mags args} {
+    set settings [dict merge [dict create \
+        -tap cells/scsparefab__tap_1/scsparefab__tap_1.mag] $args]
+    set folder [scratch margin-pairs-$name]
+    lassign [run_magic $folder scripts/margin_pairs.tcl $::kit_tech rules/margins.tcl signoff/pending \
+        $folder/out [dict get $settings -tap] {*}$mags] code output
+    return [list $code [lines_with margin: $output]]
+}
+
+# Finding lines and the summary of a pair run
+proc pair_findings {name cells} {
+    lassign [check_pairs $name [lmap cell $cells {string cat $::cases/scsparefab__$cell.mag}]] code lines
+    list $code [lsearch -all -inline -regexp $lines {^margin: \S+ F?N \| \S+ F?N: }] [lindex $lines end]
+}
+
+# Pairs named in finding lines, each once
+proc failing_pairs {lines} {
+    set pairs {}
+    foreach line $lines {
+        if {[regexp {^margin: (\S+ F?N \| \S+ F?N): } $line -> pair]} {
+            lappend pairs $pair
+        }
+    }
+    lsort -unique $pairs
+}
+
+test margin-6.1 {li1 at 0.17 um across a junction, the kit's li.3, fails li.3 in each flip that brings the bars together} -body {
+    join [pair_findings at-kit {li_right_085 li_left_085}] \n
+} -result [join [list 1 [list \
+    {margin: scsparefab__li_right_085 N | scsparefab__li_right_085 FN: li.3 below rule plus margin at -0.105 1.000 -0.085 1.340 um} \
+    {margin: scsparefab__li_right_085 N | scsparefab__li_right_085 FN: li.3 below rule plus margin at 0.085 1.000 0.105 1.340 um} \
+    {margin: scsparefab__li_right_085 N | scsparefab__li_left_085 N: li.3 below rule plus margin at -0.105 1.000 -0.085 1.340 um} \
+    {margin: scsparefab__li_right_085 N | scsparefab__li_left_085 N: li.3 below rule plus margin at 0.085 1.000 0.105 1.340 um} \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_right_085 FN: li.3 below rule plus margin at -0.105 1.000 -0.085 1.340 um} \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_right_085 FN: li.3 below rule plus margin at 0.085 1.000 0.105 1.340 um} \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_left_085 N: li.3 below rule plus margin at -0.105 1.000 -0.085 1.340 um} \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_left_085 N: li.3 below rule plus margin at 0.085 1.000 0.105 1.340 um}] \
+    {margin: 16 of 16 pairs checked, 4 with violations}] \n]
+
+test margin-6.2 {each cell of that pair passes alone between taps} -body {
+    lassign [check pair-cells [list $cases/scsparefab__li_right_085.mag $cases/scsparefab__li_left_085.mag]] code lines
+    list $code [lindex $lines end]
+} -result {0 {margin: 2 of 2 cells checked, 0 with violations}}
+
+test margin-6.3 {li1 at 0.19 um across the junction, li.3 plus margin, passes} -body {
+    pair_findings at-margin {li_right_095 li_left_095}
+} -result {0 {} {margin: 16 of 16 pairs checked, 0 with violations}}
+
+test margin-6.4 {li1 at 0.185 um across the junction, one grid step closer, fails li.3} -body {
+    lassign [pair_findings one-step {li_right_095 li_left_090}] code lines summary
+    list $code [lsearch -all -inline -glob $lines "margin: scsparefab__li_right_095 N | scsparefab__li_left_090 N*"] $summary
+} -result {1 {{margin: scsparefab__li_right_095 N | scsparefab__li_left_090 N: li.3 below rule plus margin at -0.100 1.000 -0.095 1.340 um} {margin: scsparefab__li_right_095 N | scsparefab__li_left_090 N: li.3 below rule plus margin at 0.090 1.000 0.095 1.340 um}} {margin: 16 of 16 pairs checked, 3 with violations}}
+
+# Both bars sit at the left edge, so only a mirrored left cell brings them together
+test margin-6.5 {unequal cells that meet only when the left one is mirrored fail in both orders, and pass as drawn} -body {
+    lassign [pair_findings flipped {li_left_085 li_left_090}] code lines summary
+    list $code [failing_pairs $lines] [lsearch -all -inline -glob $lines "* N | * N:*"] \
+        [lsearch -all -inline -glob $lines "*li_left_085 FN | scsparefab__li_left_090 N:*"] \
+        [lsearch -all -inline -glob $lines "*li_left_090 FN | scsparefab__li_left_085 N:*"] $summary
+} -result [list 1 [list \
+    {scsparefab__li_left_085 FN | scsparefab__li_left_085 N} \
+    {scsparefab__li_left_085 FN | scsparefab__li_left_090 N} \
+    {scsparefab__li_left_090 FN | scsparefab__li_left_085 N} \
+    {scsparefab__li_left_090 FN | scsparefab__li_left_090 N}] {} [list \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_left_090 N: li.3 below rule plus margin at -0.100 1.000 -0.085 1.340 um} \
+    {margin: scsparefab__li_left_085 FN | scsparefab__li_left_090 N: li.3 below rule plus margin at 0.090 1.000 0.105 1.340 um}] [list \
+    {margin: scsparefab__li_left_090 FN | scsparefab__li_left_085 N: li.3 below rule plus margin at -0.105 1.000 -0.090 1.340 um} \
+    {margin: scsparefab__li_left_090 FN | scsparefab__li_left_085 N: li.3 below rule plus margin at 0.085 1.000 0.100 1.340 um}] \
+    {margin: 16 of 16 pairs checked, 4 with violations}]
+
+test margin-6.6 {a missing cell fails, and its pairs count as not checked} -body {
+    lassign [check_pairs no-mag [list $cases/scsparefab__li_left_095.mag build/tests/margin-pairs-no-mag/scsparefab__absent.mag]] code lines
+    list $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result {1 {{margin: error: scsparefab__absent: build/tests/margin-pairs-no-mag/scsparefab__absent.mag is missing} {margin: error: 12 pairs not built, as scsparefab__absent did not load}} {margin: 4 of 16 pairs checked, 0 with violations}}
+
+test margin-6.7 {a garbled cell fails, and so does a missing tap} -body {
+    set results {}
+    lassign [check_pairs garbled [list tests/cases/garbled/scsparefab__garbled.mag $cases/scsparefab__li_left_095.mag]] code lines
+    lappend results $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+    lassign [check_pairs no-tap [list $cases/scsparefab__li_left_095.mag] -tap build/tests/margin-pairs-no-tap/scsparefab__absent.mag] code lines
+    lappend results $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+    join $results \n
+} -result [join [list \
+    1 [list {margin: error: scsparefab__garbled: tests/cases/garbled/scsparefab__garbled.mag is not a Magic layout (its first line is not "magic")} \
+        {margin: error: 12 pairs not built, as scsparefab__garbled did not load}] \
+    {margin: 4 of 16 pairs checked, 0 with violations} \
+    1 [list {margin: error: scsparefab__absent: build/tests/margin-pairs-no-tap/scsparefab__absent.mag is missing}] \
+    {margin: 0 of 4 pairs checked, 0 with violations}] \n]
+
+test margin-6.8 {a cell listed twice fails} -body {
+    lassign [check_pairs twice [list $cases/scsparefab__li_left_095.mag $cases/scsparefab__li_left_095.mag]] code lines
+    list $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
+} -result {1 {{margin: error: scsparefab__li_left_095 is listed twice}} {margin: 0 of 16 pairs checked, 0 with violations}}
+
+set pair_count [expr {[llength $drawn] ** 2 * 4}]
+
+test margin-6.9 {every ordered pair of the listed cells, in every flip, meets rule plus margin} -body {
+    lassign [check_pairs library $drawn] code lines
+    list $code [failing_pairs $lines] [lindex $lines end]
+} -result [list 0 {} "margin: $pair_count of $pair_count pairs checked, 0 with violations"]
+
+# Placed cells of a routed block
+# Writes the placement of a DEF as a flat block and returns the exit code
+# and lines of the placement script, then those of the margin checker on it.
+proc check_placement {name def mags} {
+    set folder [scratch margin-placement-$name]
+    set mag $folder/${name}_placement.mag
+    lassign [run_magic $folder scripts/block_placement.tcl $mag $def {*}$mags] code output
+    set placed [list $code [lines_with block_placement: $output]]
+    if {$code != 0} {
+        return [list $placed {}]
+    }
+    lassign [check $name-placement [list $mag]] code lines
+    return [list $placed [list $code $lines]]
+}
+
+set case_mags [lmap cell {li_right_085 li_left_085 li_right_095 li_left_095} {string cat $cases/scsparefab__$cell.mag}]
+set case_mags [linsert $case_mags 0 cells/scsparefab__tap_1/scsparefab__tap_1.mag]
+
+test margin-7.1 {a junction 0.17 um apart in an N row and in an FS row of a placement fails li.3 at both places} -body {
+    lassign [check_placement junction $cases/junction.def $case_mags] placed checked
+    list [lindex $placed 0] [lindex $placed 1 1] [lindex $checked 0] \
+        [lsearch -all -inline -glob [lindex $checked 1] "margin: junction_placement: *"]
+} -result {0 {block_placement: junction: 8 instances of 3 cells placed, wrote build/tests/margin-placement-junction/junction_placement.mag flat} 1 {{margin: junction_placement: li.3 below rule plus margin at 1.275 1.000 1.295 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.275 4.100 1.295 4.440 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 1.000 1.485 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 4.100 1.485 4.440 um}}}
+
+test margin-7.2 {the pins, vias, straps and wires of a routed DEF are dropped and counted, and its cells pass} -body {
+    lassign [check_placement routed $cases/routed.def $case_mags] placed checked
+    set channel [open build/tests/margin-placement-routed/routed_placement.mag r]
+    set text [read $channel]
+    close $channel
+    list [lindex $placed 0] [lindex $placed 1 0] [regexp -line {^<< metal2 >>$} $text] \
+        [lindex $checked 0] [lindex $checked 1 end]
+} -result {0 {block_placement: routed: dropped NETS (1), PINS (1), ROW (1 statement), SPECIALNETS (1), TRACKS (1 statement), VIAS (1)} 0 0 {margin: 1 of 1 cells checked, 0 with violations}}
+
+test margin-7.3 {instances that overlap by one grid step fail} -body {
+    lindex [check_placement overlap $cases/overlap.def $case_mags] 0
+} -result {1 {{block_placement: error: instances first and second overlap, at 1.375 0.000 um} {block_placement: 5 of 5 cells loaded}}}
+
+# Variants of the junction case with one placement changed
+proc junction_variant {name from to} {
+    set channel [open $::cases/junction.def r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "junction.def has no \"$from\""
+    }
+    set path [scratch margin-variant-$name]/$name.def
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return [file join build tests margin-variant-$name $name.def]
+}
+
+test margin-7.4 {an instance one nm off the 0.005 um grid or turned by 90 degrees fails} -body {
+    set results {}
+    foreach {name to} {off_grid {PLACED ( 461 0 ) N} turned {PLACED ( 460 0 ) E}} {
+        set def [junction_variant $name {PLACED ( 460 0 ) N} $to]
+        lappend results {*}[lindex [check_placement $name $def $case_mags] 0]
+    }
+    join $results \n
+} -result [join [list \
+    1 {{block_placement: error: instance right_0: 0.461 um is off the 0.005 um grid} {block_placement: 5 of 5 cells loaded}} \
+    1 {{block_placement: error: instance right_0 has orientation E, which no row has} {block_placement: 5 of 5 cells loaded}}] \n]
+
+set none_loaded "block_placement: 0 of [llength $drawn] cells loaded"
+
+test margin-7.5 {a missing, truncated or garbled DEF, an unplaced component and a kit cell fail} -body {
+    set results {}
+    foreach def {build/tests/absent.def tests/cases/block/truncated.def tests/cases/block/garbled.def
+            tests/cases/block/unplaced.def tests/cases/block/foreign.def} {
+        lappend results {*}[lindex [check_placement bad $def $drawn] 0]
+    }
+    join $results \n
+} -result [join [list \
+    1 [list {block_placement: error: build/tests/absent.def is missing} $none_loaded] \
+    1 [list {block_placement: error: tests/cases/block/truncated.def line 9: COMPONENTS has no END COMPONENTS} $none_loaded] \
+    1 [list {block_placement: error: tests/cases/block/garbled.def: unreadable component "- aoi"} $none_loaded] \
+    1 [list {block_placement: error: tests/cases/block/unplaced.def: component tie is not placed} $none_loaded] \
+    1 [list {block_placement: error: instance decap is a sky130_fd_sc_hd__decap_4, which is not among the cells given} \
+        "block_placement: [llength $drawn] of [llength $drawn] cells loaded"]] \n]
+
+# The routed block comes from make block, as in block.test
+test margin-7.6 {the routed block's placed cells, without its routing, meet rule plus margin} -body {
+    set def build/block/parity_compare.def
+    set channel [open $def r]
+    regexp -line {^\s*COMPONENTS\s+([0-9]+)\s*;} [read $channel] -> components
+    close $channel
+    lassign [check_placement parity_compare $def $drawn] placed checked
+    set dropped [lindex $placed 1 0]
+    list [lindex $placed 0] [lmap section {NETS SPECIALNETS PINS VIAS} {regexp "\\m$section \\(\\d+\\)" $dropped}] \
+        [expr {[lindex [regexp -inline {\d+ instances} [lindex $placed 1 1]] 0] eq "$components instances"}] \
+        [lindex $checked 0] [lindex $checked 1 end]
+} -result {0 {1 1 1 1} 1 0 {margin: 1 of 1 cells checked, 0 with violations}}
+
 # Margin fault in a copy of the project
 set copy [scratch margin-fault]/project
 file mkdir $copy
