@@ -32,7 +32,7 @@ CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.li
 CHAR_JOBS ?= $(shell nproc)
 ROUTE_THREADS ?= 3
 
-.PHONY: all layout margin-check contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check nwell-junction tie-drive tie-drive-check test clean
+.PHONY: all layout margin-check margin-check-pairs margin-check-placement contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check nwell-junction tie-drive tie-drive-check test clean
 
 all: layout char tile block array eco
 
@@ -83,6 +83,17 @@ margin-check: $(GDS)
 	    $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag < /dev/null > margin_check.log 2>&1 \
 	    || { status=1; echo "margin: Magic's log is build/magic/margin_check.log"; }; \
 	grep '^margin:' margin_check.log; \
+	exit $$status
+
+# Every ordered pair of row cells in every flip, between two taps
+margin-check-pairs:
+	@mkdir -p build/magic build/margin/pairs
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_pairs.tcl \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin/pairs $(CURDIR)/cells/$(TAP)/$(TAP).mag \
+	    $(abspath $(MAGS)) < /dev/null > margin_pairs.log 2>&1; \
+	status=$$?; grep '^margin:' margin_pairs.log; \
+	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_pairs.log"; fi; \
 	exit $$status
 
 # Spare tile
@@ -163,6 +174,27 @@ $(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wild
 	    $(CURDIR)/$< $(abspath $(MAGS)) < /dev/null > block_gds.log 2>&1; \
 	status=$$?; grep '^block_gds:' block_gds.log; \
 	if [ $$status -ne 0 ]; then echo "block_gds: Magic's log is build/magic/block_gds.log"; fi; \
+	exit $$status
+
+# The routed block's placed cells, flat and without its routing
+# The router's wires follow the kit's tech LEF, whose vias sit at the kit's
+# met1 rules, so routed metal is held to the kit's rules in sign-off.
+$(BLOCK)_placement.mag: $(BLOCK).def scripts/block_placement.tcl scripts/magic_common.tcl $(wildcard $(MAGS))
+	@mkdir -p build/magic
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/block_placement.tcl $(CURDIR)/$@ $(CURDIR)/$< \
+	    $(abspath $(MAGS)) < /dev/null > block_placement.log 2>&1; \
+	status=$$?; grep '^block_placement:' block_placement.log; \
+	if [ $$status -ne 0 ]; then echo "block_placement: Magic's log is build/magic/block_placement.log"; fi; \
+	exit $$status
+
+margin-check-placement: $(BLOCK)_placement.mag
+	@mkdir -p build/magic build/margin/placement
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin/placement $(CURDIR)/cells/$(TAP)/$(TAP).mag \
+	    $(CURDIR)/$(BLOCK)_placement.mag < /dev/null > margin_check_placement.log 2>&1; \
+	status=$$?; grep '^margin:' margin_check_placement.log; \
+	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_check_placement.log"; fi; \
 	exit $$status
 
 # Spare array
@@ -311,7 +343,7 @@ test:
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
 	    elif [ $$stage = margin-check ]; then \
-	        $(MAKE) --no-print-directory margin-check || failed="$$failed $$stage"; \
+	        $(MAKE) --no-print-directory margin-check margin-check-pairs || failed="$$failed $$stage"; \
 	    elif [ $$stage = char ]; then \
 	        $(MAKE) --no-print-directory char || failed="$$failed $$stage"; \
 	    elif [ $$stage = contact-check ]; then \
@@ -319,7 +351,7 @@ test:
 	    elif [ $$stage = tile ]; then \
 	        $(MAKE) --no-print-directory tile || failed="$$failed $$stage"; \
 	    elif [ $$stage = block ]; then \
-	        $(MAKE) --no-print-directory block || failed="$$failed $$stage"; \
+	        $(MAKE) --no-print-directory block margin-check-placement || failed="$$failed $$stage"; \
 	    elif [ $$stage = array ]; then \
 	        $(MAKE) --no-print-directory array || failed="$$failed $$stage"; \
 	    elif [ $$stage = eco ]; then \

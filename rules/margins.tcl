@@ -47,7 +47,5 @@ set kit_sizes {
     mcon.1     0.17   {mcon size}
 }
 
-# Margins that Magic's rules cannot carry
-set unmet_margins {
-    npc  {the NPC band encloses every gate contact by exactly the kit's 0.10 um, and the tech has no npc rule to raise}  plan:margin:npc
-}
+# Margins not met, each as name, reason and its row in signoff/pending
+set unmet_margins {}

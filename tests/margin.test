@@ -44,9 +44,9 @@ test margin-1.1 {every listed cell and the spare tile meet rule plus margin betw
     list $library_code [lindex $library_lines end]
 } -result [list 0 "margin: $checked of $checked cells checked, 0 with violations"]
 
-test margin-1.2 {the NPC margin is reported unmet with its pending row, never as met} -body {
-    llength [lsearch -all -glob $library_lines "margin: npc margin unmet, pending row plan:margin:npc: *"]
-} -result 1
+test margin-1.2 {no margin of the table is reported unmet} -body {
+    lsearch -all -inline -glob $library_lines "margin: * margin unmet*"
+} -result {}
 
 test margin-1.3 {every rule of the table is raised} -body {
     regexp -inline {\d+ rules raised} [lsearch -inline -glob $library_lines "margin: * rules raised *"]
@@ -154,7 +154,16 @@ test margin-4.7 {a table that is not Tcl fails} -body {
 } -result [list 1 [list "margin table $cases/garbled_table.tcl does not read as Tcl"]]
 
 test margin-4.8 {an unmet margin without its pending row fails} -body {
-    check no-row [list $cases/scsparefab__li_margin.mag] -pending $cases/pending_without_npc
+    set text [exec cat rules/margins.tcl]
+    if {![regsub {set unmet_margins \{\}} $text \
+            "set unmet_margins {npc {the NPC band encloses a gate contact by 0.10 um} plan:margin:npc}" text]} {
+        error "rules/margins.tcl has no empty unmet_margins"
+    }
+    set table [file join [scratch margin-table-unmet] unmet.tcl]
+    set channel [open $table w]
+    puts $channel $text
+    close $channel
+    check no-row [list $cases/scsparefab__li_margin.mag] -table $table -pending $cases/pending_without_npc
 } -result [list 1 [list \
     "margin: error: the npc margin is unmet, and $cases/pending_without_npc has no row plan:margin:npc" \
     {margin: 0 of 1 cells checked, 0 with violations}]]

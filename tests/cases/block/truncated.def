@@ -4,8 +4,8 @@ DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN row_cells ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 13800 2720 ) ;
-ROW ROW_0 unithd 0 0 N DO 30 BY 1 STEP 460 0 ;
+DIEAREA ( 0 0 ) ( 14720 2720 ) ;
+ROW ROW_0 unithd 0 0 N DO 32 BY 1 STEP 460 0 ;
 COMPONENTS 8 ;
     - tap scsparefab__tap_1 + PLACED ( 0 0 ) N ;
     - fill1 scsparefab__fill_1 + PLACED ( 460 0 ) N ;

@@ -4,6 +4,4 @@ set margin_rules {
     li.3   spacing  0.17  0.02  {li1 to li1}
 }
 
-set unmet_margins {
-    npc  {no npc rule in the tech}  plan:margin:npc
-}
+set unmet_margins {}

@@ -9,6 +9,4 @@ set kit_sizes {
     mcon.2   0.19  {mcon to mcon}
 }
 
-set unmet_margins {
-    npc  {no npc rule in the tech}  plan:margin:npc
-}
+set unmet_margins {}

@@ -9,6 +9,4 @@ set kit_sizes {
     li.3     0.17  {li1 to li1}
 }
 
-set unmet_margins {
-    npc  {no npc rule in the tech}  plan:margin:npc
-}
+set unmet_margins {}

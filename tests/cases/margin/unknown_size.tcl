@@ -9,6 +9,4 @@ set kit_sizes {
     licon.99  0.17  {made-up size}
 }
 
-set unmet_margins {
-    npc  {no npc rule in the tech}  plan:margin:npc
-}
+set unmet_margins {}

@@ -9,6 +9,4 @@ set kit_sizes {
     mcon.1   0.17  {mcon size}
 }
 
-set unmet_margins {
-    npc  {no npc rule in the tech}  plan:margin:npc
-}
+set unmet_margins {}
