@@ -157,6 +157,30 @@ proc load_cell {mag} {
         error "$cell: $shown did not load (Magic shows [cellname list window])"
     }
 
+    # Subcells that Magic could not find
+    # Only the first parent of a missing cell gets the "couldn't be read"
+    # line; a later parent finds the empty stand-in flagged not-found.
+    set lost {}
+    set seen {}
+    set waiting [list $cell]
+    while {[llength $waiting] > 0} {
+        set waiting [lassign $waiting parent]
+        foreach child [cellname list children $parent] {
+            if {$child in $seen} {
+                continue
+            }
+            lappend seen $child
+            if {"not-found" in [cellname flags $child]} {
+                lappend lost $child
+            } else {
+                lappend waiting $child
+            }
+        }
+    }
+    if {[llength $lost] > 0} {
+        error "$cell: $shown uses [join [lsort $lost] {, }], which Magic could not find"
+    }
+
     select top cell
     select area
     set paint [lindex [what -list] 0]

@@ -110,6 +110,13 @@ test gds-4.4 {a subcell whose parent's folder holds no file of its name is the o
     list $code [lindex [lines_with gds: $output] end]
 } -result {0 {gds: 2 of 2 cells written}}
 
+test gds-4.5 {a subcell with no file fails in every parent that uses it, the second included} -body {
+    set folder [scratch gds-lost-subcell]
+    lassign [run_magic $folder scripts/gds.tcl $folder/gds \
+        tests/cases/conflict/scsparefab__lost_first.mag tests/cases/conflict/scsparefab__lost_second.mag] code output
+    list $code [lmap line [lines_with gds: $output] {regsub {\(File .*\)$} $line "(File ...)"}]
+} -result {1 {{gds: error: scsparefab__lost_first: a cell that tests/cases/conflict/scsparefab__lost_first.mag uses did not load (File ...)} {gds: error: scsparefab__lost_second: tests/cases/conflict/scsparefab__lost_second.mag uses scsparefab__lost, which Magic could not find} {gds: 0 of 2 cells written}}}
+
 # Without the kit's tech
 # Magic falls back on its own tech "minimum" when the magicrc is missing.
 # HOME is the scratch folder, so that no ~/.magicrc stands in for the kit's.
