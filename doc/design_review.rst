@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T2, T4, T5, R19 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan went through a design review before any cell was drawn, by reviewers wh
    * - R4
      - medium
      - Magic's tech has no npc rule, and the NPC band encloses the gate contacts by exactly the kit's 0.10 um, so an npc margin can be neither checked nor met.
-     - npc carries no margin, and the shortfall is recorded as unmet.
-     - ``plan:margin:npc``. ``rules/margins.tcl`` lists npc as an unmet margin with that row, and ``make margin-check`` stops when the row is missing.
+     - npc carried no margin at first, and the shortfall was recorded as unmet (``plan:margin:npc``). T1 measured it and widened the NPC band.
+     - See T1.
    * - R5
      - high
      - Two contacts drawn as one 0.17 x 0.51 um area are cut at exactly the kit spacing, which a raised licon.2 in Magic does not see.
@@ -112,11 +112,21 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - Sign-off drops a deck's own ``.include`` of kit model files, and its combined library has no n-well diode, so a decap bench that includes that model card from the kit fails.
      - The n-well diode model comes in through ``[spice] include``, or a copy in ``tests/fixtures/`` with a 'tool:' row.
      - The decap4 bench in every ``signoff run``, with the kit's ps2nw model card in ``[spice] include``. Sign-off loads it from the kit, so no copy and no 'tool:' row are needed.
+   * - T1
+     - medium
+     - NPC encloses every gate contact by exactly 0.10 um, Magic has no npc rule, and the margin check does not measure it, so the unmet margin is stated but never measured.
+     - The margin check measures the NPC enclosure of every gate contact on the written GDS against 0.11 um (``scripts/contact_npc.py``). A band of 0.965 to 1.355 um passed drc and abutment beside one kit cell for each span of NPC that the kit's cells carry at their side edges, so every row cell now draws it, and ``plan:margin:npc`` is gone.
+     - ``make margin-check`` measures 0.110 um in every cell with a gate contact. ``tests/contact_npc.test`` (0.105 um in y and in x fails, 0.110 um passes, a contact partly outside NPC or on its edge fails, the least of two unequal enclosures in both orders, a hand-worked notch corner, a garbled or missing GDS and a bad limit, which fail). ``signoff run`` drc and abutment with the kit cells of ``library.abuts``, and two probe runs that lay every junction (library guide, margin check).
    * - T2
      - high
      - The margin checker given a moved copy of tap_1 beside the committed one reported no error, because Magic keeps the first file of a cell name. A margin table without its li.3 row passed, even with the margin fault applied. The contact checker run on one cell other than nand2_1 failed on nand2_1's row, which it had not checked.
      - ``load_cell`` in ``scripts/magic_common.tcl`` fails on a second file of a cell name already held, naming both files, so every Magic script does. The margin checker holds its own list of the rules it raises and refuses a table that lacks one of them or adds another. The contact checker judges stale rows only for the cells of its run, and for cells that the library does not hold.
      - ``tests/gds.test`` (a moved tap_1 in both orders, a subcell read from a second file, and a parent whose folder holds no such file, which passes). ``tests/margin.test`` (the moved tap_1 as the cell and as the tap, the li.3 row deleted, an extra row, and the fault copy with li.3 deleted, each of which fails). ``tests/contact.test`` (inv_2 alone passes, a stale inv_2 row fails, a row of a cell outside the library fails).
+   * - T3
+     - medium
+     - nand2_1's A pad holds one contact where the poly has room for two. The contact check reports it, and it stands as a pending row against the first use case's acceptance.
+     - nand2_1 is redrawn in seven sites with two contacts on each of its three gate pads. Six placements in six sites fall short, each worked out in the library guide. The contact check now also covers the tile and the array.
+     - ``make contact-check`` reports no terminal on every cell, the tile and the array. ``tests/contact.test`` (a parent holds its children's findings at their places, a missing or garbled subcell fails, and the tile and the array give none). ``tests/pad_access.test`` (nand2_1 opens A to the right at 0.815 um and B to both sides). ``make tile`` follows every spare input to its tie in the tile, where nand2_1 is mirrored.
    * - T4
      - low
      - decap_4's tt Liberty leakage was -3.7e-8 nW, a negative figure from numerical residue, and no cell's leakage figure said anything of its n-well junction, which the benches add (0.6 pA for a decap_4 n-well at ss).
@@ -127,6 +137,11 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - ``make eco ECO_GATE=inv_2`` after a nand2_1 ECO at the same position exited 0 and kept the nand2_1 ECO, and two ECOs at one position would share a tile copy's cell name. One ECO could free one gate only.
      - ``make eco ECO="ROW COLUMN GATE ..."`` frees a list of spares. Every generated name (tile copies, array copy, pins, files) carries the positions and gates, from ``scripts/eco_list.tcl``, so a changed list builds new files and a position and gate given twice is refused.
      - ``tests/eco.test``: inv_2 after nand2_1 at row 1 column 2 builds both and leaves the first unchanged, make rebuilds on a changed list and finds the signed-off list up to date, and an unknown gate, an odd-length list, a gate given twice, a missing or garbled spares file and a missing, garbled or short array CDL each fail and write nothing. Sign-off's drc, lvs, lef and logic on the ECO of three gates in two tiles.
+   * - R18
+     - high
+     - The router follows the kit's tech LEF, whose li1-to-met1 vias enclose mcon in met1 by 0.03 and 0.06 um at 0.14 um met1 spacing: on the routed block at 28ec531, 454 mcons are under met1.4 plus margin and 705 met1 gaps under met1.2 plus margin, none under the kit's rules. A margin check over the whole block can never be zero.
+     - The block is margin-checked on its placed cells without the router's wires, and routed metal is held to the kit's rules by sign-off's routed check. Every ordered pair of our row cells is margin-checked side by side in every flip, so no junction is left to the kit's rules alone (``plan:margin:abutment`` is gone).
+     - ``make margin-check-placement`` and ``make margin-check-pairs`` in ``make test``. ``tests/margin.test`` (li1 at 0.17 um across a junction fails li.3 in each flip that brings it together while each cell passes alone, 0.19 um passes and 0.185 um fails, unequal cells in both orders, a junction in an N and an FS row of a placement, overlapping or off-grid instances, and missing or garbled cells and DEFs, which fail).
    * - R19
      - high
      - Adding the n-well junction to Liberty leakage fails sign-off's arcs check at ss, which re-simulates the least leakage state on a netlist without the junction within a factor of 1.35: aoi21_1 4.60 against 3.137 pW (1.47), nand2_1 1.36.

@@ -22,13 +22,13 @@ Cell template
    * - n-well
      - y = 1.305 to 2.91 um, 0.19 um past each side edge
    * - NSDM, PSDM, HVTP, NPC bands
-     - NSDM -0.19 to 1.015, PSDM 1.375 to 2.91, HVTP 1.25 to 2.72, NPC 0.975 to 1.345 (um), full width, by ``MASKHINTS_*`` properties
+     - NSDM -0.19 to 1.015, PSDM 1.375 to 2.91, HVTP 1.25 to 2.72, NPC 0.965 to 1.355 (um), full width, by ``MASKHINTS_*`` properties
    * - 81/4 (areaid.standardc)
      - the whole cell, by ``MASKHINTS_STDCELL``
    * - ports
      - as the kit: signals, then VGND, VNB, VPB, VPWR; VNB is labelled on pwell and VPB on the n-well
 
-The NSDM, HVTP and NPC band edges are the kit's own. Magic grows implants, HVTP and NPC only around the shapes that need them, and at other edges of those bands our cells fail nsdm.1, hvtp.2 or npc.2 beside kit cells. The PSDM band starts 0.02 um above the kit's (1.375 against 1.355 um), so that every gate contact keeps licon.9 plus margin (0.130 um) from PSDM. That edge passes drc and abutment with the kit's cells. tap_1 takes the kit tap's bands instead (PSDM 0.19 to 0.975 and 2.53 to 2.91, NSDM -0.19 to 0.19 and 1.395 to 2.53), which keep 0.38 um to the neighbours' bands of the same implant. Fill cells carry NSDM, PSDM and HVTP but no NPC, as the kit's fill cells do.
+The NSDM and HVTP band edges are the kit's own. Magic grows implants, HVTP and NPC only around the shapes that need them, and at other edges of those bands our cells fail nsdm.1, hvtp.2 or npc.2 beside kit cells. Two bands differ from the kit's by 0.01 or 0.02 um, each to meet a margin that Magic's rules cannot see. The PSDM band starts 0.02 um above the kit's (1.375 against 1.355 um), so that every gate contact keeps licon.9 plus margin (0.130 um) from PSDM. The NPC band is 0.01 um wider than the kit's on each side (0.965 to 1.355 against 0.975 to 1.345 um), so that it encloses every gate contact by 0.11 um, the 0.10 um by which Magic's tech grows NPC around a gate contact plus the enclosure margin. Both edges pass drc and abutment with the kit's cells (see the margin check). tap_1 takes the kit tap's bands instead (PSDM 0.19 to 0.975 and 2.53 to 2.91, NSDM -0.19 to 0.19 and 1.395 to 2.53), which keep 0.38 um to the neighbours' bands of the same implant. Fill cells carry NSDM, PSDM and HVTP but no NPC, as the kit's fill cells do.
 
 Yield rules
 -----------
@@ -65,16 +65,16 @@ We draw to the kit's rules plus a margin of 0.02 um on every spacing rule and 0.
 
 Shapes that are not shared across the cell edge keep half of their spacing plus margin from it: diffusion 0.145 um, poly 0.115 um, li1 0.095 um.
 
-Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, the inverter's gate pad, each n-well tie and each rail connection of a cell two or more sites wide. The one exception is nand2_1's A pad (see its section). An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
+Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, every gate pad of inv_2 and nand2_1, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
 Margin check
 ~~~~~~~~~~~~
 
 The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's sky130A tech file names it in its DRC messages (for example ``li.3`` or ``licon.9 + psdm.5a``), with its kind (spacing or enclosure), the kit's value and our margin. The table holds every spacing and enclosure rule of the layers above that the tech file has, including the thick-oxide, resistor and varactor rules that no cell of ours needs. Rules named after other layers are not in it: n-well to n-well, the implants (including the butted junction spacings nsd.5a, nsd.5b, psd.5a and psd.5b), HVTP, the precision resistors (rpm) and via1. A second list in the same file, ``kit_sizes``, holds the kit sizes that the checkers read and never raise, which are the contact sizes licon.1 and mcon.1 (0.17 um).
 
-``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Then ``scripts/contact_psdm.py`` measures the gate contact to PSDM gap on the GDS against licon.9 plus margin (0.130 um). The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin (NPC) whose row is missing from ``signoff/pending``. The script also holds its own list of the 36 rules that it raises, and stops on a table that lacks a row for one of them or holds a row for any other, so a deleted row can never quietly lower a margin to the kit's rule. Like every Magic script here, it stops when a cell name is read from two files, because Magic would keep the first file and check it in place of the second.
+``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Two measures are taken on the written GDS with KLayout, because Magic's rules cannot see them. ``scripts/contact_psdm.py`` measures the gap from each gate contact to PSDM against licon.9 plus margin (0.130 um), and ``scripts/contact_npc.py`` measures the NPC enclosure of each gate contact against 0.110 um, the 0.10 um by which Magic's tech grows NPC around a gate contact plus the enclosure margin. Each reports the least figure of a cell with its place, and a figure below its limit fails the check like any other violation. The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin whose row is missing from ``signoff/pending`` (the table lists none today). The script also holds its own list of the 36 rules that it raises, and stops on a table that lacks a row for one of them or holds a row for any other, so a deleted row can never quietly lower a margin to the kit's rule. Like every Magic script here, it stops when a cell name is read from two files, because Magic would keep the first file and check it in place of the second.
 
-The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 6d249ec. The tile, the array, the two tile copies and the ECO array also have no violation in ``make margin-check`` and ``make margin-check-blocks`` at commit 6738fbf.
+The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 3298a39.
 
 .. list-table::
    :header-rows: 1
@@ -84,55 +84,104 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - errors, other rules
      - contact areas over one cut
      - gate contact to PSDM (um)
+     - NPC enclosure of gate contact (um)
    * - tap_1
      - 0
      - 0
      - 0
+     - no gate contact
      - no gate contact
    * - fill_1
      - 0
      - 0
      - 0
      - no gate contact
+     - no gate contact
    * - fill_2
      - 0
      - 0
      - 0
+     - no gate contact
      - no gate contact
    * - inv_2
      - 0
      - 0
      - 0
      - 0.130
+     - 0.110
    * - nand2_1
      - 0
      - 0
      - 0
      - 0.130
+     - 0.110
    * - tiehilo_1
      - 0
      - 0
      - 0
      - 0.130
+     - 0.110
    * - aoi21_1
      - 0
      - 0
      - 0
      - 0.130
+     - 0.110
    * - decap_4
      - 0
      - 0
      - 0
      - 0.130
+     - 0.110
+
+A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s with the cell's build).
 
 The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
-One margin cannot be met in this template, and it is on the pending list. The NPC band encloses every gate contact by exactly the kit's 0.10 um (``plan:margin:npc``), which follows from the kit's NPC band edges. The gate contact ends at y = 1.245 um and the PSDM band starts at 1.375 um, so the contact keeps 0.130 um from PSDM, which the margin check measures on the written GDS. The margin check sees each cell only unflipped between two taps, so pairs of our logic cells abutted in every flip are checked at the kit's rules alone, by sign-off's abutment check (``plan:margin:abutment``).
+The NPC band of 0.965 to 1.355 um replaced the kit's edges (0.975 to 1.345 um) after a probe with sign-off's drc and abutment checks. Almost every kit cell carries NPC at its side edges (431 of the 446 cells of ``sky130_fd_sc_hd.gds``), in 18 different spans among the standard cells. ``library.abuts`` in ``signoff/scsparefab.toml`` names one standard cell for each span, besides the default nand2_1, dfxtp_1 and fill_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - NPC at the side edge, y (um)
+     - kit cell in ``library.abuts``
+   * - 0.975 to 1.345
+     - nand2_1, dfxtp_1, o32ai_2 (whose NPC runs 0.005 um past its right edge)
+   * - 0.975 to 1.42
+     - sdfbbn_1 (left)
+   * - 0.975 to 1.41
+     - buf_1
+   * - 0.925 to 1.475
+     - decap_12
+   * - 0.975 to 1.475 and 0.925 to 1.345
+     - decap_4 (left and right)
+   * - 0.905 to 1.345
+     - decap_3 (right), conb_1
+   * - 0.975 to 1.35
+     - a32oi_1
+   * - 0.975 to 1.685
+     - a21bo_1 (left)
+   * - 0.745 to 1.455
+     - a21boi_0 (right)
+   * - 0.855 to 1.565 and 0.975 to 1.705
+     - o21ai_0 (left and right)
+   * - 0.975 to 1.645
+     - o21ai_1 (right)
+   * - 0.975 to 1.44
+     - nand4bb_2 (left)
+   * - 0.745 to 1.5 and 0.97 to 1.68
+     - a2111oi_0 (left and right)
+   * - 0.745 to 1.345
+     - and3_1 (left)
+   * - 0.975 to 1.715
+     - and3b_1 (left)
+
+conb_1 is in the probe but not in the committed list. Its NPC holds a block 0.255 um inside its right edge, below the band, and a kit cell whose NPC reaches down to 0.745 or 0.855 um at its left edge (a21boi_0 mirrored, o21ai_0, a2111oi_0 and and3_1) leaves less than 0.27 um to that block when it is placed on conb_1's right. The abutment check reported that npc.2 between two kit cells as soon as the list held conb_1 and a2111oi_0, so decap_3 stands for conb_1's span in the committed list. The spans were read from the kit's GDS with KLayout. With 18 kit cells the abutment check lays 500 of its 712 junctions in an ordinary run, so the probe ran twice with eleven kit cells each (nand2_1, dfxtp_1 and fill_1 in both), which lays every junction: ``signoff run --only drc,abutment`` with conb_1, sdfbbn_1, buf_1, decap_12, decap_4, a32oi_1, a21bo_1 and o21ai_1, then with decap_3, nand4bb_2, a21boi_0, o21ai_0, a2111oi_0, and3_1, and3b_1 and o32ai_2, both on the cells of commit dc076d5. Both passed drc and abutment, with no violation on 488 junctions each.
 
 Contact check
 ~~~~~~~~~~~~~
 
-``make contact-check`` runs ``scripts/contact_check.tcl`` in Magic on every cell and finds the terminals that hold one contact where two would fit. It takes the cell as Magic holds it after loading, and each conductor region that holds a contact is a terminal. For each terminal with one contact, it finds every place where a contact could sit in the region at rule plus margin, and reports the terminal when two of those places are far enough apart for two contacts (0.36 um between centres for licon, 0.38 um for mcon). Every other terminal with one contact is printed with the room it has. Distances are measured as Magic measures them, square past corners. Rule values and margins are read from ``rules/margins.tcl``.
+``make contact-check`` runs ``scripts/contact_check.tcl`` in Magic on every cell, the spare tile and the 4 x 4 array, and finds the terminals that hold one contact where two would fit. It takes the cell as Magic holds it after loading, flattened into a copy when it has subcells, and each conductor region that holds a contact is a terminal. In the tile and the array a net is named by its labels nearest the top, so a tie net reads ``r0c0.nand_ab`` and a rail ``VGND``. For each terminal with one contact, it finds every place where a contact could sit in the region at rule plus margin, and reports the terminal when two of those places are far enough apart for two contacts (0.36 um between centres for licon, 0.38 um for mcon). Every other terminal with one contact is printed with the room it has. Distances are measured as Magic measures them, square past corners. Rule values and margins are read from ``rules/margins.tcl``.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +206,7 @@ Contacts also keep half of their spacing plus margin from the left and right cel
 
 The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row of a cell checked in the run that matches no reported terminal fails as stale, and so does a row that names a cell the library does not hold. Rows of the library's other cells are listed as not judged, so that a run on one cell (for example inv_2 alone) passes.
 
-The table gives the result of ``make contact-check`` at commit 26c07dc.
+The table gives the result of ``make contact-check`` at commit e322431, which took 11 s.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +238,9 @@ The table gives the result of ``make contact-check`` at commit 26c07dc.
      - 0
    * - scsparefab__nand2_1
      - 11
-     - 25
-     - 5
-     - 1, listed
+     - 29
+     - 3
+     - 0
    * - scsparefab__tiehilo_1
      - 10
      - 21
@@ -207,8 +256,18 @@ The table gives the result of ``make contact-check`` at commit 26c07dc.
      - 14
      - 2
      - 0
+   * - scsparefab__tile
+     - 75
+     - 197
+     - 31
+     - 0
+   * - scsparefab__array_4x4
+     - 1173
+     - 2660
+     - 496
+     - 0
 
-The one reported terminal is nand2_1's A pad, whose poly has room for a second contact 0.61 um from the first. It is listed as ``plan:contact:nand2_1:gate:A@1.000,1.160`` for the reason given in the nand2_1 section. Every other single contact has no room for a second as drawn. For each of them the check prints how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.18 um in nand2_1's left B pad, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1.
+No terminal is reported, and ``signoff/pending`` holds no ``plan:contact:`` row. Every single contact has no room for a second as drawn. For each of them the check prints how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1. The checker of commit 4720382, run on the cells and tile of commit 6b1c3bf, before nand2_1 was redrawn, reported nand2_1's A pad 18 times: in the cell, in the tile and in each tile of the array.
 
 Row stack as drawn
 ------------------
@@ -240,12 +299,12 @@ Every logic cell keeps to this vertical stack, which has no slack. The unit inve
      -
      - 2.605
 
-n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact at 0.645 to 0.815 um (see below). p strip contacts sit at 1.615 to 1.785 and 2.125 to 2.295 um, so that the li1 of a p strip keeps 0.19 um from a gate pad below it.
+n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact at 0.635 to 0.815 um (see below). p strip contacts sit at 1.615 to 1.785 and 2.125 to 2.295 um, so that the li1 of a p strip keeps 0.19 um from a gate pad below it.
 
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit 008e5e6. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +320,8 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - sky130_fd_sc_hd__inv_2
      - 1.38
    * - scsparefab__nand2_1
-     - 2.76
-     - 6
+     - 3.22
+     - 7
      - sky130_fd_sc_hd__nand2_1
      - 1.38
    * - scsparefab__aoi21_1
@@ -327,7 +386,7 @@ Liberty is written for both locked corners, ``lib/scsparefab__tt_025C_1v80.lib``
 
 A measurement that fails stops the cell's run with the name of its deck, and nothing is written in its place. So does a negative leakage, with the cell and its input state named, because a negative supply current at this level is ngspice's residue and not a figure (``tests/char.test`` runs a netlist whose supply current is negative). The Verilog models (``verilog/``) are generated from the tt Liberty. Each specify delay is the table entry at 0.05 ns and 0.005 pF, rounded to 1 ps, and each file says so. Input pins have no ``internal_power`` group, so the energy of an input edge that leaves the output still is not characterised (``plan:char:input_power``).
 
-The table compares our logic cells with the kit's at tt, at an input slew of 0.05 ns and a load of 0.005 pF, which is a point of our grid. The figures come from ``tclsh char/point.tcl LIBERTY 0.05 0.005 CELL ...`` at commit 008e5e6, on our tt Liberty and on the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``, whose tables are interpolated there. Kit leakage is the kit's Liberty figure, and ours is our own ngspice.
+The table compares our logic cells with the kit's at tt, at an input slew of 0.05 ns and a load of 0.005 pF, which is a point of our grid. The figures come from ``tclsh char/point.tcl LIBERTY 0.05 0.005 CELL ...`` at commit 3298a39, on our tt Liberty and on the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib``, whose tables are interpolated there. Kit leakage is the kit's Liberty figure, and ours is our own ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -361,20 +420,20 @@ The table compares our logic cells with the kit's at tt, at an input slew of 0.0
      - 3.75
    * - scsparefab__nand2_1
      - A
-     - 85.0
-     - 41.8
-     - 74.5
+     - 84.5
+     - 41.5
+     - 74.3
      - 30.3
-     - 3.56
+     - 3.49
      - 1.53
-     - 7.51
+     - 8.76
    * -
      - B
-     - 107.1
-     - 46.1
-     - 91.6
-     - 28.6
-     - 4.01
+     - 109.0
+     - 46.9
+     - 92.9
+     - 28.5
+     - 4.14
      -
      -
    * - sky130_fd_sc_hd__nand2_1
@@ -400,26 +459,26 @@ The table compares our logic cells with the kit's at tt, at an input slew of 0.0
      - 118.3
      - 54.8
      - 87.5
-     - 39.9
+     - 40.0
      - 4.50
      - 2.91
      - 10.01
    * -
      - A2
-     - 139.5
+     - 139.4
      - 58.6
-     - 103.5
+     - 103.6
      - 40.0
-     - 4.81
+     - 4.82
      -
      -
    * -
      - B1
      - 107.5
      - 51.3
-     - 103.3
+     - 103.4
      - 44.9
-     - 3.64
+     - 3.65
      -
      -
    * - sky130_fd_sc_hd__a21oi_1
@@ -520,7 +579,7 @@ decap_4's netlist has no leakage path at all, so its Liberty leakage is the supp
 
 Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does. ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. At commit 015bfad every ratio was 1.000 at ss and 0.974 to 1.056 at tt, where gmin carries about 0.002 fA of each figure.
 
-The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``make datasheets`` ran at commit e065c41 (``doc/datasheets/nwell_junction.txt``).
+The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``make datasheets`` ran at commit dc076d5 (``doc/datasheets/nwell_junction.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -551,10 +610,10 @@ The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``
      - 0.02506
      - 594.1
    * - scsparefab__nand2_1
-     - 5.0397
-     - 9.490
-     - 0.03185
-     - 754.1
+     - 5.7780
+     - 10.410
+     - 0.03525
+     - 834.1
    * - scsparefab__tiehilo_1
      - 3.5631
      - 7.650
@@ -602,11 +661,31 @@ Two unit fingers share the output strip in the middle. The gate pad lies left of
 nand2_1
 ~~~~~~~
 
-The pull-down is two A-B stacks of unit nfets, drawn as GND, B, n0, A, Y, A, n1, B, GND along one diffusion, with the series nodes n0 and n1 left uncontacted. The pull-up is one unit pfet per input, on the columns of the right A gate and the right B gate (x 1.605 and 2.065 um), so the p diffusion runs only from x 1.295 to 2.505 um and the upper left of the cell holds no li1. The CDL lists the six devices exactly as drawn.
+The pull-down is two A-B stacks of unit nfets, drawn as GND, B, n0, A, Y, A, n1, B, GND along one diffusion, with the series nodes n0 and n1 left uncontacted. The cell is seven sites wide (3.22 um), so that each of its three gate pads holds two contacts. The pads sit side by side in the gate contact row: B's left pad (poly x 0.115 to 0.765 um), A's pad, which joins both A gates over the output strip (0.995 to 2.15 um), and B's right pad (2.38 to 3.03 um). The pull-up is one unit pfet per input on a short p diffusion at the left (x 0.325 to 1.515 um), drawn as VPWR, B, Y, A, VPWR. Its gates do not continue the n gates. B's pfet gate rises from the right end of B's left pad (x 0.615), and A's from the left end of A's pad (x 1.075). The CDL lists the six devices exactly as drawn.
 
-Every input pad opens onto a side of the cell on li1, so that a tie wire can reach it in the spare tile. The two B gates sit at the ends of the diffusion and are joined on li1 by a U under the output contact, 0.19 um above the VGND rail strip. Pin B is the right gate pad, with two contacts, and opens to the right. The left B pad is on the same li1 and opens to the left. Pin A is a single gate contact left of the output strip, and its li1 rises into the free upper left and opens to the left above B's left pad. The output's li1 jogs right at y 1.435 to 1.605 um, over B's right strap, to the p drain. The left VPWR strip's contacts sit higher than the row's usual (1.805 to 1.975 and 2.165 to 2.335 um), to keep 0.19 um above the jog.
+The two B pads are joined on li1 by a U under the output contact, 0.19 um above the VGND rail strip, with risers at x 0.555 and 2.28 um. The output contact sits at y 0.635 to 0.815 um, 0.19 um above the U. Its li1 runs left to a riser at x 0.915 to 1.085 um, which passes between B's left pad and A's pad to the p drain. A's two contacts lie right of the riser, over n1, where the upper right of the cell holds no p diffusion, so A's pad opens to the right over B's right pad through a channel of 0.815 um. B opens to both sides (0.86 um to the left, 1.42 um to the right). In the spare tile the cell is mirrored, so that A and B face the tie on its left.
 
-A and the left B pad have one gate contact each. The left B pad has no room for a second. A's poly pad has room for a second contact right of the first, but Y's li1 crosses the pad there, and the li1 of a second A contact cannot pass it. B's left strap must keep 0.19 um from the VGND strip, A's pad 0.19 um from the strap, and the output contact 0.19 um from A, so a second A contact pushes everything to its right 0.36 um further out, past six sites. A keeps one contact, and its row is on the pending list.
+We tried to keep six sites, working each placement out as a sum of rules plus margin across the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - placement in six sites
+     - where it falls short
+   * - A's second contact right of the first, as the cell was drawn before (A left of the output's riser)
+     - its li1 pushes the riser, B's right pad and the right VGND strip 0.36 um to the right
+   * - A's contacts left of the output contact, the output's li1 running right to a riser beyond them
+     - the output contact's li1 lies under A's pad li1 at 0.18 um, because rail strip, U, output contact and pad li1 stack up to 0.995 um against the pad li1's 0.985 um; clearing it diagonally moves the right A and B gates 0.045 um past the last place for the right VGND strip
+   * - as above, with A's pad li1 enclosing its contacts along x (0.09 um) so that it may pass over the output contact
+     - the pad li1 is 0.71 um long, and the row of U riser, pad, output riser, U riser and VGND strip needs 0.05 um more than six sites
+   * - A's contacts right of the output's riser (as now drawn), in six sites
+     - A's pad poly ends 0.23 um before B's right gate, and the U riser and VGND strip beyond it need 0.045 um more than six sites, even with one contact on B's left pad
+   * - VGND in the middle, the B gates joined in poly around it and A at the ends
+     - A's gates and the two Y drains at the cell ends must be joined across the cell on li1, which would cross the VGND or VPWR strips
+   * - the B pads joined over the p side instead of by the U
+     - the strap would cross the VPWR strips
+
+We did not try a met1 strap, because met1 inside the cell would take routing tracks and the ECO's pin sites, nor gate contacts outside the row at y 1.075 to 1.245 um, because the PSDM band starts at 1.375 um across the whole width.
 
 .. list-table::
    :header-rows: 1
@@ -857,7 +936,7 @@ Spare tile and array
 
 The spare tile (``tiles/scsparefab__tile.mag``) is one row of our cells holding one spare each of inv_2, nand2_1 and aoi21_1, with every spare input tied high on li1. ``make array`` runs ``scripts/array.tcl`` in Magic, which places 16 tiles in 4 rows of 4 and writes ``build/array/scsparefab__array_4x4`` as ``.mag``, GDS and LEF. Rows 1 and 3 are flipped about x, so that each pair of rows shares a rail. Every tile column has one VPWR and one VGND strap on met2, 0.70 um wide, over the tile's decap_4, with two via1 on every rail of its net. The spare gates' part of each tile stays free of met2 for the pins of an ECO. The array is a block (LEF class ``BLOCK``) whose only ports are VPWR and VGND, labelled on the straps. Its schematic, ``tiles/scsparefab__array_4x4.cdl``, is a CDL written apart from the layout that instantiates the tile as ``Xr0c0`` to ``Xr3c3``.
 
-Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign-off names such nets only from labels in the top cell. The script therefore puts a label with the schematic name (for example ``Xr0c0_inv_y``) on li1 over each spare output. The array bench (``benches/array.sp``) probes the 48 outputs through these labels and counts those more than 10 % of vdd away from VGND, which is where an output whose inputs are all high must sit. It also measures the small-signal capacitance between the supplies at vdd and the DC supply current at vdd. The current includes the n-well to substrate diode of the two n-wells (418.73 um\ :sup:`2` and 307.24 um of perimeter in all, each shared by a pair of rows), added as in the decap4 bench. The n-well's own capacitance is not in the capacitance figure.
+Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign-off names such nets only from labels in the top cell. The script therefore puts a label with the schematic name (for example ``Xr0c0_inv_y``) on li1 over each spare output. The array bench (``benches/array.sp``) probes the 48 outputs through these labels and counts those more than 10 % of vdd away from VGND, which is where an output whose inputs are all high must sit. It also measures the small-signal capacitance between the supplies at vdd and the DC supply current at vdd. The current includes the n-well to substrate diode of the two n-wells (429.14 um\ :sup:`2` and 314.60 um of perimeter in all, each shared by a pair of rows), added as in the decap4 bench. The n-well's own capacitance is not in the capacitance figure.
 
 .. list-table::
    :header-rows: 1
@@ -865,21 +944,21 @@ Because the 16 tiles are alike, LVS cannot tell their inner nets apart, and sign
    * - item
      - value
    * - tile size
-     - 18.40 x 2.72 um (40 sites)
+     - 18.86 x 2.72 um (41 sites)
    * - array size
-     - 73.60 x 10.88 um between the outer rail centres, 73.60 x 11.36 um in the LEF with the outer half rails
+     - 75.44 x 10.88 um between the outer rail centres, 75.44 x 11.36 um in the LEF with the outer half rails
    * - spare gates
      - 48, which are 16 each of inv_2, nand2_1 and aoi21_1
    * - spare outputs off their tied level, tt / ss
      - 0 / 0
    * - decoupling capacitance tt / ss (fF), limit 189
-     - 578.4 / 575.4
+     - 581.2 / 578.2
    * - leakage tt / ss (pA), limit 200
-     - 144.2 / 130.6
+     - 144.2 / 131.4
 
-The figures come from ``signoff run signoff/scsparefab.toml --only drc,lvs,lef,spec`` at commit 751673c (rows array_tied_levels, array_capacitance and array_leakage), which also passed drc, lvs (624 devices) and lef on the array. ``tests/array.test`` compares them with hand values from ``tclsh tests/array_hand.tcl``, whose figures below are from the bench run of ``make test`` at commit 6738fbf (the same bench figures as above). The capacitance at tt is 0.94 of 16 times the decap4 bench's 13.44 fF plus the Liberty capacitance of the six tied inputs of each tile (25.12 fF). By that estimate the tied gates give most of what the decaps do not. The leakage at ss is 1.00 of 16 times the least leakage state of each spare gate in our ss Liberty over vdd (98.7 pA) plus the n-well junction at 100 C (31.5 pA). At tt the inputs tied high are not the least leakage state, because every spare gate leaks least there with its inputs low (5.7 pA for the array in our tt Liberty), so the array leaks more at tt than at ss.
+The figures come from ``signoff run signoff/scsparefab.toml`` at commit dc076d5 (rows array_tied_levels, array_capacitance and array_leakage, in the run of ``make datasheets``), which also passed drc, lvs (624 devices) and lef on the array. ``tests/array.test`` compares them with hand values from ``tclsh tests/array_hand.tcl``, whose figures below are from the bench run of ``tests/array.test`` at commit 3298a39 (the same bench figures as above). The capacitance at tt is 0.94 of 16 times the decap4 bench's 13.44 fF plus the Liberty capacitance of the six tied inputs of each tile (25.18 fF). By that estimate the tied gates give most of what the decaps do not. The leakage at ss is 1.00 of 16 times the least leakage state of each spare gate in our ss Liberty over vdd (98.7 pA) plus the n-well junction at 100 C (32.2 pA). At tt the inputs tied high are not the least leakage state, because every spare gate leaks least there with its inputs low (5.7 pA for the array in our tt Liberty), so the array leaks more at tt than at ss.
 
-From left to right the tile holds tiehilo_1 (mirrored), inv_2, tiehilo_1 (mirrored), nand2_1, tap_1, tiehilo_1 (mirrored), fill_1, aoi21_1, tiehilo_1 and decap_4. A tie opens HI to one side only, to its left as drawn and to its right when mirrored, and li1 cannot cross a gate's output strip, so each tie sits right beside the inputs it feeds. aoi21_1 opens A1 and A2 to its left and B1 to its right, so it takes a tie on each side, and the tile has four ties. The tap sits near the middle, so every cell of the tile is well within reach of it.
+From left to right the tile holds tiehilo_1 (mirrored), inv_2, tiehilo_1 (mirrored), nand2_1 (mirrored), tap_1, tiehilo_1 (mirrored), fill_1, aoi21_1, tiehilo_1 and decap_4. A tie opens HI to one side only, to its left as drawn and to its right when mirrored, and li1 cannot cross a gate's output strip, so each tie sits right beside the inputs it feeds. aoi21_1 opens A1 and A2 to its left and B1 to its right, so it takes a tie on each side, and the tile has four ties. The tap sits near the middle, so every cell of the tile is well within reach of it.
 
 Each spare input is tied to the level at which its gate leaks least at ss, taken from the leakage states of our ss Liberty. ``make tile`` makes the choice with ``scripts/tie_level.tcl`` and then follows each spare input pad through merged li1 on the tile's GDS to the tie it reaches (``scripts/tile_ties.py``). It fails when a pad reaches no tie, both ties or the other level. Every input comes out high.
 
@@ -901,9 +980,9 @@ Each spare input is tied to the level at which its gate leaks least at ss, taken
    * - nand2_1
      - A, B high
      - 3.37
-     - 12.76
+     - 14.53
      - 5.39
-     - 0.038
+     - 0.039
    * - aoi21_1
      - A1, A2, B1 high
      - 3.14
@@ -911,7 +990,7 @@ Each spare input is tied to the level at which its gate leaks least at ss, taken
      - 5.38
      - 0.226
 
-The figures are the leakage states of ``lib/scsparefab__ss_100C_1v60.lib`` and ``lib/scsparefab__tt_025C_1v80.lib`` at commit 6192ae7, as ``tclsh scripts/tie_level.tcl`` reads them. At tt the order turns, and the state we tie is the greatest of each gate. We tie for ss because the review asked for the slow corner (R10 in the design review), and the array meets its leakage row at tt all the same.
+The figures are the leakage states of ``lib/scsparefab__ss_100C_1v60.lib`` and ``lib/scsparefab__tt_025C_1v80.lib`` at commit 3298a39, as ``tclsh scripts/tie_level.tcl`` reads them. At tt the order turns, and the state we tie is the greatest of each gate. We tie for ss because the review asked for the slow corner (R10 in the design review), and the array meets its leakage row at tt all the same.
 
 Datasheets
 ----------
@@ -954,7 +1033,7 @@ The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology 
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit 4841c31. ``make block`` fails when a row cell has no instance.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit dc076d5. ``make block`` fails when a row cell has no instance.
 
 .. list-table::
    :header-rows: 1
@@ -975,16 +1054,16 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
      - 2
      - tie insertion
    * - scsparefab__tap_1
-     - 46
+     - 48
      - tapcell
    * - scsparefab__decap_4
-     - 317
+     - 353
      - filler placement
    * - scsparefab__fill_2
-     - 84
+     - 83
      - filler placement
    * - scsparefab__fill_1
-     - 73
+     - 86
      - filler placement
 
 The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie and tap cells but not the fillers.
@@ -995,15 +1074,15 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - figure
      - value
    * - die
-     - 69.645 x 69.645 um
+     - 72.3 x 72.3 um
    * - core
-     - 58.42 x 57.12 um (3337 um\ :sup:`2`, 21 rows)
+     - 61.18 x 59.84 um (3661 um\ :sup:`2`, 22 rows)
    * - cell area without fillers
-     - 1449 um\ :sup:`2`
+     - 1579 um\ :sup:`2`
    * - utilisation
      - 43 %
 
-``signoff run signoff/scsparefab.toml`` at commit 4841c31 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1803 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit df8267a), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1875 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit dc076d5), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
@@ -1012,7 +1091,7 @@ Every spare input in the tile is tied to a tiehilo_1 HI on the tile's own li1, s
 
     make eco ECO="1 2 nand2_1 3 0 aoi21_1 3 0 inv_2"
 
-Rows are counted from the bottom and columns from the left, both from 0. The gate is one of ``inv_2``, ``nand2_1`` and ``aoi21_1``. The script refuses any other name, a position outside the 4 x 4 array, a list that is not a whole number of triples, and a gate given twice at one position. It also refuses a spares file or an array CDL that it cannot read in full, before it writes any file. Each pin is a stack on the gate's own pad or strip: an mcon, a 0.34 x 0.28 um met1 pad, a via1 and a met2 pad of the same size, labelled as a port in the copy and again in the top cell. The pad is sized for met1.4, met1.5, via.4a, via.5a, met2.4 and met2.5 plus 0.01 um, and each mcon keeps at least 0.19 um from li1 of other nets. Where a pad has room, the mcon sits clear of its licons. inv_2's A pad and aoi21_1's A1 and B1 pads are filled by their two licons, so there the mcon sits between them.
+Rows are counted from the bottom and columns from the left, both from 0. The gate is one of ``inv_2``, ``nand2_1`` and ``aoi21_1``. The script refuses any other name, a position outside the 4 x 4 array, a list that is not a whole number of triples, and a gate given twice at one position. It also refuses a spares file or an array CDL that it cannot read in full, before it writes any file. Each pin is a stack on the gate's own pad or strip: an mcon, a 0.34 x 0.28 um met1 pad, a via1 and a met2 pad of the same size, labelled as a port in the copy and again in the top cell. The pad is sized for met1.4, met1.5, via.4a, via.5a, met2.4 and met2.5 plus 0.01 um, and each mcon keeps at least 0.19 um from li1 of other nets. Where a pad has room, the mcon sits clear of its licons. inv_2's A pad, nand2_1's A and B pads and aoi21_1's A1 and B1 pads are filled by their two licons, so there the mcon sits between them.
 
 Every name carries the positions and gates, sorted by row, then column, then gate name, so one set of spares always gets one name and two different sets never share one. ``scripts/eco_list.tcl`` makes the names for both the script and the Makefile. A pin is named ``rRcC_GATE_PIN`` (for example ``r3c0_aoi21_1_B1``), a tile copy ``scsparefab__tile_eco_`` followed by its position and gates, and the array copy ``scsparefab__array_4x4_eco_`` followed by every position and its gates. A new list therefore builds new files beside the old ones, and make finds an ECO already built up to date. The script writes the following files into the output folder (``build/eco/`` for ``make eco``).
 
@@ -1036,4 +1115,4 @@ Only li1, mcon, met1, via1 and met2 change. ``scripts/metal_only.py`` flattens t
 
 CI builds the list above, which frees nand2_1 of the tile at row 1 column 2 and two gates of the tile at row 3 column 0, both in flipped rows. ``make test`` runs it as stage ``eco``, and sign-off runs drc, lvs, lef and logic on it as one more cell. Its logic check simulates each freed gate through the extracted array at both corners. ``make margin-check-blocks`` runs the margin check on the array, on each tile copy and on the ECO array, and finds no violation, although via1 and met2 of the pin stacks have no margin row in the table. The tiehilo_1 that tied a freed gate stays in place with its HI output open.
 
-``signoff run signoff/scsparefab.toml`` at commit 6738fbf passed drc, lvs, lef and logic on this ECO: no DRC violation, its 11 ports matched in LVS, its LEF true to the layout, and each of the three outputs agreeing with the Verilog in all 225 steps at tt and at ss. ``tests/eco.test`` also builds nand2_1 and aoi21_1 of the tile at row 0 column 1 (an unflipped row) as one copy, aoi21_1 at row 3 column 3, and inv_2 after nand2_1 at row 1 column 2, and runs the metal-only comparison on the first two. Sign-off sees only the signed-off list.
+``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed drc, lvs, lef and logic on this ECO: no DRC violation, its 11 ports matched in LVS, its LEF true to the layout, and each of the three outputs agreeing with the Verilog in all 225 steps at tt and at ss. ``tests/eco.test`` also builds nand2_1 and aoi21_1 of the tile at row 0 column 1 (an unflipped row) as one copy, aoi21_1 at row 3 column 3, and inv_2 after nand2_1 at row 1 column 2, and runs the metal-only comparison on the first two. Sign-off sees only the signed-off list.

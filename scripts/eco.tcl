@@ -15,8 +15,8 @@ set tile_size {0 0 3772 544}
 
 # Pin stacks, by the mcon's centre in tile units (0.005 um)
 # Each mcon sits on the gate's own pad or strip, clear of its licons where
-# the pad has room. inv_2's A pad and aoi21_1's A1 and B1 pads are filled
-# by two licons, so the mcon goes between them.
+# the pad has room. inv_2's A pad, nand2_1's A and B pads and aoi21_1's A1
+# and B1 pads are filled by two licons, so the mcon goes between them.
 set pin_sites {
     inv_2   {A {456 232} Y {564 232}}
     nand2_1 {A {1383 232} B {1207 232} Y {1548 232}}

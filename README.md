@@ -37,6 +37,8 @@ The cells still to come are listed in `signoff/pending`.
     make eco ECO="1 2 nand2_1 3 0 aoi21_1"   # any list of row, column and gate triples
     make margin-check-blocks  # the array and the ECO against the raised rules, each alone
     make margin-check   # every cell against the kit's rules raised by the margin table
+    make margin-check-pairs      # every ordered pair of row cells side by side, in every flip
+    make margin-check-placement  # the routed block's placed cells, without its routing
     make contact-check  # terminals with one contact where two would fit, in every cell, the tile and the array
     make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
     make datasheets     # sign-off, then the n-well junction figures and one page per cell into doc/datasheets/
