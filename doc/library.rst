@@ -134,7 +134,7 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - 0.130
      - 0.110
 
-A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s with the cell's build).
+A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell).
 
 The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
@@ -176,7 +176,7 @@ The NPC band of 0.965 to 1.355 um replaced the kit's edges (0.975 to 1.345 um) a
    * - 0.975 to 1.715
      - and3b_1 (left)
 
-conb_1 is in the probe but not in the committed list. Its NPC holds a block 0.255 um inside its right edge, below the band, and a kit cell whose NPC reaches down to 0.745 or 0.855 um at its left edge (a21boi_0 mirrored, o21ai_0, a2111oi_0 and and3_1) leaves less than 0.27 um to that block when it is placed on conb_1's right. The abutment check reported that npc.2 between two kit cells as soon as the list held conb_1 and a2111oi_0, so decap_3 stands for conb_1's span in the committed list. The spans were read from the kit's GDS with KLayout. With 18 kit cells the abutment check lays 500 of its 712 junctions in an ordinary run, so the probe ran twice with eleven kit cells each (nand2_1, dfxtp_1 and fill_1 in both), which lays every junction: ``signoff run --only drc,abutment`` with conb_1, sdfbbn_1, buf_1, decap_12, decap_4, a32oi_1, a21bo_1 and o21ai_1, then with decap_3, nand4bb_2, a21boi_0, o21ai_0, a2111oi_0, and3_1, and3b_1 and o32ai_2, both on the cells of commit dc076d5. Both passed drc and abutment, with no violation on 488 junctions each.
+conb_1 is in the probe but not in the committed list. Its NPC holds a block 0.255 um inside its right edge, below the band, and a kit cell whose NPC reaches down to 0.745 or 0.855 um at its left edge (a21boi_0 mirrored, o21ai_0, a2111oi_0 and and3_1) leaves less than 0.27 um to that block when it is placed on conb_1's right. A first abutment run with every cell of the table in one list, on the same cells before they were committed, failed on that npc.2 between conb_1 and a2111oi_0, two kit cells. A one-off KLayout space check of NPC alone (npc.2, 0.27 um) over every ordered pair of the listed kit cells in every flip found it only between conb_1 and those four, and found none between any of our cells and any listed kit cell. That script is not kept in the project. decap_3 therefore stands for conb_1's span in the committed list. The spans were read from the kit's GDS with KLayout in the same way. With 18 kit cells the abutment check lays 500 of its 712 junctions in an ordinary run, so the probe ran twice with eleven kit cells each (nand2_1, dfxtp_1 and fill_1 in both), which lays every junction. Each run was ``signoff run --only drc,abutment`` on a temporary copy of ``signoff/scsparefab.toml`` whose ``library.abuts`` held conb_1, sdfbbn_1, buf_1, decap_12, decap_4, a32oi_1, a21bo_1 and o21ai_1, then with decap_3, nand4bb_2, a21boi_0, o21ai_0, a2111oi_0, and3_1, and3b_1 and o32ai_2, both on the cells of commit dc076d5. Both passed drc and abutment, with no violation on 488 junctions each.
 
 Contact check
 ~~~~~~~~~~~~~
