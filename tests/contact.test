@@ -224,7 +224,7 @@ test contact-8.3 {labels of one depth with different names are joined} -body {
 test contact-8.4 {a missing subcell fails, in the second parent that uses it too} -body {
     lassign [check_cases hier_missing hier_missing_again] code lines
     list $code [string map [list $::root/ ""] $lines]
-} -result {1 {{contact_check: error: hier_missing: a cell that tests/cases/contact/hier_missing.mag uses did not load (File tests/cases/contact/absent_cell.mag couldn't be read)} {contact_check: error: hier_missing_again: its subcell absent_cell was read from no file, so Magic holds it empty} {contact_check: 0 of 2 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
+} -result {1 {{contact_check: error: hier_missing: a cell that tests/cases/contact/hier_missing.mag uses did not load (File tests/cases/contact/absent_cell.mag couldn't be read)} {contact_check: error: hier_missing_again: tests/cases/contact/hier_missing_again.mag uses absent_cell, which Magic could not find} {contact_check: 0 of 2 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}}
 
 test contact-8.5 {a garbled subcell fails in its parent, alone or after the subcell itself failed} -body {
     list [check_cases hier_garbled] [check_cases garbled hier_garbled]
