@@ -85,16 +85,21 @@ margin-check: $(GDS)
 	grep '^margin:' margin_check.log; \
 	exit $$status
 
+# One run of a margin checker: script, folder under build/margin, layouts, log
+define margin_run
+	@mkdir -p build/magic build/margin/$(2)
+	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/$(1).tcl \
+	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
+	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin/$(2) $(CURDIR)/cells/$(TAP)/$(TAP).mag \
+	    $(3) < /dev/null > $(4).log 2>&1; \
+	status=$$?; grep '^margin:' $(4).log; \
+	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/$(4).log"; fi; \
+	exit $$status
+endef
+
 # Every ordered pair of row cells in every flip, between two taps
 margin-check-pairs:
-	@mkdir -p build/magic build/margin/pairs
-	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_pairs.tcl \
-	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
-	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin/pairs $(CURDIR)/cells/$(TAP)/$(TAP).mag \
-	    $(abspath $(MAGS)) < /dev/null > margin_pairs.log 2>&1; \
-	status=$$?; grep '^margin:' margin_pairs.log; \
-	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_pairs.log"; fi; \
-	exit $$status
+	$(call margin_run,margin_pairs,pairs,$(abspath $(MAGS)),margin_pairs)
 
 # Spare tile
 # Each spare input must reach the tie level that our ss Liberty gives the
@@ -188,14 +193,7 @@ $(BLOCK)_placement.mag: $(BLOCK).def scripts/block_placement.tcl scripts/magic_c
 	exit $$status
 
 margin-check-placement: $(BLOCK)_placement.mag
-	@mkdir -p build/magic build/margin/placement
-	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
-	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
-	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin/placement $(CURDIR)/cells/$(TAP)/$(TAP).mag \
-	    $(CURDIR)/$(BLOCK)_placement.mag < /dev/null > margin_check_placement.log 2>&1; \
-	status=$$?; grep '^margin:' margin_check_placement.log; \
-	if [ $$status -ne 0 ]; then echo "margin: Magic's log is build/magic/margin_check_placement.log"; fi; \
-	exit $$status
+	$(call margin_run,margin_check,placement,$(CURDIR)/$(BLOCK)_placement.mag,margin_check_placement)
 
 # Spare array
 # Magic places 16 tiles and the met2 straps and writes the .mag, GDS and LEF.
@@ -245,16 +243,8 @@ $(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl script
 # The array and the ECO at rule plus margin, each alone, as blocks hold
 # their own taps. The cells and the tiles come first so that Magic has them.
 margin-check-blocks: $(ARRAY_VIEWS) $(ECO_VIEWS)
-	@mkdir -p build/magic build/margin
-	@cd build/magic && $(MAGIC) $(CURDIR)/scripts/margin_check.tcl \
-	    $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech $(CURDIR)/rules/margins.tcl \
-	    $(CURDIR)/signoff/pending $(CURDIR)/build/margin $(CURDIR)/cells/$(TAP)/$(TAP).mag \
-	    $(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag $(CURDIR)/$(ARRAY_MAG) \
-	    $(abspath $(ECO_TILES)) $(CURDIR)/$(ECO_ARRAY).mag \
-	    < /dev/null > margin_check_blocks.log 2>&1 \
-	    || { status=1; echo "margin: Magic's log is build/magic/margin_check_blocks.log"; }; \
-	grep '^margin:' margin_check_blocks.log; \
-	exit $${status:-0}
+	$(call margin_run,margin_check,blocks,$(abspath $(MAGS)) $(CURDIR)/tiles/$(TILE).mag $(CURDIR)/$(ARRAY_MAG) \
+	    $(abspath $(ECO_TILES)) $(CURDIR)/$(ECO_ARRAY).mag,margin_check_blocks)
 
 # Committed copies
 views: $(LEF) $(LIBERTY) $(VERILOG)
