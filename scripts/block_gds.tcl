@@ -83,9 +83,7 @@ set status [catch {
     file delete $gds
     select top cell
     gds write $gds
-    if {![file isfile $gds] || [file size $gds] == 0} {
-        error "Magic wrote no GDS to [repository_path $gds]"
-    }
+    check_gds $gds $design
     puts "block_gds: $design: [llength $instances] instances of [dict size $used] cells, wrote [repository_path $gds]"
 } message]
 

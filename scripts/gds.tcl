@@ -26,9 +26,7 @@ set status [catch {
         if {[catch {
             load_cell $mag
             gds write [file normalize $gds]
-            if {![file isfile $gds] || [file size $gds] == 0} {
-                error "$cell: Magic wrote no GDS to [repository_path $gds]"
-            }
+            check_gds [file normalize $gds] $cell
         } message]} {
             puts "gds: error: $message"
             continue

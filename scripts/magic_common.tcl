@@ -1,5 +1,11 @@
 # Shared by the Magic scripts, sourced inside Magic
 
+# Cells are read without file locks
+# Magic opens a cell read-only while another Magic process holds its lock,
+# and `lef write` then leaves out the LEF header and still exits 0. Parallel
+# make runs the writers on the same cells at once.
+locking disable
+
 # Arguments after the script
 # Magic passes its whole command line in argv, so we look for the script
 # there and take what follows it.
@@ -259,27 +265,118 @@ proc write_block_gds {gds} {
     cif *hier write disable
     cif *array write disable
     gds write $gds
-    if {![file isfile $gds] || [file size $gds] == 0} {
-        error "Magic wrote no GDS to [repository_path $gds]"
-    }
+    check_gds $gds [cellname list window]
 }
 
 # Only the top layer of each pin, as in the kit's LEF, under a header line
 proc write_lef {lef header} {
+    set cell [cellname list window]
     set raw [file normalize [file rootname [file tail $lef]].raw.lef]
     file delete $raw
     lef write $raw -toplayer
     if {![file isfile $raw]} {
-        error "[cellname list window]: Magic wrote no LEF"
+        error "$cell: Magic wrote no LEF"
     }
     set channel [open $raw r]
     set body [read $channel]
     close $channel
+    check_lef_text $body $cell
+
     set channel [open $lef w]
     puts $channel $header
     puts -nonewline $channel $body
     close $channel
     file delete $raw
+}
+
+# Magic's LEF: the header, the cell's macro and END LIBRARY
+# Magic writes the header only for its edit cell, and a cell that it opened
+# read-only is never the edit cell.
+proc check_lef_text {text cell} {
+    set lines [lmap line [split $text \n] {string trim $line}]
+    set macros [lsearch -all -regexp $lines {^MACRO\s}]
+    set start [expr {[llength $macros] > 0 ? [lindex $macros 0] : [llength $lines]}]
+
+    set missing {}
+    foreach keyword {VERSION NOWIREEXTENSIONATPIN DIVIDERCHAR BUSBITCHARS} {
+        if {[lsearch -regexp [lrange $lines 0 $start-1] "^$keyword\\s"] < 0} {
+            lappend missing $keyword
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "$cell: the LEF that Magic wrote has no [join $missing {, }] line in its header\
+            (Magic leaves the header out when it opens a cell read-only)"
+    }
+
+    set named [lmap index $macros {lindex $lines $index}]
+    if {$named ne [list "MACRO $cell"]} {
+        if {[llength $named] == 0} {
+            error "$cell: the LEF that Magic wrote has no MACRO"
+        }
+        error "$cell: the LEF that Magic wrote has [join $named {, }] where it should have MACRO $cell alone"
+    }
+    if {[lsearch -exact [lrange $lines $start end] "END $cell"] < 0} {
+        error "$cell: the LEF that Magic wrote has no END $cell"
+    }
+    set last [lsearch -inline -not -exact [lreverse $lines] ""]
+    if {$last ne "END LIBRARY"} {
+        error "$cell: the LEF that Magic wrote does not end with END LIBRARY"
+    }
+}
+
+# Written GDS: a structure named after the cell, and ENDLIB at the end
+# Each record is a 2-byte big-endian length that counts its 4-byte head, a
+# record type and a data type. A name is padded with a NUL to even length.
+proc check_gds {gds cell} {
+    set shown [repository_path $gds]
+    if {![file isfile $gds] || [file size $gds] == 0} {
+        error "$cell: Magic wrote no GDS to $shown"
+    }
+    set channel [open $gds r]
+    fconfigure $channel -translation binary
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+
+    # HEADER is 6 bytes, with a 2-byte integer
+    if {$size < 6 || [binary scan $data Sucucu length type datatype] != 3
+            || $length != 6 || $type != 0x00 || $datatype != 0x02} {
+        error "$cell: $shown is not a GDS stream (it does not begin with a HEADER record)"
+    }
+
+    set structures {}
+    set offset 0
+    set ended 0
+    while {$offset < $size} {
+        if {$offset + 4 > $size} {
+            error "$cell: $shown is truncated (a record head at byte $offset runs past the end at byte $size)"
+        }
+        binary scan $data @${offset}Sucu length type
+        if {$length < 4} {
+            error "$cell: $shown is garbled (the record at byte $offset gives a length of $length bytes)"
+        }
+        if {$offset + $length > $size} {
+            error "$cell: $shown is truncated (the record at byte $offset of $length bytes runs past the end at byte $size)"
+        }
+        if {$type == 0x06} {
+            set name [string range $data $offset+4 [expr {$offset + $length - 1}]]
+            lappend structures [string trimright $name \0]
+        }
+        incr offset $length
+        if {$type == 0x04} {
+            set ended 1
+            break
+        }
+    }
+    if {!$ended} {
+        error "$cell: $shown ends without an ENDLIB record"
+    }
+    if {$offset < $size} {
+        error "$cell: $shown has [expr {$size - $offset}] bytes after its ENDLIB record"
+    }
+    if {$cell ni $structures} {
+        error "$cell: $shown holds no structure $cell (it holds [join [lsort $structures] {, }])"
+    }
 }
 
 # Magic writes a subcell's folder relative to the repository on its use

@@ -56,12 +56,23 @@ proc run_magic {folder script args} {
     }
 }
 
-# Empty folder under build/tests
+# Empty folder under build/tests/FILE, where FILE is the test file's name
+# Test files run in parallel, so none may write another's folders.
+set test_file [file rootname [file tail $::argv0]]
+
 proc scratch {name} {
-    set folder [file join $::root build tests $name]
+    set folder [file join $::root build tests $::test_file $name]
     file delete -force $folder
     file mkdir $folder
     return $folder
+}
+
+# Whole text of a file
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Output lines that start with the prefix
@@ -116,4 +127,60 @@ proc lef_value {path keyword} {
         error "$path has no $keyword line"
     }
     return $value
+}
+
+# Another Magic holding a cell's file lock
+# Magic opens a locked cell read-only, and its LEF then has no header. The
+# holder is polled until it has loaded the cell, 300 times at most.
+proc hold_cell {folder mag} {
+    set command [list {*}[magic_command] [file join $::root tests/cases/lef/hold.tcl] [file join $::root $mag]]
+    set here [pwd]
+    cd $folder
+    try {
+        set holder [open |[concat $command {< /dev/null 2>@1}] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $holder -blocking 0
+    set said ""
+    for {set poll 0} {$poll < 300} {incr poll} {
+        append said [read $holder]
+        if {[regexp -line {^hold: loaded} $said]} {
+            return $holder
+        }
+        if {[eof $holder]} {
+            break
+        }
+        after 100
+    }
+    release_cell $holder
+    error "the holder of $mag did not load it: [lindex [split [string trim $said] \n] end]"
+}
+
+proc release_cell {holder} {
+    if {$holder eq ""} {
+        return
+    }
+    foreach process [pid $holder] {
+        catch {exec kill $process}
+    }
+    fconfigure $holder -blocking 1
+    catch {close $holder}
+}
+
+# Whether the holder still runs, so its lock was held all along
+proc holding {holder} {
+    read $holder
+    expr {![eof $holder]}
+}
+
+# Runs a Magic script on words that are not all paths, from a scratch folder
+proc run_magic_words {folder script args} {
+    set here [pwd]
+    cd $folder
+    try {
+        return [run {*}[magic_command] [file join $::root $script] {*}$args]
+    } finally {
+        cd $here
+    }
 }

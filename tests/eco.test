@@ -55,13 +55,6 @@ proc tied {block} {
     return $nets
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Argument checking
 set refused [scratch eco_refused]
 
@@ -86,9 +79,9 @@ test eco-1.4 {a row that is no number is refused} -body {
 } -result {1 {{eco: error: row "x" is not a whole number}}}
 
 test eco-1.5 {a missing array layout is an error} -body {
-    lassign [eco_with $refused build/tests/eco_refused/absent.mag $array_cdl $spares 1 2 nand2_1] code output
+    lassign [eco_with $refused build/tests/eco/eco_refused/absent.mag $array_cdl $spares 1 2 nand2_1] code output
     list $code [lines_with "eco: error" $output]
-} -result {1 {{eco: error: build/tests/eco_refused/absent.mag is missing}}}
+} -result {1 {{eco: error: build/tests/eco/eco_refused/absent.mag is missing}}}
 
 test eco-1.6 {a list that is no whole number of triples is refused} -body {
     lassign [eco $refused 1 2 nand2_1 3 0] code output
