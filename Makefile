@@ -28,9 +28,26 @@ LIBERTY = $(CORNERS:%=build/lib/scsparefab__%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 CHAR_COMMON = char/common.tcl char/grid.tcl char/cells.tcl signoff/scsparefab.limits.toml
 
-# Parallel ngspice processes in characterisation, and OpenROAD's threads
+# Parallel ngspice processes in characterisation, OpenROAD's threads and
+# parallel unit test files
 CHAR_JOBS ?= $(shell nproc)
 ROUTE_THREADS ?= 3
+UNIT_JOBS ?= $(shell nproc)
+
+# A count of 0 or an empty one would reach make as -j0 or a bare -j, which
+# prints the usage text or starts every job at once.
+positive_count = $(if $(shell [[ '$($(1))' =~ ^[1-9][0-9]*$$ ]] && echo yes),,\
+    $(error $(1)="$($(1))" is not a positive whole number))
+$(foreach variable,CHAR_JOBS ROUTE_THREADS UNIT_JOBS,$(call positive_count,$(variable)))
+
+# KLayout's Python module, checked before the first step that reads a GDS
+# rather than minutes into the build
+PYTHON_GOALS = all tile eco margin-check margin-check-pairs contact-check unit signoff test datasheets
+ifneq ($(filter $(PYTHON_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifneq ($(shell '$(PYTHON_EXE)' -c 'import klayout.db' > /dev/null 2>&1 && echo yes),yes)
+$(error PYTHON_EXE=$(PYTHON_EXE) cannot import the klayout module (klayout.db), which the tile, ECO, margin and unit steps need)
+endif
+endif
 
 .PHONY: all layout margin-check margin-check-pairs margin-check-placement contact-check tile extract char lib verilog block array eco margin-check-blocks views unit signoff datasheets datasheet-check nwell-junction tie-drive tie-drive-check test clean
 
@@ -38,10 +55,7 @@ all: layout char tile block array eco
 
 layout: $(GDS) $(LEF)
 
-# One ngspice process per cell and corner, CHAR_JOBS at a time, whether or
-# not make itself was given -j
-char:
-	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) lib verilog
+char: $(LIBERTY) $(VERILOG)
 
 # Magic views
 # The .mag files are prerequisites only when they exist, so that a missing
@@ -56,11 +70,15 @@ define magic_view
 	exit $$status
 endef
 
+# The characterisation sub-make finds these views built and has no rule for
+# them, so that no two recipes write one file.
+ifeq ($(CHAR_SUBMAKE),)
 $(GDS) &: $(wildcard $(MAGS)) scripts/gds.tcl scripts/magic_common.tcl
 	$(call magic_view,gds)
 
 $(LEF) &: $(wildcard $(MAGS)) scripts/lef.tcl scripts/magic_common.tcl
 	$(call magic_view,lef)
+endif
 
 # Margin check
 # The gate contact to PSDM gap and the NPC enclosure of gate contacts are
@@ -121,14 +139,26 @@ build/tile/levels.txt: $(SLOW_LIB) scripts/tie_level.tcl
 	tclsh scripts/tie_level.tcl $< $(SPARES) > $@ || { cat $@; exit 1; }
 	@cat $@
 
-tile: build/tile/$(TILE).gds build/tile/levels.txt
-	$(PYTHON_EXE) scripts/tile_ties.py build/tile/$(TILE).gds $(TILE) build/tile/levels.txt
+tile: build/tile/ties.txt
+
+build/tile/ties.txt: build/tile/$(TILE).gds build/tile/levels.txt scripts/tile_ties.py
+	$(PYTHON_EXE) scripts/tile_ties.py build/tile/$(TILE).gds $(TILE) build/tile/levels.txt | tee $@
 
 # Netlists to characterise, the same that sign-off simulates
 extract: $(EXTRACTED)
 
+ifeq ($(CHAR_SUBMAKE),)
 $(EXTRACTED) &: $(wildcard $(MAGS)) $(wildcard $(CDLS)) signoff/scsparefab.toml
 	signoff extract signoff/scsparefab.toml $(CELLS)
+
+# Characterisation
+# One sub-make runs CHAR_JOBS ngspice processes at a time, whether or not
+# make itself was given -j. It is the only recipe that writes the results,
+# the Liberty and the Verilog.
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(wildcard char/*.tcl) benches/decap4.sp \
+	    signoff/scsparefab.toml signoff/scsparefab.limits.toml
+	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) CHAR_SUBMAKE=1 $(LIBERTY) $(VERILOG)
+else
 
 # One ngspice process per cell and corner
 # and one Liberty per corner. decap_4's leakage comes from its bench.
@@ -149,28 +179,30 @@ verilog: $(VERILOG)
 
 $(VERILOG) &: build/lib/scsparefab__$(TYPICAL).lib char/verilog.tcl $(CHAR_COMMON)
 	tclsh char/verilog.tcl $< build/verilog
+endif
 
 # Routed block
 # Yosys maps onto the tt Liberty, OpenROAD places and routes on the built
 # LEF, and Magic writes the GDS with the .mag cells themselves.
-BLOCK = build/block/parity_compare
+BLOCK_DIR = build/block
+BLOCK = $(BLOCK_DIR)/parity_compare
 TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 BLOCK_LIB = build/lib/scsparefab__$(TYPICAL).lib
 
-block: $(BLOCK).gds build/block/cells.txt
+block: $(BLOCK).gds $(BLOCK_DIR)/cells.txt
 
 $(BLOCK).v: flow/block/parity_compare.v flow/block/synth.ys flow/block/abc.script $(BLOCK_LIB)
-	@mkdir -p build/block
-	yosys -q -l build/block/synth.log flow/block/synth.ys
+	@mkdir -p $(BLOCK_DIR)
+	yosys -q -l $(BLOCK_DIR)/synth.log -p 'script flow/block/synth.ys; write_verilog -noattr -noexpr -nohex -nodec $@' 
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOCK_LIB)
 	@echo "openroad flow/block/place_route.tcl"
-	@openroad -exit -no_init -threads $(ROUTE_THREADS) flow/block/place_route.tcl < /dev/null \
-	    > build/block/place_route.log 2>&1 \
-	    || { echo "block: OpenROAD failed; its log is build/block/place_route.log"; exit 1; }
-	@grep -E '^block:|utilization' build/block/place_route.log
+	@BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init -threads $(ROUTE_THREADS) flow/block/place_route.tcl < /dev/null \
+	    > $(BLOCK_DIR)/place_route.log 2>&1 \
+	    || { echo "block: OpenROAD failed; its log is $(BLOCK_DIR)/place_route.log"; exit 1; }
+	@grep -E '^block:|utilization' $(BLOCK_DIR)/place_route.log
 
-build/block/cells.txt: $(BLOCK).def flow/block/cell_count.tcl
+$(BLOCK_DIR)/cells.txt: $(BLOCK).def flow/block/cell_count.tcl
 	tclsh flow/block/cell_count.tcl $< $(CELLS) | tee $@
 
 $(BLOCK).gds: $(BLOCK).def scripts/block_gds.tcl scripts/magic_common.tcl $(wildcard $(MAGS))
@@ -228,8 +260,10 @@ ECO_ARRAY = build/eco/$(firstword $(ECO_NAMES))
 ECO_TILES = $(patsubst %,build/eco/%.mag,$(wordlist 2,$(words $(ECO_NAMES)),$(ECO_NAMES)))
 ECO_VIEWS = $(addprefix $(ECO_ARRAY).,mag gds lef cdl v) $(ECO_TILES)
 
-eco: $(ECO_VIEWS)
-	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO_ARRAY).gds
+eco: $(ECO_ARRAY).metal_only.txt
+
+$(ECO_ARRAY).metal_only.txt: $(ARRAY_GDS) $(ECO_VIEWS) scripts/metal_only.py
+	$(PYTHON_EXE) scripts/metal_only.py $(ARRAY_GDS) $(ECO_ARRAY).gds | tee $@
 
 $(ECO_VIEWS) &: $(ARRAY_VIEWS) $(ARRAY_CDL) $(TILE_VIEWS) scripts/eco.tcl scripts/eco_list.tcl \
 	    scripts/magic_common.tcl $(wildcard $(MAGS)) $(wildcard $(CDLS)) $(wildcard verilog/*.v)
@@ -253,8 +287,9 @@ views: $(LEF) $(LIBERTY) $(VERILOG)
 	cp $(LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
+# Test files run UNIT_JOBS at a time, and make must find all up to date after them
 unit: all
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl --jobs $(UNIT_JOBS) --make-q all
 
 # Terminals with one contact where two fit, against the pending list, in
 # every cell, the tile and the array. The cells come first, because the

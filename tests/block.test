@@ -78,8 +78,8 @@ test block-1.8 {a DEF that stops inside COMPONENTS fails} -body {
 } -result {1 {cell_count: error: tests/cases/block/truncated.def has no complete COMPONENTS section}}
 
 test block-1.9 {a missing DEF fails} -body {
-    count_cells build/tests/absent.def {*}$case_cells
-} -result {1 {cell_count: error: build/tests/absent.def is missing}}
+    count_cells build/tests/block/absent.def {*}$case_cells
+} -result {1 {cell_count: error: build/tests/block/absent.def is missing}}
 
 test block-1.10 {a row cell listed twice fails} -body {
     count_cells tests/cases/block/complete.def {*}$case_cells scsparefab__inv_2
@@ -99,7 +99,7 @@ test block-2.1 {every cell of the DEF is written, and none is empty} -body {
     }
     list $code [lines_with block_gds: $output] $empty
 } -result [list 0 [list \
-    {block_gds: row_cells: 8 instances of 8 cells, wrote build/tests/block-complete/row_cells.gds} \
+    {block_gds: row_cells: 8 instances of 8 cells, wrote build/tests/block/block-complete/row_cells.gds} \
     "block_gds: [llength [listed_cells]] of [llength [listed_cells]] cells loaded"] {}]
 
 # Magic drops an instance whose cell it cannot find, and takes a kit cell
@@ -129,7 +129,7 @@ test block-2.4 {a missing .mag is refused, not created} -body {
         tests/cases/block/complete.def $folder/scsparefab__absent.mag] code output
     list $code [lines_with block_gds: $output]
 } -result [list 1 [list \
-    {block_gds: error: scsparefab__absent: build/tests/block-missing-mag/scsparefab__absent.mag is missing} \
+    {block_gds: error: scsparefab__absent: build/tests/block/block-missing-mag/scsparefab__absent.mag is missing} \
     {block_gds: 0 of 1 cells loaded}]]
 
 test block-2.5 {a missing DEF is refused} -body {
@@ -138,7 +138,7 @@ test block-2.5 {a missing DEF is refused} -body {
         $folder/absent.def {*}[listed_mags]] code output
     list $code [lines_with block_gds: $output]
 } -result [list 1 [list \
-    {block_gds: error: build/tests/block-missing-def/absent.def is missing} \
+    {block_gds: error: build/tests/block/block-missing-def/absent.def is missing} \
     "block_gds: 0 of [llength [listed_cells]] cells loaded"]]
 
 test block-2.6 {a DEF with no COMPONENTS section is refused} -body {
@@ -150,7 +150,45 @@ test block-2.6 {a DEF with no COMPONENTS section is refused} -body {
         $folder/bare.def {*}[listed_mags]] code output
     list $code [lines_with block_gds: $output]
 } -result [list 1 [list \
-    {block_gds: error: build/tests/block-truncated/bare.def has no COMPONENTS section} \
+    {block_gds: error: build/tests/block/block-truncated/bare.def has no COMPONENTS section} \
     "block_gds: 0 of [llength [listed_cells]] cells loaded"]]
+
+# Thread count
+# The default ROUTE_THREADS is 3, so the run takes 2 to tell the Makefile's
+# value from any count fixed in a flow script.
+test block-3.1 {the block is placed and routed on ROUTE_THREADS threads throughout} -body {
+    set folder [scratch threads]
+    file copy build/block/parity_compare.v $folder/parity_compare.v
+    lassign [run make --no-print-directory -o $folder/parity_compare.v BLOCK_DIR=$folder \
+        ROUTE_THREADS=2 $folder/parity_compare.def] code output
+    if {$code != 0} {
+        error "make failed: $output"
+    }
+    set channel [open $folder/place_route.log r]
+    set log [read $channel]
+    close $channel
+    set counts [lmap {-> count} [regexp -all -inline -line {Using (\d+) threads?} $log] {set count}]
+    list [expr {[llength $counts] > 0}] [lsort -unique $counts]
+} -result {1 2}
+
+test block-3.2 {no flow script sets its own thread count} -body {
+    set found {}
+    foreach script [glob -directory flow/block *.tcl] {
+        set channel [open $script r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line {^\s*[^#\s].*\mset_thread_count\M} $text line]} {
+            lappend found "$script: [string trim $line]"
+        }
+    }
+    set found
+} -result {}
+
+test block-3.3 {a thread count that is not a positive whole number is refused, naming the variable} -body {
+    lmap value {0 "" 1.5} {
+        lassign [run make --no-print-directory -n block ROUTE_THREADS=$value] code output
+        list $code [string match "*ROUTE_THREADS=\"$value\" is not a positive whole number*" $output]
+    }
+} -result {{2 1} {2 1} {2 1}}
 
 cleanupTests

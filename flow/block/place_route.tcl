@@ -1,8 +1,12 @@
 # Places and routes parity_compare on our row cells, from the repository root
-# openroad -exit -no_init -threads 3 flow/block/place_route.tcl
+# BLOCK_DIR=build/block openroad -exit -no_init -threads N flow/block/place_route.tcl
+# OpenROAD keeps the thread count of its command line throughout.
 
 set prefix scsparefab__
 set output build/block
+if {[info exists ::env(BLOCK_DIR)] && $::env(BLOCK_DIR) ne ""} {
+    set output $::env(BLOCK_DIR)
+}
 set technology_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 if {![info exists ::env(CELLS)] || [llength $::env(CELLS)] == 0} {
     error "CELLS is not set; run through make block"
@@ -69,7 +73,6 @@ global_connect
 check_placement -verbose
 
 # Routing
-set_thread_count 3
 set_routing_layers -signal met1-met4
 set_global_routing_layer_adjustment met1-met4 0.2
 global_route

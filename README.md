@@ -40,6 +40,7 @@ The cells still to come are listed in `signoff/pending`.
     make margin-check-pairs      # every ordered pair of row cells side by side, in every flip
     make margin-check-placement  # the routed block's placed cells, without its routing
     make contact-check  # terminals with one contact where two would fit, in every cell, the tile and the array
+    make unit           # the unit tests in tests/, UNIT_JOBS files at a time, then a check that make all is still up to date
     make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
     make datasheets     # sign-off, then the n-well junction figures and one page per cell into doc/datasheets/
     make datasheet-check  # after sign-off: committed pages, bench figures and junction figures against rebuilt ones
@@ -51,7 +52,9 @@ The cells still to come are listed in `signoff/pending`.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, Yosys and OpenROAD (for the routed block), and the sky130A PDK under `$PDK_ROOT`. `make` and `make test` run characterisation as `nproc` ngspice processes at a time, each on one thread, and OpenROAD on 3 threads. `make CHAR_JOBS=2 ROUTE_THREADS=1` limits both. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
+The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, Yosys and OpenROAD (for the routed block), and the sky130A PDK under `$PDK_ROOT`. `PYTHON_EXE` names the Python interpreter that has KLayout's module (`klayout.db`), which the tile, ECO and margin steps and the unit tests use to read GDS. It defaults to `python3`, and make stops at once when it cannot import the module.
+
+`make` and `make test` run characterisation as `nproc` ngspice processes at a time, each on one thread, OpenROAD on 3 threads, and the unit test files `nproc` at a time. `make CHAR_JOBS=2 ROUTE_THREADS=1 UNIT_JOBS=2` limits all three, and each must be a positive whole number. `make -jN` gives the same views as `make`. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
 
 ## Open items
 
