@@ -20,9 +20,9 @@ proc build_array {name tile_mag} {
 }
 
 test array-1.1 {a missing tile is refused and nothing is written} -body {
-    build_array array-missing build/tests/array-missing/scsparefab__tile.mag
+    build_array array-missing build/tests/array/array-missing/scsparefab__tile.mag
 } -result [list 1 [list \
-    {array: error: scsparefab__tile: build/tests/array-missing/scsparefab__tile.mag is missing} \
+    {array: error: scsparefab__tile: build/tests/array/array-missing/scsparefab__tile.mag is missing} \
     {array: 0 of 3 files written}] {}]
 
 test array-1.2 {an empty tile file is refused} -body {
@@ -42,7 +42,7 @@ test array-1.4 {a tile without its list of spares is refused} -body {
     file copy $tile.mag $folder
     build_array array-no-spares $folder/scsparefab__tile.mag
 } -result [list 1 [list \
-    {array: error: scsparefab__tile: build/tests/array-no-spares-tile/scsparefab__tile.spares is missing} \
+    {array: error: scsparefab__tile: build/tests/array/array-no-spares-tile/scsparefab__tile.spares is missing} \
     {array: 0 of 3 files written}] {}]
 
 test array-1.5 {the script builds the array from the committed tile} -body {
@@ -106,10 +106,12 @@ test array-2.5 {the LEF is a block with VPWR and VGND on met2} -body {
 } -result {BLOCK {75.440 BY 11.360} {VGND {use GROUND layers met2} VPWR {use POWER layers {met2 nwell}}}}
 
 # Bench figures at both corners, from one run of each bench
-set figures [file join [scratch array-figures] figures.txt]
-lassign [run signoff extract signoff/scsparefab.toml scsparefab__decap_4 scsparefab__array_4x4] extract_code extract_output
-lassign [run signoff sim signoff/scsparefab.toml decap4] decap_code decap_output
-lassign [run signoff sim signoff/scsparefab.toml array] array_code array_output
+set runs [scratch array-figures]
+set figures [file join $runs figures.txt]
+lassign [run signoff extract signoff/scsparefab.toml scsparefab__decap_4 scsparefab__array_4x4 -j 2 \
+    --to $runs/extracted --out $runs/extract] extract_code extract_output
+lassign [run signoff sim signoff/scsparefab.toml decap4 -j 2 --out $runs/decap4] decap_code decap_output
+lassign [run signoff sim signoff/scsparefab.toml array -j 2 --out $runs/array] array_code array_output
 set channel [open $figures w]
 puts $channel $decap_output
 puts $channel $array_output

@@ -295,7 +295,7 @@ test char-3.18 {a missing summary, a garbled steps line or a missing steps line 
 
 # Netlists and ngspice
 test char-4.1 {a missing netlist stops the run} -body {
-    lassign [run_char missing build/tests/char_missing/none.spice] code output
+    lassign [run_char missing build/tests/char/char_missing/none.spice] code output
     list $code [string match "*no netlist at*none.spice*" $output]
 } -result {1 1}
 
@@ -312,14 +312,14 @@ test char-4.3 {a netlist with other ports stops the run} -body {
 test char-4.4 {an ngspice error stops the run with the deck's name} -body {
     lassign [run_char model tests/cases/char/unknown_model.spice] code output
     list $code [string match "*ngspice failed on *char_model/$inv.sp*" $output] \
-        [file exists build/tests/char_model/$inv.result]
+        [file exists build/tests/char/char_model/$inv.result]
 } -result {1 1 0}
 
 test char-4.5 {a failed measurement stops the run with the deck's name} -body {
     lassign [run_char stuck tests/cases/char/stuck.spice] code output
-    set log [char::read_file build/tests/char_stuck/$inv.spice.log]
+    set log [char::read_file build/tests/char/char_stuck/$inv.spice.log]
     list $code [string match "*ngspice failed on *char_stuck/$inv.sp*measurement failed in case 0*" $output] \
-        [regexp -line {^point } $log] [file exists build/tests/char_stuck/$inv.result]
+        [regexp -line {^point } $log] [file exists build/tests/char/char_stuck/$inv.result]
 } -result {1 1 0 0}
 
 # Liberty writer

@@ -491,7 +491,7 @@ test datasheet-6.2 {a page with one character changed fails} -body {
     close $channel
     lassign [run tclsh scripts/datasheet.tcl compare doc/datasheets $folder] code output
     list $code [string map [list $root/ ""] [lindex [split $output \n] 0]]
-} -result [list 1 "datasheet: error: doc/datasheets/$inv.rst differs from build/tests/datasheet_changed/$inv.rst from line 6"]
+} -result [list 1 "datasheet: error: doc/datasheets/$inv.rst differs from build/tests/datasheet/datasheet_changed/$inv.rst from line 6"]
 
 test datasheet-6.3 {a missing committed page fails} -body {
     set folder [copied_pages missing]
@@ -499,7 +499,7 @@ test datasheet-6.3 {a missing committed page fails} -body {
     file delete $committed/$inv.rst
     lassign [run tclsh scripts/datasheet.tcl compare $committed $folder] code output
     list $code [string map [list $root/ ""] [lindex [split $output \n] 0]]
-} -result [list 1 "datasheet: error: build/tests/datasheet_missing_committed/$inv.rst is missing; the rebuilt page is build/tests/datasheet_missing/$inv.rst"]
+} -result [list 1 "datasheet: error: build/tests/datasheet/datasheet_missing_committed/$inv.rst is missing; the rebuilt page is build/tests/datasheet/datasheet_missing/$inv.rst"]
 
 test datasheet-6.4 {a committed page that was not rebuilt fails} -body {
     set folder [copied_pages stale]

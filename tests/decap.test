@@ -2,17 +2,17 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set cell scsparefab__decap_4
-set netlist build/extracted/$cell.spice
 set diode_card [file join $::env(PDK_ROOT) sky130A libs.tech ngspice parasitics \
     sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice]
 set cases tests/cases/decap
 set hand [list tclsh tests/decap_hand.tcl]
 
 # Bench figures at both corners, from one run
-# Runs go under build/tests, since sign-off may be running in build/signoff
-lassign [run signoff extract signoff/scsparefab.toml $cell --out build/tests/decap/extract] \
+set runs [scratch bench]
+lassign [run signoff extract signoff/scsparefab.toml $cell -j 2 --to $runs/extracted --out $runs/extract] \
     extract_code extract_output
-lassign [run signoff sim signoff/scsparefab.toml decap4 --out build/tests/decap/sim] sim_code sim_output
+set netlist $runs/extracted/$cell.spice
+lassign [run signoff sim signoff/scsparefab.toml decap4 -j 2 --out $runs/sim] sim_code sim_output
 set figures [dict create]
 foreach {-> corner pairs} [regexp -all -inline -line {^decap4 (\S+): (.*)$} $sim_output] {
     foreach pair [split $pairs ,] {

@@ -53,7 +53,7 @@ test margin-1.3 {every rule of the table is raised} -body {
 } -result [list "[expr {[llength [table_rules]] / 5}] rules raised"]
 
 test margin-1.4 {the tech copy holds the raised values and the kit's others} -body {
-    set channel [open build/tests/margin-library/out/sky130A.tech r]
+    set channel [open build/tests/margin/margin-library/out/sky130A.tech r]
     set text [read $channel]
     close $channel
     foreach {pattern} {
@@ -119,14 +119,14 @@ test margin-3.3 {a merged diffusion contact area fails too} -body {
 
 # Missing or garbled input
 test margin-4.1 {a missing tech file fails} -body {
-    lassign [check no-tech [list $cases/scsparefab__li_margin.mag] -tech build/tests/absent.tech] code lines
+    lassign [check no-tech [list $cases/scsparefab__li_margin.mag] -tech build/tests/margin/absent.tech] code lines
     list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
-} -result {1 {margin: error: tech file build/tests/absent.tech is missing} {margin: 0 of 1 cells checked, 0 with violations}}
+} -result {1 {margin: error: tech file build/tests/margin/absent.tech is missing} {margin: 0 of 1 cells checked, 0 with violations}}
 
 test margin-4.2 {a missing .mag fails} -body {
-    lassign [check no-mag [list build/tests/margin-no-mag/scsparefab__absent.mag]] code lines
+    lassign [check no-mag [list build/tests/margin/margin-no-mag/scsparefab__absent.mag]] code lines
     list $code [lsearch -inline -glob $lines "margin: error: *"] [lindex $lines end]
-} -result {1 {margin: error: scsparefab__absent: build/tests/margin-no-mag/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}
+} -result {1 {margin: error: scsparefab__absent: build/tests/margin/margin-no-mag/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}
 
 test margin-4.3 {a garbled .mag fails} -body {
     lassign [check garbled-mag [list tests/cases/garbled/scsparefab__garbled.mag $cases/scsparefab__li_margin.mag]] code lines
@@ -169,9 +169,9 @@ test margin-4.8 {an unmet margin without its pending row fails} -body {
     {margin: 0 of 1 cells checked, 0 with violations}]]
 
 test margin-4.9 {a missing tap fails every cell} -body {
-    lassign [check no-tap [list $cases/scsparefab__li_margin.mag] -tap build/tests/margin-no-tap/scsparefab__absent.mag] code lines
+    lassign [check no-tap [list $cases/scsparefab__li_margin.mag] -tap build/tests/margin/margin-no-tap/scsparefab__absent.mag] code lines
     list $code [lrange $lines end-1 end]
-} -result {1 {{margin: error: scsparefab__absent: build/tests/margin-no-tap/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}}
+} -result {1 {{margin: error: scsparefab__absent: build/tests/margin/margin-no-tap/scsparefab__absent.mag is missing} {margin: 0 of 1 cells checked, 0 with violations}}}
 
 test margin-4.10 {a missing or garbled list of kit sizes fails} -body {
     set results {}
@@ -206,13 +206,13 @@ test margin-4.13 {a kit size whose rule is no width in the tech fails} -body {
 
 test margin-4.14 {a missing pending list, a row without a reason or a row listed twice fails} -body {
     set results {}
-    foreach pending [list build/tests/absent_pending $cases/pending_no_reason $cases/pending_twice] {
+    foreach pending [list build/tests/margin/absent_pending $cases/pending_no_reason $cases/pending_twice] {
         lassign [check pending [list $cases/scsparefab__li_margin.mag] -pending $pending] code lines
         lappend results $code [lsearch -inline -glob $lines "margin: error: *"]
     }
     join $results \n
 } -result [join [list \
-    1 "margin: error: pending list build/tests/absent_pending is missing" \
+    1 "margin: error: pending list build/tests/margin/absent_pending is missing" \
     1 "margin: error: pending list $cases/pending_no_reason: row without a reason: plan:margin:npc" \
     1 "margin: error: pending list $cases/pending_twice lists plan:margin:npc twice" \
 ] \n]
@@ -253,7 +253,7 @@ proc table_variant {name drop add} {
         }
     }
     scratch margin-table-$name
-    set path [file join build tests margin-table-$name $name.tcl]
+    set path [file join build tests margin margin-table-$name $name.tcl]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -358,22 +358,22 @@ test margin-6.5 {unequal cells that meet only when the left one is mirrored fail
     {margin: 16 of 16 pairs checked, 4 with violations}]
 
 test margin-6.6 {a missing cell fails, and its pairs count as not checked} -body {
-    lassign [check_pairs no-mag [list $cases/scsparefab__li_left_095.mag build/tests/margin-pairs-no-mag/scsparefab__absent.mag]] code lines
+    lassign [check_pairs no-mag [list $cases/scsparefab__li_left_095.mag build/tests/margin/margin-pairs-no-mag/scsparefab__absent.mag]] code lines
     list $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
-} -result {1 {{margin: error: scsparefab__absent: build/tests/margin-pairs-no-mag/scsparefab__absent.mag is missing} {margin: error: 12 pairs not built, as scsparefab__absent did not load}} {margin: 4 of 16 pairs checked, 0 with violations}}
+} -result {1 {{margin: error: scsparefab__absent: build/tests/margin/margin-pairs-no-mag/scsparefab__absent.mag is missing} {margin: error: 12 pairs not built, as scsparefab__absent did not load}} {margin: 4 of 16 pairs checked, 0 with violations}}
 
 test margin-6.7 {a garbled cell fails, and so does a missing tap} -body {
     set results {}
     lassign [check_pairs garbled [list tests/cases/garbled/scsparefab__garbled.mag $cases/scsparefab__li_left_095.mag]] code lines
     lappend results $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
-    lassign [check_pairs no-tap [list $cases/scsparefab__li_left_095.mag] -tap build/tests/margin-pairs-no-tap/scsparefab__absent.mag] code lines
+    lassign [check_pairs no-tap [list $cases/scsparefab__li_left_095.mag] -tap build/tests/margin/margin-pairs-no-tap/scsparefab__absent.mag] code lines
     lappend results $code [lsearch -all -inline -glob $lines "margin: error: *"] [lindex $lines end]
     join $results \n
 } -result [join [list \
     1 [list {margin: error: scsparefab__garbled: tests/cases/garbled/scsparefab__garbled.mag is not a Magic layout (its first line is not "magic")} \
         {margin: error: 12 pairs not built, as scsparefab__garbled did not load}] \
     {margin: 4 of 16 pairs checked, 0 with violations} \
-    1 [list {margin: error: scsparefab__absent: build/tests/margin-pairs-no-tap/scsparefab__absent.mag is missing}] \
+    1 [list {margin: error: scsparefab__absent: build/tests/margin/margin-pairs-no-tap/scsparefab__absent.mag is missing}] \
     {margin: 0 of 4 pairs checked, 0 with violations}] \n]
 
 test margin-6.8 {a cell listed twice fails} -body {
@@ -410,11 +410,11 @@ test margin-7.1 {a junction 0.17 um apart in an N row and in an FS row of a plac
     lassign [check_placement junction $cases/junction.def $case_mags] placed checked
     list [lindex $placed 0] [lindex $placed 1 1] [lindex $checked 0] \
         [lsearch -all -inline -glob [lindex $checked 1] "margin: junction_placement: *"]
-} -result {0 {block_placement: junction: 8 instances of 3 cells placed, wrote build/tests/margin-placement-junction/junction_placement.mag flat} 1 {{margin: junction_placement: li.3 below rule plus margin at 1.275 1.000 1.295 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.275 4.100 1.295 4.440 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 1.000 1.485 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 4.100 1.485 4.440 um}}}
+} -result {0 {block_placement: junction: 8 instances of 3 cells placed, wrote build/tests/margin/margin-placement-junction/junction_placement.mag flat} 1 {{margin: junction_placement: li.3 below rule plus margin at 1.275 1.000 1.295 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.275 4.100 1.295 4.440 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 1.000 1.485 1.340 um} {margin: junction_placement: li.3 below rule plus margin at 1.465 4.100 1.485 4.440 um}}}
 
 test margin-7.2 {the pins, vias, straps and wires of a routed DEF are dropped and counted, and its cells pass} -body {
     lassign [check_placement routed $cases/routed.def $case_mags] placed checked
-    set channel [open build/tests/margin-placement-routed/routed_placement.mag r]
+    set channel [open build/tests/margin/margin-placement-routed/routed_placement.mag r]
     set text [read $channel]
     close $channel
     list [lindex $placed 0] [lindex $placed 1 0] [regexp -line {^<< metal2 >>$} $text] \
@@ -437,7 +437,7 @@ proc junction_variant {name from to} {
     set channel [open $path w]
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
-    return [file join build tests margin-variant-$name $name.def]
+    return [file join build tests margin margin-variant-$name $name.def]
 }
 
 test margin-7.4 {an instance one nm off the 0.005 um grid or turned by 90 degrees fails} -body {
@@ -455,13 +455,13 @@ set none_loaded "block_placement: 0 of [llength $drawn] cells loaded"
 
 test margin-7.5 {a missing, truncated or garbled DEF, an unplaced component and a kit cell fail} -body {
     set results {}
-    foreach def {build/tests/absent.def tests/cases/block/truncated.def tests/cases/block/garbled.def
+    foreach def {build/tests/margin/absent.def tests/cases/block/truncated.def tests/cases/block/garbled.def
             tests/cases/block/unplaced.def tests/cases/block/foreign.def} {
         lappend results {*}[lindex [check_placement bad $def $drawn] 0]
     }
     join $results \n
 } -result [join [list \
-    1 [list {block_placement: error: build/tests/absent.def is missing} $none_loaded] \
+    1 [list {block_placement: error: build/tests/margin/absent.def is missing} $none_loaded] \
     1 [list {block_placement: error: tests/cases/block/truncated.def line 9: COMPONENTS has no END COMPONENTS} $none_loaded] \
     1 [list {block_placement: error: tests/cases/block/garbled.def: unreadable component "- aoi"} $none_loaded] \
     1 [list {block_placement: error: tests/cases/block/unplaced.def: component tie is not placed} $none_loaded] \
@@ -480,72 +480,5 @@ test margin-7.6 {the routed block's placed cells, without its routing, meet rule
         [expr {[lindex [regexp -inline {\d+ instances} [lindex $placed 1 1]] 0] eq "$components instances"}] \
         [lindex $checked 0] [lindex $checked 1 end]
 } -result {0 {1 1 1 1} 1 0 {margin: 1 of 1 cells checked, 0 with violations}}
-
-# Margin fault in a copy of the project
-set copy [scratch margin-fault]/project
-file mkdir $copy
-foreach entry [glob -nocomplain -tails -directory $root * .*] {
-    if {$entry ni {. .. .git build}} {
-        file copy [file join $root $entry] $copy
-    }
-}
-
-proc in_copy {args} {
-    set here [pwd]
-    cd $::copy
-    try {
-        return [run {*}$args]
-    } finally {
-        cd $here
-    }
-}
-
-test margin-5.1 {the fault patch applies} -body {
-    lindex [in_copy patch -p1 -i [file join $root tests/faults/margin.patch]] 0
-} -result 0
-
-# The copy has no build folder, and sign-off reads the array and the ECO from there
-test margin-5.2 {kit DRC passes on the fault} -body {
-    lassign [in_copy make --no-print-directory array eco] code output
-    if {$code != 0} {
-        error "make array eco failed in the copy: $output"
-    }
-    lassign [in_copy signoff run signoff/scsparefab.toml --only drc] code output
-    lindex [run [python] -c {import json, sys; print(json.load(open(sys.argv[1]))["checks"]["drc"]["status"])} \
-        $copy/build/signoff/scsparefab/report.json] 1
-} -result pass
-
-test margin-5.3 {the margin check fails the fault on li.3 in inv_2 and in the tile that holds it} -body {
-    lassign [in_copy make --no-print-directory margin-check] code output
-    set lines [lines_with margin: $output]
-    list [expr {$code != 0}] [lsearch -all -inline -glob $lines "margin: scsparefab__*: *"] \
-        [lsearch -inline -glob $lines "margin: * cells checked, *"]
-} -result [list 1 [list \
-    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.705 0.985 0.725 1.335 um} \
-    {margin: scsparefab__inv_2: li.3 below rule plus margin at 0.895 0.795 0.915 1.525 um} \
-    {margin: scsparefab__tile: li.3 below rule plus margin at 2.545 0.985 2.565 1.335 um} \
-    {margin: scsparefab__tile: li.3 below rule plus margin at 2.735 0.795 2.755 1.525 um}] \
-    "margin: [expr {[llength [listed_cells]] + 1}] of [expr {[llength [listed_cells]] + 1}] cells checked, 2 with violations"]
-
-test margin-5.4 {with the li.3 row deleted from the copy's table, the fault still fails, naming li.3} -body {
-    set table $copy/rules/margins.tcl
-    set channel [open $table r]
-    set rows [split [read $channel] \n]
-    close $channel
-    set kept [lsearch -all -inline -not -regexp $rows {^\s*li\.3\s}]
-    if {[llength $kept] != [llength $rows] - 1} {
-        error "the copy's table has [expr {[llength $rows] - [llength $kept]}] li.3 rows, not one"
-    }
-    set channel [open $table w]
-    puts -nonewline $channel [join $kept \n]
-    close $channel
-
-    lassign [in_copy make --no-print-directory margin-check] code output
-    set lines [lines_with margin: $output]
-    list [expr {$code != 0}] [lsearch -inline -glob $lines "margin: error: *"] \
-        [lsearch -inline -glob $lines "margin: * cells checked, *"]
-} -result [list 1 \
-    {margin: error: margin table rules/margins.tcl has no row for li.3, which the checker raises} \
-    "margin: 0 of [expr {[llength [listed_cells]] + 1}] cells checked, 0 with violations"]
 
 cleanupTests

@@ -107,7 +107,7 @@ proc edited {path name pattern replacement} {
 set bench [dict create]
 set sim_codes {}
 dict for {corner -} $corners {
-    lassign [run signoff sim signoff/scsparefab.toml decap4 --corner $corner \
+    lassign [run signoff sim signoff/scsparefab.toml decap4 --corner $corner -j 2 \
         --out build/tests/nwell/sim_$corner] code output
     lappend sim_codes $code
     if {[regexp -line "^decap4 $corner: .*junction_fa=(\[^,\\s\]+)" $output -> value]} {

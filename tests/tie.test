@@ -170,7 +170,7 @@ set drive_key {hi_load_10pct_ua scsparefab__tiehilo_1 tt_025C_1v80}
 
 test tie-7.1 {the kept printouts match the figures made from them} -body {
     drive_check [drive_figures equal]
-} -result [list 0 "tie_drive: 40 figures of [file join $root tests/cases/tie_drive/run] within 1 % of [file join $root build/tests/tie_drive_equal/figures.txt]"]
+} -result [list 0 "tie_drive: 40 figures of [file join $root tests/cases/tie_drive/run] within 1 % of [file join $root build/tests/tie/tie_drive_equal/figures.txt]"]
 
 test tie-7.2 {a committed figure 1.1 % above the run fails} -body {
     lassign [drive_check [drive_figures high [list $drive_key 1.011]]] code output
@@ -308,7 +308,7 @@ test tie-9.5 {no form, or a form without its file, fails} -body {
 # max_capacitance of HI and LO: the largest load with which each output is
 # within 10 % of its level before the 1 us ramp passes 1.6 V at tt
 set cload_run [run signoff sim signoff/scsparefab.toml tie_drive --corner tt_025C_1v80 -j 2 \
-    --at cload=0.8p,0.85p,3.5p,3.7p --out build/tests/tie_cload]
+    --at cload=0.8p,0.85p,3.5p,3.7p --out build/tests/tie/tie_cload]
 
 proc cload_powerup {output cload} {
     lassign $::cload_run code text

@@ -28,8 +28,8 @@ proc patched_tile_gds {name patch} {
         error "patch $patch did not apply: $output"
     }
     set mags [lsort [glob cells/*/*.mag]]
-    lassign [run_magic $folder scripts/gds.tcl build/tests/tile_$name {*}$mags \
-        build/tests/tile_$name/tiles/$::tile.mag] code output
+    lassign [run_magic $folder scripts/gds.tcl build/tests/tile/tile_$name {*}$mags \
+        build/tests/tile/tile_$name/tiles/$::tile.mag] code output
     if {$code != 0} {
         error "Magic wrote no tile GDS: $output"
     }
@@ -62,8 +62,8 @@ test tile-1.5 {a state with no value, a garbled when, no states or no cell are r
 } -result {{no_value: leakage state "!A" has no readable value} {when "!A|B" is not a product of pins} {no_states: no leakage states} {absent: no such cell in the Liberty file}}
 
 test tile-1.6 {a missing Liberty file fails the command} -body {
-    run tclsh scripts/tie_level.tcl build/tests/absent.lib scsparefab__inv_2
-} -result {1 {tie_level: error: Liberty file build/tests/absent.lib is missing}}
+    run tclsh scripts/tie_level.tcl build/tests/tile/absent.lib scsparefab__inv_2
+} -result {1 {tie_level: error: Liberty file build/tests/tile/absent.lib is missing}}
 
 test tile-1.7 {every spare input is tied high, the least ss state in our Liberty} -body {
     lines_with "tie_level:" [read_file $levels]
@@ -88,7 +88,7 @@ test tile-2.3 {an input asked to sit low and tied high fails} -body {
 
 test tile-2.4 {a missing GDS, a garbled levels file or an absent cell fail} -body {
     lmap arguments [list \
-        [list build/tests/absent.gds $tile $levels] \
+        [list build/tests/tile/absent.gds $tile $levels] \
         [list $built $tile $cases/levels_garbled.txt] \
         [list $built scsparefab__nokit_tile $levels]] {
         lassign [run [python] scripts/tile_ties.py {*}$arguments] code output
