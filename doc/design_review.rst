@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. A fourth round (U1 to U5) came from measuring those repairs on clean clones, and found faults in parallel builds, in the unit tests' run time and writes, and in the tie and junction figures. U1, U3 and U4 are repaired so far. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,18 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - An ECO of nand2_1 and aoi21_1 in one tile, made as two per-gate copies at one position, overlays two layouts that each keep the other gate's ties, so neither spare is freed and every device is doubled.
      - One tile copy per position, which cuts the ties of every gate listed there and is named by the position and its gates (``scsparefab__tile_eco_r3c0_aoi21_1_inv_2``).
      - ``tests/eco.test`` builds nand2_1 and aoi21_1 of the tile at row 0 column 1 as one copy, checks both gates' inputs are ports on no tie, and runs the metal-only comparison. The signed-off ECO frees aoi21_1 and inv_2 of one tile, and sign-off's lvs and logic pass on it.
+   * - U1
+     - high
+     - array.test and decap.test ran ``signoff extract`` without ``--to``, so they rewrote ``build/extracted/scsparefab__decap_4.spice``. In parallel, decap-1.2 found no netlist while the extract ran, and in series the signoff stage then characterised decap_4 again and rebuilt the Liberty, the Verilog and the block, so sign-off judged views that the unit tests never saw (the CI log at 57921e4 shows both).
+     - Tests write only under ``build/tests``, each test file in its own folder there. Every ``signoff extract`` and ``signoff sim`` in ``tests/`` has ``--to`` and ``--out`` in that folder. The tile check and the ECO's metal-only comparison write a report, so ``make all`` names files only and ``make -q all`` can tell whether anything changed.
+     - The unit runner runs ``make -q all`` after the last test file and counts it as one test (``tests/runner.test`` shows a stale target failing the run).
+   * - U3
+     - medium
+     - A thread-count test at the default (3) cannot fail while the flow hard-codes ``set_thread_count 3``. A lock test that starts its writer at once may find no lock yet and pass without ``locking disable``.
+     - ``flow/block/place_route.tcl`` sets no thread count, so OpenROAD keeps its ``-threads ROUTE_THREADS``. Every Magic script reads the library's cells with ``locking disable``, and the LEF and GDS writers check what they wrote. CHAR_JOBS, ROUTE_THREADS and UNIT_JOBS must each be a positive whole number. The characterisation sub-make is the only recipe that writes the Liberty and the Verilog, and it finds the netlists and LEF built.
+     - ``tests/block.test`` builds the block with ROUTE_THREADS=2 and reads every thread count in its log, refuses ``set_thread_count`` in a flow script, and refuses counts of 0, empty and 1.5. ``tests/lef.test`` and ``tests/gds.test`` hold a cell's lock in one Magic process, wait until it reports the cell loaded, show that a writer without ``locking disable`` says "already locked", and then write a whole LEF and GDS, and check the header of every cell's LEF. ``make -j8`` from clean and ``make -j8 layout`` gave the committed views each time (runs in the library guide).
+   * - U4
+     - medium
+     - The unit stage took 511 s in CI, one test file after another. margin.test alone took 123 s, and the tests called ``signoff``, which takes every core, so eight files in parallel could not finish in 150 s.
+     - ``make unit`` runs the test files UNIT_JOBS at a time (by default ``nproc``), longest first by ``tests/durations``. margin.test's section that builds a project copy is its own file (``tests/margin_fault.test``), and every ``signoff`` call in ``tests/`` passes ``-j 1`` or ``-j 2``.
+     - CI's unit stage time. ``tests/runner.test``: two files that pass only when run side by side, a file that stops without its totals line, a known miss that passes, a garbled or doubled line of either list, a missing durations file and a bad job count each fail the run.

@@ -1029,7 +1029,7 @@ The routed block shows that OpenROAD can place and route an ordinary design with
 
 Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
 
-The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4, three threads and seed 7, and two runs give the same DEF.
+The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
@@ -1116,3 +1116,12 @@ Only li1, mcon, met1, via1 and met2 change. ``scripts/metal_only.py`` flattens t
 CI builds the list above, which frees nand2_1 of the tile at row 1 column 2 and two gates of the tile at row 3 column 0, both in flipped rows. ``make test`` runs it as stage ``eco``, and sign-off runs drc, lvs, lef and logic on it as one more cell. Its logic check simulates each freed gate through the extracted array at both corners. ``make margin-check-blocks`` runs the margin check on the array, on each tile copy and on the ECO array, and finds no violation, although via1 and met2 of the pin stacks have no margin row in the table. The tiehilo_1 that tied a freed gate stays in place with its HI output open.
 
 ``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed drc, lvs, lef and logic on this ECO: no DRC violation, its 11 ports matched in LVS, its LEF true to the layout, and each of the three outputs agreeing with the Verilog in all 225 steps at tt and at ss. ``tests/eco.test`` also builds nand2_1 and aoi21_1 of the tile at row 0 column 1 (an unflipped row) as one copy, aoi21_1 at row 3 column 3, and inv_2 after nand2_1 at row 1 column 2, and runs the metal-only comparison on the first two. Sign-off sees only the signed-off list.
+
+Builds and tests
+----------------
+
+``make`` builds every view from source, and ``make -jN`` gives the same views. No two recipes write one file: the netlists come from one ``signoff extract`` of every cell, the GDS and the LEF each from one Magic run, and the Liberty and the Verilog from one characterisation sub-make, which runs ``CHAR_JOBS`` ngspice processes whatever ``-j`` make was given and finds the netlists and the LEF already built. Every Magic script reads the cells with Magic's file locking disabled. Magic opens a cell read-only while another Magic process holds its lock, and ``lef write`` then leaves out the LEF header and still exits 0, so the LEF writer also checks every LEF it writes for its header, its one macro and ``END LIBRARY``, and the GDS writer checks that the stream holds the cell and ends in ENDLIB.
+
+On a copy of the work tree at commit 0c7f077, ``make -j8`` from an empty ``build/`` passed 3 of 3 times (40 to 47 s), with one ``signoff extract`` each, and ``make -j8 layout`` from an empty ``build/`` passed 10 of 10 times. Every LEF, Liberty and Verilog file each run built equalled the committed one.
+
+``make unit`` runs the test files in ``tests/``, ``UNIT_JOBS`` at a time (by default ``nproc``), each in its own ``tclsh``, longest first by ``tests/durations``. Each test file writes only under its own folder, ``build/tests/FILE/``, and every ``signoff`` call in a test passes ``-j 1`` or ``-j 2`` and ``--out`` (with ``--to`` for ``signoff extract``) in that folder. After the last file the runner checks that ``make -q all`` still holds, so no test has changed what sign-off judges. A file that stops without its totals line, a listed known miss that passes or does not run, and an unreadable line of ``tests/known_misses`` or ``tests/durations`` each fail the run.
