@@ -878,6 +878,12 @@ set status [catch {
     set rows [dict filter [read_pending $pending] key plan:contact:*]
     set shown_pending [repository_path $pending]
 
+    # Terminals with room for one contact only go to a report in the working
+    # folder, as the array alone holds about 500 of them
+    set report [file normalize single_contacts.txt]
+    file delete $report
+    set single_lines {}
+
     set found [dict create]
     set failed {}
     set passed {}
@@ -896,7 +902,7 @@ set status [catch {
         puts "contact_check: $cell: [dict get $counts terminals] terminals, [dict get $counts contacts]\
             contacts, [dict get $counts single] with one contact, [expr {[llength $findings] / 2}] where two fit"
         foreach line $singles {
-            puts "contact_check: $cell: $line"
+            lappend single_lines "$cell: $line"
         }
         foreach {key line} $findings {
             dict set found $key 1
@@ -917,6 +923,17 @@ set status [catch {
     # library's other cells wait for a run that holds them. The tile and
     # the array count as the library's by their schematics in tiles/,
     # because the array's layout exists only once it is built.
+    set channel [open $report w]
+    puts $channel "# Terminals with one contact and no room for a second, from scripts/contact_check.tcl"
+    foreach line $single_lines {
+        puts $channel $line
+    }
+    close $channel
+    if {[llength $single_lines] > 0} {
+        puts "contact_check: [llength $single_lines] terminals with one contact and no room for a second\
+            are listed in [repository_path $report]"
+    }
+
     set unjudged {}
     foreach key [dict keys $rows] {
         set short [lindex [split $key :] 2]

@@ -14,10 +14,23 @@ proc check_cases {args} {
     list $code [lines_with contact_check: $output]
 }
 
-# Only the cell lines and findings, for cases that differ in one shape
+# The cell lines and findings, for cases that differ in one shape, then the
+# report's terminals with no room for a second contact
 proc findings {args} {
     lassign [check_cases {*}$args] code lines
-    list $code [lsearch -all -inline -not -glob $lines "contact_check: * of * cells checked*"]
+    set lines [lsearch -all -inline -not -glob $lines "contact_check: * of * cells checked*"]
+    set lines [lsearch -all -inline -not -glob $lines "contact_check: * no room for a second are listed in *"]
+    list $code [concat $lines [report_lines]]
+}
+
+proc report_lines {} {
+    set channel [open [file join $::folder single_contacts.txt] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    if {[lindex $lines 0] ne "# Terminals with one contact and no room for a second, from scripts/contact_check.tcl"} {
+        error "the contact report has no title line"
+    }
+    lmap line [lrange $lines 1 end] {string cat "report: " $line}
 }
 
 set pad_finding {contact_check: %s: gate pad A at (0.260, 1.160) um has 1 contact, and two fit with centres (0.260, 1.160) and (0.620, 1.160) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:%s:gate:A@0.260,1.160)}
@@ -31,7 +44,7 @@ proc pad_result {name} {
 proc quiet {name terminals single_lines} {
     set count [llength $single_lines]
     list 0 [list "contact_check: $name: $terminals terminals, $terminals contacts, $count with one contact, 0 where two fit" \
-        {*}[lmap line $single_lines {string cat "contact_check: $name: " $line}]]
+        {*}[lmap line $single_lines {string cat "report: $name: " $line}]]
 }
 
 set pad_short {gate pad A at (0.260, 1.160) um has 1 contact, and room for one only: centres at most 0.355 um apart where two need 0.360}
@@ -62,8 +75,8 @@ test contact-2.2 {another gate contact at spacing plus margin, and one grid step
     list [findings pad_contact_179] [findings pad_contact_178]
 } -result [list \
     [list 1 [list {contact_check: pad_contact_179: 2 terminals, 2 contacts, 2 with one contact, 1 where two fit} \
-        {contact_check: pad_contact_179: gate pad unnamed at (0.980, 1.160) um has 1 contact, and room for one only: centres at most 0.060 um apart where two need 0.360} \
-        [format $pad_finding pad_contact_179 pad_contact_179]]] \
+        [format $pad_finding pad_contact_179 pad_contact_179] \
+        {report: pad_contact_179: gate pad unnamed at (0.980, 1.160) um has 1 contact, and room for one only: centres at most 0.060 um apart where two need 0.360}]] \
     [quiet pad_contact_178 2 [list $pad_short \
         {gate pad unnamed at (0.975, 1.160) um has 1 contact, and room for one only: centres at most 0.060 um apart where two need 0.360}]]]
 
@@ -232,13 +245,32 @@ test contact-8.5 {a garbled subcell fails in its parent, alone or after the subc
 
 # The tile and the array that make array built, after the library's cells
 # so that Magic holds every subcell
+set mags [lmap cell [listed_cells] {file join cells $cell $cell.mag}]
+lassign [contact_check rules/margins.tcl signoff/pending {*}$mags tiles/scsparefab__tile.mag \
+    build/array/scsparefab__array_4x4.mag] library_code library_output
+set library_report [report_lines]
+
 test contact-9.1 {the tile and the array have no terminal with one contact where two fit} -body {
-    set mags [lmap cell [listed_cells] {file join cells $cell $cell.mag}]
-    lassign [contact_check rules/margins.tcl signoff/pending {*}$mags tiles/scsparefab__tile.mag \
-        build/array/scsparefab__array_4x4.mag] code output
-    set lines [lines_with contact_check: $output]
+    set code $library_code
+    set lines [lines_with contact_check: $library_output]
     list $code [lsearch -all -inline -regexp $lines {^contact_check: scsparefab__(tile|array_4x4): \d+ terminals}] \
         [lindex $lines end]
 } -result {0 {{contact_check: scsparefab__tile: 75 terminals, 197 contacts, 31 with one contact, 0 where two fit} {contact_check: scsparefab__array_4x4: 1173 terminals, 2660 contacts, 496 with one contact, 0 where two fit}} {contact_check: 10 of 10 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}
+
+test contact-9.2 {terminals with no room for a second contact go to the report, counted per cell, and not to the log} -body {
+    set lines [lines_with contact_check: $library_output]
+    set expected 0
+    foreach line $lines {
+        if {[regexp {^contact_check: \S+: \d+ terminals, \d+ contacts, (\d+) with one contact, (\d+) where two fit$} \
+                $line -> single fit]} {
+            incr expected [expr {$single - $fit}]
+        }
+    }
+    set array_lines [llength [lsearch -all $library_report "report: scsparefab__array_4x4: *"]]
+    set listed [lsearch -inline $lines "contact_check: * are listed in *"]
+    list [expr {[llength $library_report] == $expected}] $array_lines \
+        [llength [lsearch -all $lines "*room for one only*"]] \
+        [string map [list " $expected " " N "] $listed]
+} -result {1 496 0 {contact_check: N terminals with one contact and no room for a second are listed in build/tests/contact/contact/single_contacts.txt}}
 
 cleanupTests
