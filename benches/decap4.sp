@@ -5,8 +5,6 @@ decap_4 supply capacitance and leakage
 * added below from the drawn n-well (2.22 x 1.605 um, perimeter 7.65 um).
 * The diode has its own source, so c_ff is the cell as extracted. In a row the
 * wells merge and most of the drawn perimeter, and its capacitance, is gone.
-* gmin is 1e-18 S because the junction passes only a few aA at tt.
-.option gmin=1e-18
 
 * cj and cjsw scaling of the n-well card; c_ff does not see it
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1
@@ -19,11 +17,16 @@ dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area=3.5631 pj=7.65
 
 .control
 set num_threads=1
+* gmin is 1e-18 S because the junction passes only a few aA at tt. It is set
+* here, not by .option, because sign-off puts its own .option gmin ahead of
+* the deck's, and $gmin reads that first one.
+option gmin=1e-18
 op
-let leak_fa = -(i(vsupply) + i(vwell)) * 1e15
+* ngspice puts gmin across the diode, so its current at the well's voltage
+* comes off. The junction alone is what the datasheets' figures are checked on.
+let junction_fa = (-i(vwell) - $gmin * v(well)) * 1e15
+let leak_fa = -i(vsupply) * 1e15 + junction_fa
 print leak_fa
-* The junction alone, which the datasheets' n-well figures are scaled from
-let junction_fa = -i(vwell) * 1e15
 print junction_fa
 ac lin 1 1e6 1e6
 let c_ff = -imag(i(vsupply)) / (2 * pi * 1e6) * 1e15

@@ -6,8 +6,6 @@ sky130_fd_sc_hd__decap_4 supply capacitance and leakage, beside our decap4 bench
 * same rectangle as in scsparefab__decap_4).
 * The diode has its own source, so c_ff is the cell as extracted. In a row the
 * wells merge and most of the drawn perimeter, and its capacitance, is gone.
-* gmin is 1e-18 S because the junction passes only a few aA at tt.
-.option gmin=1e-18
 
 * cj and cjsw scaling of the n-well card; c_ff does not see it
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1
@@ -20,8 +18,10 @@ dwell 0 well sky130_fd_pr__model__parasitic__diode_ps2nw area=3.5631 pj=7.65
 
 .control
 set num_threads=1
+* gmin as in our decap4 bench, set here and taken off the diode's current
+option gmin=1e-18
 op
-let leak_fa = -(i(vsupply) + i(vwell)) * 1e15
+let leak_fa = (-i(vsupply) - i(vwell) - $gmin * v(well)) * 1e15
 print leak_fa
 ac lin 1 1e6 1e6
 let c_ff = -imag(i(vsupply)) / (2 * pi * 1e6) * 1e15

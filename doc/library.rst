@@ -267,7 +267,7 @@ The table gives the result of ``make contact-check`` at commit e322431, which to
      - 496
      - 0
 
-No terminal is reported, and ``signoff/pending`` holds no ``plan:contact:`` row. Every single contact has no room for a second as drawn. For each of them the check prints how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1. The checker of commit 4720382, run on the cells and tile of commit 6b1c3bf, before nand2_1 was redrawn, reported nand2_1's A pad 18 times: in the cell, in the tile and in each tile of the array.
+No terminal is reported, and ``signoff/pending`` holds no ``plan:contact:`` row. Every single contact has no room for a second as drawn. The check prints a count of them per cell and lists them in ``single_contacts.txt`` in its working folder (``build/contact/`` under make), because the array alone holds about 500. For each of them the list gives how far apart the centres of two contacts could lie, against the 0.36 um they need (0.38 um for mcon): at most 0.35 um in the 0.62 um n strips, 0.15 um and 0 in aoi21_1's A2 pads, 0.085 um in tap_1's substrate tie, 0.09 and 0.18 um at aoi21_1's sp mcons, 0.01 um and 0 in decap_4's gate pads, and 0.115 and 0.08 um at the rails of tap_1 and fill_1. The checker of commit 4720382, run on the cells and tile of commit 6b1c3bf, before nand2_1 was redrawn, reported nand2_1's A pad 18 times: in the cell, in the tile and in each tile of the array.
 
 Row stack as drawn
 ------------------
@@ -575,11 +575,15 @@ Other simulations ran on the machine during the run before. The run after had it
 Leakage and the n-well junction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included: 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), from ``make char`` at commit 8768ec1. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
+decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, which gives 6.68e-8 nW and 9.51e-4 nW (``signoff sim signoff/scsparefab.toml decap4`` on commit c911e2f plus the gmin change). At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
 
-Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does. ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. At commit 015bfad every ratio was 1.000 at ss and 0.974 to 1.056 at tt, where gmin carries about 0.002 fA of each figure.
+Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does.
 
-The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``make datasheets`` ran at commit dc076d5 (``doc/datasheets/nwell_junction.txt``).
+ngspice places gmin in parallel with every junction, so a source current carries gmin times the applied voltage on top of the diode's own. At tt that is 1.8 aA, about 8 % of inv_2's figure and 14 % of tap_1's. The generator and the decap4 bench therefore take ``$gmin`` times the well's voltage off the source current in the deck. Both set gmin with ``option`` inside ``.control`` rather than with ``.option``, because ``$gmin`` returns the first ``.option gmin`` of a deck, and sign-off and the characteriser put their own 1e-15 S ahead of the bench's lines. With gmin at 1e-15 S instead, the generator's figures at tt were the same to seven digits.
+
+``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. Apart from the bench, it checks inv_2's figure at tt and ss against js A + jsw P from the card at the corner's temperature on the cell's drawn n-well, within 1 %, on a fresh run of the generator and on the committed figures. gmin's 1.8 aA would put inv_2 7.8 % over at tt. On the figures below every ratio to the scaled bench current is 0.9998 to 1.0003, and inv_2's ratio to the hand value is 1.0001 at tt and 0.9999 at ss.
+
+The figures below come from ``tclsh scripts/nwell_junction.tcl write``, run into a scratch folder on commit c911e2f plus the gmin change. ``make datasheets`` writes the same run to ``doc/datasheets/nwell_junction.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -592,42 +596,42 @@ The figures below come from ``tclsh scripts/nwell_junction.tcl write``, which ``
    * - scsparefab__tap_1
      - 1.3482
      - 4.890
-     - 0.01487
+     - 0.01307
      - 354.2
    * - scsparefab__fill_1
      - 1.3482
      - 4.890
-     - 0.01487
+     - 0.01307
      - 354.2
    * - scsparefab__fill_2
      - 2.0865
      - 5.810
-     - 0.01826
+     - 0.01646
      - 434.1
    * - scsparefab__inv_2
      - 3.5631
      - 7.650
-     - 0.02506
+     - 0.02326
      - 594.1
    * - scsparefab__nand2_1
      - 5.7780
      - 10.410
-     - 0.03525
+     - 0.03345
      - 834.1
    * - scsparefab__tiehilo_1
      - 3.5631
      - 7.650
-     - 0.02506
+     - 0.02326
      - 594.1
    * - scsparefab__aoi21_1
      - 6.5163
      - 11.330
-     - 0.03865
+     - 0.03685
      - 914.1
    * - scsparefab__decap_4
      - 3.5631
      - 7.650
-     - 0.02506
+     - 0.02326
      - 594.1
 
 In a row the wells of neighbouring cells merge, so the drawn perimeter of each cell overstates what a placed cell adds. At ss the sidewall term is most of the figure.
@@ -913,12 +917,14 @@ One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND,
      - 13.44 / 13.22
      - 13.36 / 13.15
    * - leakage tt / ss (fA), limit 2000
-     - 0.039 / 594
-     - 0.025 / 594
+     - 0.037 / 594
+     - 0.023 / 594
 
-The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else.
+The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. Our leakage is from ``signoff sim signoff/scsparefab.toml decap4`` on commit c911e2f plus the gmin change, which left the capacitance as it was. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else. The bench takes gmin's current (``$gmin`` times the well's voltage) off both ``leak_fa`` and ``junction_fa``, as described under Leakage and the n-well junction. The kit's bench (``benches/kit_decap4.sp``) takes gmin's current off in the same way. The kit cell's own supply current is zero, so its figure is the junction's 0.023 fA at tt.
 
-The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that. At ss the leakage equals the junction's js A + jsw P at 100 C (ratio 1.000). Both hand values come from ``tclsh tests/decap_hand.tcl``, which ``tests/decap.test`` runs, on the bench figures of ``make test`` at commit 6738fbf, which equal those above. At tt the junction carries only 0.023 fA and the cell's own supply current is ngspice rounding residue of about 0.014 fA, so the tt figure is not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). The n-well's own capacitance is not in the figure, as it is not in the kit's.
+The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that. At ss the leakage equals the junction's js A + jsw P at 100 C (ratio 1.000). Both hand values come from ``tclsh tests/decap_hand.tcl``, which ``tests/decap.test`` runs, on the bench figures of ``make test`` at commit 6738fbf and again on commit c911e2f plus the gmin change.
+
+At tt the junction carries only 0.02326 fA, and the cell's own supply current (``i(vsupply)``) reads exactly 2^-56 A (1.3878e-17 A), a floating-point residue rather than a current. It read the same with abstol at its default and at 1e-21, in copies of the tt deck of that ``signoff sim`` run, printing ``i(vsupply)`` and run with ``ngspice -b``. ``leak_fa`` at tt is therefore 0.03713 fA, 1.60 times the junction, and not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). At ss the cell's own supply current, read as ``leak_fa`` less ``junction_fa``, is 6.94e-18 A (2^-57 A) beside 594 fA of junction. The n-well's own capacitance is not in the figure, as it is not in the kit's.
 
 
 tap_1

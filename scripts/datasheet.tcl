@@ -680,7 +680,8 @@ proc datasheet::limit_words {limit} {
 }
 
 # N-well junction figures of the cells, as cell -> "" for a cell without
-# n-well, or area, perimeter and currents (corner -> fA), and the run line
+# n-well, or area, perimeter and currents (corner -> fA), the run line, and
+# the cells whose rows are missing, as cell -> reason
 proc datasheet::junction_figures {path cells corners} {
     lassign [junction::read_figures $path] run rows
     set figures [dict create]
@@ -694,20 +695,23 @@ proc datasheet::junction_figures {path cells corners} {
             dict set figures $cell currents $corner $current
         }
     }
+    set lacking [dict create]
     foreach cell $cells {
         if {![dict exists $figures $cell]} {
-            error "$path has no n-well figures of $cell"
+            dict set lacking $cell "$path has no n-well figures of $cell"
+            continue
         }
         if {[dict get $figures $cell] eq ""} {
             continue
         }
         foreach corner $corners {
             if {![dict exists $figures $cell currents $corner]} {
-                error "$path has no n-well current of $cell at $corner"
+                dict set lacking $cell "$path has no n-well current of $cell at $corner"
+                break
             }
         }
     }
-    return [list $run $figures]
+    return [list $run $figures $lacking]
 }
 
 # Lines of the leakage section on the n-well junction
@@ -1176,7 +1180,8 @@ proc datasheet::pages_main {arguments} {
         error "[dict get $options --limits] names no corner"
     }
     lassign [datasheet::bench_figures [dict get $options --bench]] run bench
-    lassign [datasheet::junction_figures [dict get $options --junction] $cells $corners] junction_run junction
+    lassign [datasheet::junction_figures [dict get $options --junction] $cells $corners] \
+        junction_run junction lacking
     set drive ""
     if {$datasheet::drive_cell in $cells} {
         set drive [datasheet::drive_figures [dict get $options --tie-drive] $corners]
@@ -1199,8 +1204,17 @@ proc datasheet::pages_main {arguments} {
         }
     }
 
+    # A cell without its junction rows gets no page, and then the index is
+    # not written either. not_built.txt names them, so that the comparison
+    # leaves them to the junction check that names the missing rows.
+    set not_built [file join $folder not_built.txt]
+    file delete $not_built
     set summaries [dict create]
     foreach cell $cells {
+        if {[dict exists $lacking $cell]} {
+            puts "datasheet: $cell: no page, as [dict get $lacking $cell]"
+            continue
+        }
         lassign [dict get $datasheet::kit_cells $cell] kit_cell kit_views
         set inputs [dict create corners $corners supplies $supplies kit_cell $kit_cell bench $bench run $run \
             junction [dict get $junction $cell] junction_run $junction_run drive $drive kit ""]
@@ -1226,6 +1240,17 @@ proc datasheet::pages_main {arguments} {
         dict set summaries $cell [list $opening [datasheet::fixed [dict get $inputs macro width] 3]]
         puts "datasheet: $cell written"
     }
+    if {[dict size $lacking] > 0} {
+        set lines [list "# Pages that scripts/datasheet.tcl did not build, as their inputs lack rows"]
+        dict for {cell reason} $lacking {
+            lappend lines "$cell.rst $reason"
+        }
+        lappend lines "index.rst the index needs every page"
+        char::write_file $not_built [join $lines \n]\n
+        puts "datasheet: [expr {[llength $cells] - [dict size $lacking]}] of [llength $cells] pages\
+            written to $folder, and no index, as [dict size $lacking] lack their n-well rows"
+        exit 1
+    }
     char::write_file [file join $folder index.rst] [datasheet::index $cells $summaries]
     puts "datasheet: [llength $cells] of [llength $cells] pages written to $folder"
 }
@@ -1248,11 +1273,26 @@ proc datasheet::compare_main {arguments} {
     if {[llength $names] == 0} {
         error "no pages in $committed or $built"
     }
+    # Pages that the build named as not built for want of input rows are
+    # left to the check of those rows
+    set excused [dict create]
+    set not_built [file join $built not_built.txt]
+    if {[file exists $not_built]} {
+        foreach line [lrange [split [string trimright [char::read_file $not_built] \n] \n] 1 end] {
+            if {![regexp {^(\S+\.rst) (\S.*)$} $line -> name reason]} {
+                error "$not_built: cannot read this line: $line"
+            }
+            dict set excused $name $reason
+        }
+    }
     set differ 0
+    set left 0
     foreach name $names {
         set old [file join $committed $name]
         set new [file join $built $name]
-        if {![file exists $old]} {
+        if {[dict exists $excused $name] && ![file exists $new]} {
+            incr left
+        } elseif {![file exists $old]} {
             puts "datasheet: error: $old is missing; the rebuilt page is $new"
             incr differ
         } elseif {![file exists $new]} {
@@ -1263,6 +1303,11 @@ proc datasheet::compare_main {arguments} {
             puts "datasheet: error: $old differs from $new from line $line"
             incr differ
         }
+    }
+    if {$left > 0} {
+        puts "datasheet: [expr {[llength $names] - $differ - $left}] of [llength $names] pages equal the\
+            rebuilt ones, and $left not compared, as they were not built for want of input rows"
+        return 0
     }
     puts "datasheet: [expr {[llength $names] - $differ}] of [llength $names] pages equal the rebuilt ones"
     return [expr {$differ == 0}]

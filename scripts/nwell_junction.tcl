@@ -204,8 +204,6 @@ proc junction::deck {name corner wells models includes} {
         "* cj and cjsw scaling of the n-well card, which the DC current does not use" \
         ".param ${junction::model}__ajunction_mult = 1" \
         ".param ${junction::model}__pjunction_mult = 1" \
-        "* gmin as in the decap4 bench, since a junction passes only a few aA at tt" \
-        ".option gmin=1e-18" \
         ".temp [dict get $corner temp]" ""
     set number 0
     foreach {cell well} $wells {
@@ -215,9 +213,15 @@ proc junction::deck {name corner wells models includes} {
             "vwell$number well$number 0 dc [dict get $corner vdd]" \
             "dwell$number 0 well$number $junction::model area=[format %.8g $area] pj=[format %.8g $perimeter]"
     }
-    lappend lines "" .control "set num_threads=1" op
+    # ngspice puts gmin across each junction, so gmin times the well's voltage
+    # comes off each figure. gmin is set in .control, as in the decap4 bench,
+    # because $gmin reads the first of several .option lines, not the one in use.
+    lappend lines "" .control "set num_threads=1" \
+        "* gmin as in the decap4 bench, since a junction passes only a few aA at tt" \
+        "option gmin=1e-18" op
     for {set index 1} {$index <= $number} {incr index} {
-        lappend lines "let junction_$index = -i(vwell$index) * 1e15" "print junction_$index"
+        lappend lines "let junction_$index = (-i(vwell$index) - \$gmin * v(well$index)) * 1e15" \
+            "print junction_$index"
     }
     lappend lines "echo \"deck done\"" .endc .end
     return [join $lines \n]\n
@@ -398,22 +402,39 @@ proc junction::compare_main {arguments} {
     lassign $arguments committed built
     set old [lindex [junction::read_figures $committed] 1]
     set new [lindex [junction::read_figures $built] 1]
-    set keys [lmap row $new {list [lindex $row 0] [lindex $row 3]}]
+    set old_keys [lmap row $old {list [lindex $row 0] [lindex $row 3]}]
+    set new_keys [lmap row $new {list [lindex $row 0] [lindex $row 3]}]
     set differ 0
-    set index 0
-    foreach row $old {
-        lassign $row cell area perimeter corner current
-        set at [lsearch -exact $keys [list $cell $corner]]
-        if {$at < 0} {
-            puts "nwell_junction: error: $committed has $cell at $corner, which the rebuilt figures lack"
+
+    # Rows that one file lacks come first. The order is then judged on the
+    # rows that both hold, so that one missing row moves no other.
+    foreach key $new_keys {
+        if {$key ni $old_keys} {
+            puts "nwell_junction: error: $committed lacks the row of [lindex $key 0] at [lindex $key 1],\
+                which the rebuilt figures have"
             incr differ
+        }
+    }
+    foreach key $old_keys {
+        if {$key ni $new_keys} {
+            puts "nwell_junction: error: $committed has [lindex $key 0] at [lindex $key 1],\
+                which the rebuilt figures lack"
+            incr differ
+        }
+    }
+    set shared_old [lmap key $old_keys {expr {$key in $new_keys ? $key : [continue]}}]
+    set shared_new [lmap key $new_keys {expr {$key in $old_keys ? $key : [continue]}}]
+    if {$shared_old ne $shared_new} {
+        puts "nwell_junction: error: $committed gives its rows in another order than $built"
+        incr differ
+    }
+
+    foreach row $old key $old_keys {
+        set at [lsearch -exact $new_keys $key]
+        if {$at < 0} {
             continue
         }
-        if {$at != $index} {
-            puts "nwell_junction: error: $committed gives $cell at $corner in another place than $built"
-            incr differ
-        }
-        incr index
+        lassign $row cell area perimeter corner current
         foreach {name old_value new_value} [list area $area [lindex $new $at 1] \
                 perimeter $perimeter [lindex $new $at 2] current $current [lindex $new $at 4]] {
             if {![junction::agree $old_value $new_value]} {
@@ -421,14 +442,6 @@ proc junction::compare_main {arguments} {
                     $new_value in $built"
                 incr differ
             }
-        }
-    }
-    set old_keys [lmap row $old {list [lindex $row 0] [lindex $row 3]}]
-    foreach key $keys {
-        if {$key ni $old_keys} {
-            puts "nwell_junction: error: the rebuilt figures have [lindex $key 0] at [lindex $key 1],\
-                which $committed lacks"
-            incr differ
         }
     }
     puts "nwell_junction: [llength $old] rows committed, [llength $new] rebuilt,\

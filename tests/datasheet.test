@@ -324,14 +324,14 @@ test datasheet-5.4 {the bench check fails without the run's values} -body {
 
 # N-well junction
 # The stand-in diode gives inv_2's n-well of 3.5631 um2 and 7.650 um 11.21 fA
-# at 30 C and 5.265 fA at 25 C, and gmin adds 0.0018 fA at 1.8 V.
+# at 30 C and 5.265 fA at 25 C. gmin's 0.0018 fA at 1.8 V is left out.
 test datasheet-7.1 {the hand case's page gives the junction's current and its power at VPWR} -body {
     lassign [case_pages junction] code output page
     list $code [row_after $page "n-well junction current (fA)"] [row_after $page "n-well junction power at VPWR (pW)"] \
         [string match "*(3.5631 um2 with a perimeter of 7.650 um) at VPWR*" $page] \
         [string match "*Our Liberty leaves the junction out because*a factor of 1.35*aoi21_1 and nand2_1.*" $page] \
         [string match "*by tclsh scripts/nwell_junction.tcl write at commit 0000000.*" $page]
-} -result {0 5.267 0.00948 1 1 1}
+} -result {0 5.265 0.00948 1 1 1}
 
 test datasheet-7.2 {a cell without n-well gets a sentence and no junction table} -body {
     lassign [case_pages no_well --junction [junction_case no_well --mag tests/cases/nwell/no_well.mag $inv]] \
@@ -512,5 +512,56 @@ test datasheet-6.5 {an empty or missing folder fails} -body {
     list [lindex [run tclsh scripts/datasheet.tcl compare [scratch datasheet_empty] [scratch datasheet_empty2]] 0] \
         [lindex [run tclsh scripts/datasheet.tcl compare doc/datasheets $cases/absent] 0]
 } -result {1 1}
+
+# A row deleted from the committed junction figures, checked as make
+# datasheet-check does, with the committed file standing in for the rebuilt one
+test datasheet-6.6 {a deleted junction row is named first, and no page or row error follows from it} -body {
+    set folder [scratch datasheet_deleted_row]
+    set channel [open doc/datasheets/nwell_junction.txt r]
+    set rows [split [read $channel] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $rows "^$inv \\S+ \\S+ tt_025C_1v80 "]
+    if {[llength $kept] != [llength $rows] - 1} {
+        error "the committed figures have no single tt row of $inv"
+    }
+    set channel [open $folder/nwell_junction.txt w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+
+    set output {}
+    set codes {}
+    foreach command [list \
+            [list tclsh scripts/nwell_junction.tcl compare $folder/nwell_junction.txt doc/datasheets/nwell_junction.txt] \
+            [list tclsh scripts/datasheet.tcl pages $folder/pages --junction $folder/nwell_junction.txt {*}[listed_cells]] \
+            [list tclsh scripts/datasheet.tcl compare doc/datasheets $folder/pages]] {
+        lassign [run {*}$command] code text
+        lappend codes $code
+        lappend output {*}[split $text \n]
+    }
+    set errors [lsearch -all -inline -regexp $output {error|differs|missing|not rebuilt}]
+    list $codes [string map [list $root/ ""] $errors]
+} -result [list {1 1 1} [list "nwell_junction: error: build/tests/datasheet/datasheet_deleted_row/nwell_junction.txt lacks the row of $inv at tt_025C_1v80, which the rebuilt figures have"]]
+
+test datasheet-6.7 {a garbled list of pages not built fails the comparison} -body {
+    set folder [copied_pages garbled_not_built]
+    file delete $folder/$inv.rst
+    set channel [open $folder/not_built.txt w]
+    puts $channel "# Pages that scripts/datasheet.tcl did not build, as their inputs lack rows"
+    puts $channel "$inv"
+    close $channel
+    lassign [run tclsh scripts/datasheet.tcl compare doc/datasheets $folder] code output
+    list $code [string map [list $root/ ""] $output]
+} -result [list 1 "datasheet: error: build/tests/datasheet/datasheet_garbled_not_built/not_built.txt: cannot read this line: $inv"]
+
+test datasheet-6.8 {a page named as not built that is missing for no listed reason still fails} -body {
+    set folder [copied_pages other_not_built]
+    file delete $folder/$inv.rst
+    set channel [open $folder/not_built.txt w]
+    puts $channel "# Pages that scripts/datasheet.tcl did not build, as their inputs lack rows"
+    puts $channel "scsparefab__tap_1.rst a stand-in reason"
+    close $channel
+    lassign [run tclsh scripts/datasheet.tcl compare doc/datasheets $folder] code output
+    list $code [string map [list $root/ ""] [lindex [split $output \n] 0]]
+} -result [list 1 "datasheet: error: doc/datasheets/$inv.rst was not rebuilt; its cell may be gone from the list"]
 
 cleanupTests
