@@ -575,7 +575,7 @@ Other simulations ran on the machine during the run before. The run after had it
 Leakage and the n-well junction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, which gives 6.68e-8 nW and 9.51e-4 nW (``signoff sim signoff/scsparefab.toml decap4`` on commit c911e2f plus the gmin change). At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
+decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, and ``make char`` at commit 6ed88b8 wrote 6.68e-8 nW and 9.51e-4 nW. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
 
 Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does.
 
@@ -583,7 +583,7 @@ ngspice places gmin in parallel with every junction, so a source current carries
 
 ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. Apart from the bench, it checks inv_2's figure at tt and ss against js A + jsw P from the card at the corner's temperature on the cell's drawn n-well, within 1 %, on a fresh run of the generator and on the committed figures. gmin's 1.8 aA would put inv_2 7.8 % over at tt. On the figures below every ratio to the scaled bench current is 0.9998 to 1.0003, and inv_2's ratio to the hand value is 1.0001 at tt and 0.9999 at ss.
 
-The figures below come from ``tclsh scripts/nwell_junction.tcl write``, run into a scratch folder on commit c911e2f plus the gmin change. ``make datasheets`` writes the same run to ``doc/datasheets/nwell_junction.txt``.
+The figures below come from ``make nwell-junction`` at commit b745fde, which wrote ``doc/datasheets/nwell_junction.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -920,9 +920,9 @@ One nfet_01v8 with its gate on VPWR and one pfet_01v8_hvt with its gate on VGND,
      - 0.037 / 594
      - 0.023 / 594
 
-The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. Our leakage is from ``signoff sim signoff/scsparefab.toml decap4`` on commit c911e2f plus the gmin change, which left the capacitance as it was. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else. The bench takes gmin's current (``$gmin`` times the well's voltage) off both ``leak_fa`` and ``junction_fa``, as described under Leakage and the n-well junction. The kit's bench (``benches/kit_decap4.sp``) takes gmin's current off in the same way. The kit cell's own supply current is zero, so its figure is the junction's 0.023 fA at tt.
+The figures come from the decap4 bench (``benches/decap4.sp``) in ``signoff run signoff/scsparefab.toml`` and, for the kit cell, ``signoff sim signoff/scsparefab.toml kit_decap4``, both at commit 008e5e6. The leakage of both is from ``signoff sim signoff/scsparefab.toml decap4 kit_decap4`` at commit 6ed88b8, which left the capacitances as they were. The bench measures the small-signal capacitance between the supplies at vdd with an AC source, and the DC supply current at vdd. The extracted netlist holds no well junction, so the bench adds the n-well diode from the drawn n-well area (3.563 um2) and perimeter (7.65 um), with the kit's model card brought in through ``[spice] include``. Gate tunnelling is not in the models, so the leakage is the junction's and nothing else. The bench takes gmin's current (``$gmin`` times the well's voltage) off both ``leak_fa`` and ``junction_fa``, as described under Leakage and the n-well junction. The kit's bench (``benches/kit_decap4.sp``) takes gmin's current off in the same way. The kit cell's own supply current is zero, so its figure is the junction's 0.023 fA at tt.
 
-The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that. At ss the leakage equals the junction's js A + jsw P at 100 C (ratio 1.000). Both hand values come from ``tclsh tests/decap_hand.tcl``, which ``tests/decap.test`` runs, on the bench figures of ``make test`` at commit 6738fbf and again on commit c911e2f plus the gmin change.
+The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from the model cards' oxide thickness, plus the overlap capacitances, plus 1.39 fF of extracted wiring. The bench gives 0.94 of that. At ss the leakage equals the junction's js A + jsw P at 100 C (ratio 1.000). Both hand values come from ``tclsh tests/decap_hand.tcl``, which ``tests/decap.test`` runs, on the bench figures of ``make test`` at commit 6738fbf and again on commit 6ed88b8.
 
 At tt the junction carries only 0.02326 fA, and the cell's own supply current (``i(vsupply)``) reads exactly 2^-56 A (1.3878e-17 A), a floating-point residue rather than a current. It read the same with abstol at its default and at 1e-21, in copies of the tt deck of that ``signoff sim`` run, printing ``i(vsupply)`` and run with ``ngspice -b``. ``leak_fa`` at tt is therefore 0.03713 fA, 1.60 times the junction, and not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). At ss the cell's own supply current, read as ``leak_fa`` less ``junction_fa``, is 6.94e-18 A (2^-57 A) beside 594 fA of junction. The n-well's own capacitance is not in the figure, as it is not in the kit's.
 
