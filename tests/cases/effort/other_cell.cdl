@@ -1,0 +1,5 @@
+* a CDL without inv_2
+.SUBCKT scsparefab__buf_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.62 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.965 l=0.15
+.ENDS
