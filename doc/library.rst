@@ -1123,6 +1123,142 @@ CI builds the list above, which frees nand2_1 of the tile at row 1 column 2 and 
 
 ``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed drc, lvs, lef and logic on this ECO: no DRC violation, its 11 ports matched in LVS, its LEF true to the layout, and each of the three outputs agreeing with the Verilog in all 225 steps at tt and at ss. ``tests/eco.test`` also builds nand2_1 and aoi21_1 of the tile at row 0 column 1 (an unflipped row) as one copy, aoi21_1 at row 3 column 3, and inv_2 after nand2_1 at row 1 column 2, and runs the metal-only comparison on the first two. Sign-off sees only the signed-off list.
 
+Logical effort
+--------------
+
+The logic spares are sized by logical effort (*CMOS logic gates and transistor sizing*, section "Sizing gates for equal drive"). Every device is made of the unit inverter's fingers, n = 0.62 um and p = 0.965 um. A device in a series stack of two is twice the unit width and a device in parallel equals it. A double-width series device does not fit one finger, so it is drawn as two parallel stacks of unit devices (nand2_1 has two A-B stacks of unit n). The table gives the widths that each input drives, in unit devices, and the hand logical effort that follows from them, g = (n + p gamma)/(1 + gamma) with gamma = p/n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - n (units)
+     - p (units)
+     - g
+     - g at gamma 1.5565
+     - g at gamma 2
+     - p
+   * - inv_2
+     - A
+     - 1
+     - 1
+     - 1
+     - 1.0000
+     - 1.0000
+     - 1
+   * - nand2_1
+     - A, B
+     - 2
+     - 1
+     - (2 + gamma)/(1 + gamma)
+     - 1.3912
+     - 1.3333
+     - 2
+   * - nor2_1
+     - A, B
+     - 1
+     - 2
+     - (1 + 2 gamma)/(1 + gamma)
+     - 1.6088
+     - 1.6667
+     - 2
+   * - aoi21_1
+     - A1, A2
+     - 2
+     - 2
+     - (2 + 2 gamma)/(1 + gamma)
+     - 2.0000
+     - 2.0000
+     - 3
+   * - aoi21_1
+     - B1
+     - 1
+     - 2
+     - (1 + 2 gamma)/(1 + gamma)
+     - 1.6088
+     - 1.6667
+     - 3
+
+``tclsh effort/effort.tcl --cells`` prints these figures. It reads gamma from the devices of scsparefab__inv_2 in its CDL (two fingers of 0.62 um and two of 0.965 um, so gamma = 1.930/1.240 = 1.5565) and stops if it cannot read the file or finds no nfet or pfet there. Each gate's g comes from that gamma and the gate's topology, not from the gate's own CDL, and nor2_1's row is worked out the same way. A width drawn wrong in nand2_1 or nor2_1 therefore leaves the table unchanged, and only the fits of g and p against simulation can show it. The column at gamma 2 is the textbook inverter of n 1 and p 2, which gives the textbook 4/3 and 5/3. Parasitic delay follows the convention of *CMOS logic gates and transistor sizing*, section "Logical effort", in which p is the number of inputs in units of the inverter's p of 1.
+
+Effort calculator
+~~~~~~~~~~~~~~~~~
+
+``effort/effort.tcl`` sizes a path as in *CMOS logic gates and transistor sizing*, section "Optimizing a path". The path is given as its gates from input to load, with the input capacitance of the first gate and the load, both in one unit (for example a unit inverter's input)::
+
+    tclsh effort/effort.tcl --cin 4 --cload 192 nand2 nor2 inv
+
+A gate is a textbook gate (``inv``, ``nand2``, ``nand3``, ``nor2``, ``nor3``, on the textbook inverter), one of our cells with the hand values above (``inv_2``, ``nand2_1``, ``nor2_1``, ``aoi21_1:A1``, ``aoi21_1:A2``, ``aoi21_1:B1``), or any other gate written as ``g=G,p=P``. ``*B`` after a gate gives the branching effort at its output, the total load there over the load on the path, so ``nand2*2`` is a NAND2 that drives two equal gates. ``--paths FILE`` reads one path per line in the same words, and lines that are blank or start with ``#`` are skipped. ``tests/cases/effort/reference.paths`` holds both examples below.
+
+The calculator prints G, B, H, F, the best stage effort f = F^(1/N) for the path's own N gates and the path delay D = N f + P in units of tau. It then works each stage's input capacitance back from the load, C_in,i = g_i b_i C_out,i / f, where C_out,i is the next stage's input capacitance (C_load after the last gate). The load column of its table is b_i C_out,i. Last, it prints D with inverters added to the path, D(N) = N F^(1/N) + P + (N - N_path) with p = 1 for each added inverter, as the code in section "Optimizing with code" does, and the best stage count, which is the N of least D (the smaller N on a tie). An odd number of added inverters inverts the path's output, and the calculator does not track that.
+
+A path that breaks one of these limits stops the calculator with a message, as does an unknown gate, a path with no gates, a missing ``--cin`` or ``--cload``, and a line of a path file that does not parse, named with its line number. The whole file is checked before anything is printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - allowed
+   * - gates in a path
+     - 1 to 16
+   * - stage counts scanned
+     - the path's own count to 16, and a least delay past 16 stages fails
+   * - branching effort B
+     - 1 or more
+   * - g of a ``g=G,p=P`` gate
+     - above 0
+   * - p of a ``g=G,p=P`` gate
+     - 0 or more
+   * - C_in, C_load
+     - above 0
+
+The gate-sizing example of *CMOS logic gates and transistor sizing*, section "Optimizing with code", is a NAND2, a NOR2 and an inverter from C_in = 4 to C_load = 192. ``tclsh effort/effort.tcl --cin 4 --cload 192 nand2 nor2 inv`` at commit a07ac97 printed::
+
+    path nand2 nor2 inv, C_in 4, C_load 192
+    path logical effort G = 2.2222
+    branching effort B = 1
+    electrical effort H = 48
+    path effort F = 106.667
+    best stage effort f = 4.743 over 3 stages
+    path delay D = 19.228 tau (P = 5)
+    stage  gate        g     p     b        C_in        load
+    1      nand2  1.3333     2     1       4.000      14.228
+    2      nor2   1.6667     2     1      14.228      40.485
+    3      inv    1.0000     1     1      40.485     192.000
+    stage counts, with inverters (p = 1) added
+      N = 3  D = 19.228
+      N = 4  D = 18.855
+      N = 5  D = 19.723
+      N = 6  D = 21.066
+    best stage count N = 4, D = 18.855, f = 3.214
+
+To the document's digits these are its G 2.222, H 48, F 106.7, f 4.74 and D 19.2, its input capacitances 4.0, 14.2 and 40.5, and its 18.9 at N = 4, where one added inverter makes the path faster.
+
+The EXOR-2 of *Digital Design practice - 4* is three stages of NAND2, and the first drives two gates of the second stage, so the branching effort of 2 is written on the first gate. With C_in = 1 and C_load = 108, F is 512 and the stage gain 8. ``tclsh effort/effort.tcl --cin 1 --cload 108 nand2*2 nand2 nand2`` at commit a07ac97 printed::
+
+    path nand2 nand2 nand2, C_in 1, C_load 108
+    path logical effort G = 2.3704
+    branching effort B = 2
+    electrical effort H = 108
+    path effort F = 512.000
+    best stage effort f = 8.000 over 3 stages
+    path delay D = 30.000 tau (P = 6)
+    stage  gate        g     p     b        C_in        load
+    1      nand2  1.3333     2     2       1.000       6.000
+    2      nand2  1.3333     2     1       3.000      18.000
+    3      nand2  1.3333     2     1      18.000     108.000
+    stage counts, with inverters (p = 1) added
+      N = 3  D = 30.000
+      N = 4  D = 26.027
+      N = 5  D = 25.411
+      N = 6  D = 25.971
+    best stage count N = 5, D = 25.411, f = 3.482
+
+The input capacitances are the document's 18 and 3, and the first gate's load of 6 and input of 1 are its own check of the working. The document gives the delay as 94.5 from its own RC model of the NAND2 (4f + 7.5 per stage), which is not comparable with D = 30 here. It also asks whether a fourth stage would help, and with inverters of p = 1 the least delay is at five stages.
+
+``tests/effort.test`` checks both examples to the documents' digits, and D at N = 4 and the XOR's first input capacitance against hand calculations within 0.001, close enough that a factor of 2 in B or H, or a missing inverter's p, fails. It checks the best stage count where an added stage wins, where it loses and where the least lies between two higher delays, and a case on each side of every limit above. Each failing input named above is tried, a missing inv_2 CDL stops every use of our cells but not a path of textbook gates, and a CDL with p twice n gives the textbook g of 4/3 and 5/3.
+
 Builds and tests
 ----------------
 
