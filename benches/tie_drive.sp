@@ -1,14 +1,16 @@
-* tiehilo_1 output levels and drive after power-up
+* tiehilo_1 output levels and drive after power-up and at DC
 
-* Fixed loads (a: 1 uA, b: 10 uA, c: 100 uA), load ramp (r) and power-up (p)
+* Fixed loads (a: 1 uA, b: 10 uA, c: 100 uA), load ramp (r), DC load
+* search (s) and power-up (p)
 xa ha la 0 0 vpwr vpwr scsparefab__tiehilo_1
 xb hb lb 0 0 vpwr vpwr scsparefab__tiehilo_1
 xc hc lc 0 0 vpwr vpwr scsparefab__tiehilo_1
 xr hr lr 0 0 vpwr vpwr scsparefab__tiehilo_1
+xs hs ls 0 0 vpwr vpwr scsparefab__tiehilo_1
 xp hp lp 0 0 vpwr vpwr scsparefab__tiehilo_1
 
-* Supply ramp
-vpwr vpwr 0 pwl 0 0 1u {vdd} 4u {vdd}
+* Supply ramp. op takes the dc value, and tran starts from the ramp's 0 V.
+vpwr vpwr 0 dc {vdd} pwl 0 0 1u {vdd} 4u {vdd}
 
 * Each load is a current sink, connected from the start, that fades out over
 * the last 50 mV before the far rail. An ideal source would drag an output
@@ -31,6 +33,12 @@ vlr vpwr lr_load 0
 bhr hr_load 0 i=1e-6*pwr(10, min(max(time-3e-6,0),250e-9)/50e-9)*tanh(max(v(hr_load),0)/0.05)
 blr lr_load lr i=1e-6*pwr(10, min(max(time-3e-6,0),250e-9)/50e-9)*tanh(max(v(lr_load)-v(lr),0)/0.05)
 
+* Loads in decades above 1 uA, which the DC search steps
+vhs_decades hs_decades 0 dc 0
+vls_decades ls_decades 0 dc 0
+bhs hs 0 i=1e-6*pwr(10, v(hs_decades))*tanh(max(v(hs),0)/0.05)
+bls vpwr ls i=1e-6*pwr(10, v(ls_decades))*tanh(max(v(vpwr)-v(ls),0)/0.05)
+
 * 1 uA resistor loads, as in the tie bench, and cload on each output to the
 * rail it must leave (signoff sim --at cload=...)
 .param cload=0
@@ -39,11 +47,64 @@ rlp vpwr lp {({vdd}-0.05)/1u}
 chp hp 0 {cload}
 clp vpwr lp {cload}
 
-* Levels 2 us after the ramp, as in the tie bench. The diode-held gates keep
-* discharging slowly after this, so an earlier reading is the worse one.
-* Steps are at most 0.2 ns. At 0.1 ns no figure moved by more than 0.01 %.
 .control
 set num_threads=1
+
+* DC levels and 10 % loads with VPWR held at vdd, where the diode-held gates
+* sit at their rails. Each load comes from a bisection over 1 uA to 100 mA,
+* because a DC sweep past the load that an output can carry needs gmin
+* stepping at every point in sign-off's ngspice (30 s for 500 points). 24
+* halvings leave 3e-7 decade, about 1e-6 of the load.
+set hi_low = 0
+set hi_high = 5
+set lo_low = 0
+set lo_high = 5
+repeat 24
+  let hi_middle = ($hi_low + $hi_high)/2
+  let lo_middle = ($lo_low + $lo_high)/2
+  set hi_middle = "$&hi_middle"
+  set lo_middle = "$&lo_middle"
+  alter vhs_decades dc = $hi_middle
+  alter vls_decades dc = $lo_middle
+  op
+  if v(hs) > 0.9*v(vpwr)
+    set hi_low = $hi_middle
+  else
+    set hi_high = $hi_middle
+  end
+  if v(ls) < 0.1*v(vpwr)
+    set lo_low = $lo_middle
+  else
+    set lo_high = $lo_middle
+  end
+end
+let hi_decades = ($hi_low + $hi_high)/2
+let lo_decades = ($lo_low + $lo_high)/2
+if hi_decades < 0.001 or hi_decades > 4.999 or lo_decades < 0.001 or lo_decades > 4.999
+  echo Error: a DC 10 % load is outside 1 uA to 100 mA
+end
+set hi_decades = "$&hi_decades"
+set lo_decades = "$&lo_decades"
+alter vhs_decades dc = $hi_decades
+alter vls_decades dc = $lo_decades
+op
+let hi_load_10pct_ua_dc = 10^$hi_decades
+let lo_load_10pct_ua_dc = 10^$lo_decades
+let hi_v_1ua_dc = v(ha)
+let hi_v_10ua_dc = v(hb)
+let hi_v_100ua_dc = v(hc)
+let lo_mv_1ua_dc = v(la)*1000
+let lo_mv_10ua_dc = v(lb)*1000
+let lo_mv_100ua_dc = v(lc)*1000
+foreach figure hi_v_1ua hi_v_10ua hi_v_100ua lo_mv_1ua lo_mv_10ua lo_mv_100ua hi_load_10pct_ua lo_load_10pct_ua
+  print {$figure}_dc
+end
+
+* Levels 2 us after the ramp, as in the tie bench, with every load connected
+* from the start. The diode-held gates keep discharging slowly after this,
+* so an earlier reading is the worse one, and the settle bench follows them
+* to 10 ms. Steps are at most 0.2 ns. At 0.1 ns no figure moved by more
+* than 0.01 %.
 tran 2n 3.3u 0 0.2n
 
 meas tran hi_v_1ua find v(ha) at=3u

@@ -797,7 +797,13 @@ The tie bench (``benches/tie.sp``) ramps VPWR from 0 V to vdd in 1 us with both 
 
 Our figures come from ``signoff run signoff/scsparefab.toml`` (rows tie_hi_drop and tie_lo_level) and the kit's from ``signoff sim signoff/scsparefab.toml tie_conb``, both at commit 008e5e6. conb_1 ties its outputs through short poly resistors of about 5 ohm, so its drop is far smaller. ``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice``, which ``tests/tie.test`` runs, gives the HI pfet's on-resistance from a DC sweep as 5.74 kohm and the LO nfet's as 1.95 kohm at commit 6738fbf. 1 uA times each matches the bench's HI drop at tt within 2 % and its LO level within 3 %. Those are lower than the 7.5 and 2.4 mV that the design review expected, and its setup is not recorded well enough to say why.
 
-The drive bench (``benches/tie_drive.sp``, and ``benches/tie_drive_conb.sp`` for conb_1) has no limit row, and ``make tie-drive`` runs it through ``signoff sim`` at tt and ss and writes ``doc/datasheets/tie_drive.txt``. VPWR ramps from 0 V to vdd in 1 us and every level is read 2 us after the ramp, as in the tie bench, so the diode-held gates are where power-up leaves them and not at their DC levels. Each load is a current sink connected from the start that fades out over the last 50 mV before the far rail, because an ideal source would drag an output beyond the rail. The 10 % load comes from a load that grows tenfold every 50 ns after the reading time, and the power-up figure is the VPWR at which the output enters its band of 10 % of VPWR for the last time during the ramp, with the 1 uA resistor loads of the tie bench.
+The drive bench (``benches/tie_drive.sp``, and ``benches/tie_drive_conb.sp`` for conb_1) and the settle bench (``benches/tie_drive_settle.sp`` and ``benches/tie_drive_settle_conb.sp``) have no limit rows. ``make tie-drive`` runs all four through ``signoff sim`` at tt and ss and writes ``doc/datasheets/tie_drive.txt``, from which the datasheet's Drive section is made.
+
+In the drive bench VPWR ramps from 0 V to vdd in 1 us with every load connected from the start of the ramp, and each level is read 2 us after the ramp, as in the tie bench. Each load is a current sink that fades out over the last 50 mV before the far rail, because an ideal source would drag an output beyond the rail. The 10 % load comes from a load that grows tenfold every 50 ns after the reading time, and the power-up figure is the VPWR at which the output enters its band of 10 % of VPWR for the last time during the ramp, with the 1 uA resistor loads of the tie bench.
+
+Each drive figure also has a DC figure, from an operating point with VPWR held at vdd. The supply source carries a dc value beside its ramp, which ``op`` takes, while ``tran`` starts from the ramp's 0 V (ngspice notes "dc value used for op instead of transient time=0 value"). At DC the diode-held gates sit at their rails, hi_gate at 0 V and lo_gate at VPWR. The DC 10 % load comes from a bisection over 1 uA to 100 mA, one operating point for each of 24 halvings. A DC sweep of the load would need gmin stepping at every point past the load that an output can carry in sign-off's ngspice, and 5000 points took 5 minutes.
+
+After power-up the gates approach their rails only slowly, so where a 2 us reading differs from its DC figure by more than 1 %, the settle bench gives the time at which the output last comes within 1 % of its DC level. It repeats the power-up with the same loads connected from the start (for a load figure, the DC load as a fixed load), counts from the start of the ramp and runs for 10 ms. Steps are held to 0.2 ns up to 3.3 us, as in the drive bench. The bench then stops, sets ngspice's nostepsizelimit and resumes, which lifts the limit to 1/50 of the run, and a source with breakpoints at 12 points a decade ends a step at least every 22 % of the time elapsed. ngspice's truncation error estimate does not follow the slow discharge of the gates. Without the breakpoints the steps doubled to 200 us by 0.7 ms, and the settle times at ss moved by up to 9 % from those of a run held to 20 ns steps. With them no settle time moved by more than 0.3 %. An output still outside its band at the end of the run is written as "not settled in 10 ms".
 
 .. list-table::
    :header-rows: 1
@@ -807,26 +813,36 @@ The drive bench (``benches/tie_drive.sp``, and ``benches/tie_drive_conb.sp`` for
      - ss
      - sky130_fd_sc_hd__conb_1, tt
      - sky130_fd_sc_hd__conb_1, ss
-   * - HI at 1 / 10 / 100 uA (V)
+   * - HI at 1 / 10 / 100 uA, 2 us after the ramp (V)
      - 1.794 / 1.740 / 0.051
      - 1.592 / 1.518 / 0.028
      - 1.800 / 1.800 / 1.800
      - 1.600 / 1.600 / 1.599
-   * - LO at 1 / 10 / 100 uA (mV)
+   * - HI at 1 / 10 / 100 uA, DC (V)
+     - 1.796 / 1.756 / 1.031
+     - 1.594 / 1.539 / 0.057
+     - 1.800 / 1.800 / 1.800
+     - 1.600 / 1.600 / 1.599
+   * - LO at 1 / 10 / 100 uA, 2 us after the ramp (mV)
      - 1.94 / 19.8 / 262
      - 3.07 / 31.7 / 1204
      - 0.005 / 0.051 / 0.51
      - 0.007 / 0.067 / 0.67
-   * - load that moves HI 10 % from VPWR (uA)
-     - 28.5
-     - 19.2
-     - 35250
-     - 24040
-   * - load that moves LO 10 % from VGND (uA)
-     - 79.4
-     - 45.6
-     - 35250
-     - 24040
+   * - LO at 1 / 10 / 100 uA, DC (mV)
+     - 1.50 / 15.1 / 169
+     - 2.45 / 25.0 / 322
+     - 0.005 / 0.051 / 0.51
+     - 0.007 / 0.067 / 0.67
+   * - load that moves HI 10 % from VPWR, 2 us after the ramp / DC (uA)
+     - 28.5 / 37.2
+     - 19.2 / 24.4
+     - 35250 / 35250
+     - 24040 / 24040
+   * - load that moves LO 10 % from VGND, 2 us after the ramp / DC (uA)
+     - 79.4 / 105.8
+     - 45.6 / 57.4
+     - 35250 / 35250
+     - 24040 / 24040
    * - VPWR at which HI is within 10 % (V)
      - 1.308
      - 1.161
@@ -838,7 +854,35 @@ The drive bench (``benches/tie_drive.sp``, and ``benches/tie_drive_conb.sp`` for
      - 0
      - 0
 
-The figures come from ``make tie-drive`` at commit 321c1fd, and ``make tie-drive-check`` reruns the benches in CI and compares them within 1 %. HI at 100 uA is no level at all. The load is more than HI can source after power-up, so HI collapses onto the sink's fade-out near 0 V. A DC operating point would overstate the drive, because it puts the diode-held gates at the final levels that they reach only several microseconds after power-up. Our tie outputs are therefore meant for gate inputs, which draw no DC current, and not for loads of tens of microamperes. ``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice`` at commit e065c41 gives the HI pfet 6.36 kohm around 10 uA with its gate at 0.296 V, as the drive bench leaves it. 10 uA times that is 63.6 mV, against a drop of 60.0 mV in the bench (ratio 0.943).
+Every reading of conb_1 is within 1 % of its DC figure, and so are our HI at 1 uA at both corners and HI at 10 uA at tt (0.9 %). The settle times of the others are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output, load
+     - tt
+     - ss
+   * - HI, 10 uA
+     - within 1 % at 2 us
+     - 6.52 us
+   * - HI, 100 uA
+     - not settled in 10 ms
+     - 258 us
+   * - LO, 1 / 10 / 100 uA
+     - not settled in 10 ms
+     - 199 / 203 / 261 us
+   * - HI, its DC 10 % load
+     - 971 us
+     - 60.1 us
+   * - LO, its DC 10 % load
+     - not settled in 10 ms
+     - 225 us
+
+The figures come from ``signoff sim signoff/scsparefab.toml tie_drive tie_drive_conb tie_drive_settle tie_drive_settle_conb --corner C -j 2`` at tt and ss, as ``make tie-drive`` runs it, on commit 1ac8acf with the bench changes not yet committed. ``make tie-drive-check`` reruns the benches in CI and rounds each figure as the file gives it. It allows one unit in the fourth significant digit of the committed figure, so conb_1's 24040 uA, written from 24035, comes back as itself. A committed 0 must come back as exactly 0 and "not settled" as "not settled". At tt, 25 C, the outputs take far longer than at ss, 100 C. A probe of the settle bench run on to 1 s at tt, which ``make tie-drive`` does not run, put HI at 100 uA within 1 % of its DC level at 25 ms, LO at 82, 84 and 105 ms for 1, 10 and 100 uA, and LO under its DC 10 % load at 106 ms.
+
+HI at 100 uA is no level at all after power-up. The load is more than HI can source after power-up, so HI collapses onto the sink's fade-out near 0 V. At DC HI carries it at tt (1.031 V) but not at ss, where an operating point gave the pfet 81 uA with its gate at 0 V and HI at 57 mV. The DC figures overstate what a tie can drive after power-up, the 10 % loads by about 30 % at tt, and at tt the outputs take tens of milliseconds to reach them. Our tie outputs are therefore meant for gate inputs, which draw no DC current, and not for loads of tens of microamperes.
+
+``tclsh benches/tie_ron.tcl build/extracted/scsparefab__tiehilo_1.spice``, which ``tests/tie.test`` runs (tie-5.1), reads the drive bench's 2 us figure. On the tree above it gives the HI pfet 6.36 kohm around 10 uA with its gate at 0.296 V, as the drive bench leaves it at the reading. 10 uA times that is 63.6 mV, against a drop of 60.0 mV in the bench (ratio 0.943). tie-5.2 does the same at DC. With its gate at 0 V, where the bench's operating point puts it, the pfet is 4.57 kohm, and 10 uA times that is 45.7 mV against a DC drop of 44.4 mV (ratio 0.972).
 
 The Liberty gives HI a max_capacitance of 0.8 pF and LO 3.5 pF, in both files. A tie output has no timing, so the limit comes from power-up. With a load capacitor to the rail it must leave, and the 1 uA load, the output must come within 10 % of its level before a 1 us VPWR ramp passes 1.6 V, the lowest vdd of our corners. The table gives that VPWR from ``signoff sim signoff/scsparefab.toml tie_drive --at cload=...`` at commit e065c41. "none" means the output was still outside its band at the end of the ramp.
 

@@ -88,6 +88,12 @@ namespace eval datasheet {
         lo_powerup_vpwr_v {"VPWR at which LO comes within 10 % on power-up" V}
     }
 
+    # Drive figures with a DC level, and a settle time where they differ
+    variable drive_settling {
+        hi_v_1ua hi_v_10ua hi_v_100ua lo_mv_1ua lo_mv_10ua lo_mv_100ua
+        hi_load_10pct_ua lo_load_10pct_ua
+    }
+
     # Words for the Liberty pin kinds
     variable pin_kinds {
         input input
@@ -744,7 +750,8 @@ proc datasheet::junction_lines {cell inputs} {
 }
 
 # Tie drive figures of our tie cell and the kit's, as the run line and
-# figure -> cell -> corner -> value
+# figure -> cell -> corner -> {value dc settle}. dc and settle are - where
+# there are none, and settle is otherwise a time in us or "not settled in N ms".
 proc datasheet::drive_figures {path corners} {
     set text [datasheet::read_text $path "tie drive figures"]
     set lines [split [string trimright $text \n] \n]
@@ -754,21 +761,31 @@ proc datasheet::drive_figures {path corners} {
     if {![regexp {^# run: (.+)$} [lindex $lines 1] -> run]} {
         error "$path: second line does not name the run"
     }
-    if {[lindex $lines 2] ne "figure cell corner value unit"} {
-        error "$path: third line is not \"figure cell corner value unit\""
+    if {[lindex $lines 2] ne "figure cell corner value dc unit settle"} {
+        error "$path: third line is not \"figure cell corner value dc unit settle\""
     }
     set cells [list $datasheet::drive_cell [lindex [dict get $datasheet::kit_cells $datasheet::drive_cell] 0]]
     set values [dict create]
     set number 3
     foreach line [lrange $lines 3 end] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 5 || ![char::is_number [lindex $words 3]]} {
+        if {![regexp {^(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S.*)$} $line -> figure cell corner value dc unit settle]
+                || ![char::is_number $value]} {
             error "$path:$number: cannot read this line: $line"
         }
-        lassign $words figure cell corner value unit
         if {![dict exists $datasheet::drive_figures $figure]} {
             error "$path:$number: unknown figure $figure"
+        }
+        if {$figure in $datasheet::drive_settling} {
+            if {![char::is_number $dc]} {
+                error "$path:$number: the DC level of $figure is $dc, not a number"
+            }
+            if {$settle ne "-" && ![regexp {^not settled in [0-9.]+ ms$} $settle]
+                    && !([regexp {^(\S+) us$} $settle -> time] && [char::is_number $time] && $time >= 0)} {
+                error "$path:$number: the settle time of $figure is \"$settle\", neither -, a time in us nor \"not settled in N ms\""
+            }
+        } elseif {$dc ne "-" || $settle ne "-"} {
+            error "$path:$number: $figure has no DC level or settle time, so both are -"
         }
         if {$cell ni $cells} {
             error "$path:$number: $cell is neither [join $cells { nor }]"
@@ -782,7 +799,7 @@ proc datasheet::drive_figures {path corners} {
         if {[dict exists $values $figure $cell $corner]} {
             error "$path:$number: $figure of $cell at $corner is given twice"
         }
-        dict set values $figure $cell $corner $value
+        dict set values $figure $cell $corner [list $value $dc $settle]
     }
     foreach figure [dict keys $datasheet::drive_figures] {
         foreach cell $cells {
@@ -801,25 +818,47 @@ proc datasheet::drive_lines {inputs} {
     set corners [dict get $inputs corners]
     set kit_cell [dict get $inputs kit_cell]
     set short [regsub {^sky130_fd_sc_hd__} $kit_cell ""]
+    set cells [list $datasheet::drive_cell $kit_cell]
     set rows {}
+    set levels {}
     dict for {figure about} $datasheet::drive_figures {
         lassign $about words unit
         set row [list "$words ($unit)"]
-        foreach cell [list $datasheet::drive_cell $kit_cell] {
+        set level [list "$words, DC ($unit)"]
+        foreach cell $cells {
             foreach corner $corners {
-                lappend row [dict get $values $figure $cell $corner]
+                lassign [dict get $values $figure $cell $corner] value dc settle
+                lappend row $value
+                if {$settle eq "-"} {
+                    lappend level $dc
+                } else {
+                    lappend level "$dc ($settle)"
+                }
             }
         }
         lappend rows $row
+        if {$figure in $datasheet::drive_settling} {
+            lappend levels $level
+        }
     }
     set headings [list figure {*}[lmap corner $corners {string cat "ours, " $corner}] \
         {*}[lmap corner $corners {string cat "$short, " $corner}]]
     return [list Drive ----- "" \
         "HI and LO of our cell and of the kit's $kit_cell under a load current and while VPWR ramps up from 0 V\
-        in 1 us, from $run. A load row gives the current that moves the output 10 % of VPWR from its rail.\
-        A power-up row gives the VPWR at which the output last comes within 10 % of VPWR of its rail during\
-        the ramp, and 0 V means that it never left that band." "" \
-        [datasheet::table $headings $rows] ""]
+        in 1 us, from $run. Every load current is connected from the start of the ramp, and each level is\
+        read 2 us after the ramp. A load row gives the current that moves the output 10 % of VPWR from its\
+        rail, as the load grows tenfold every 50 ns from 1 uA after that reading. A power-up row gives the\
+        VPWR at which the output last comes within 10 % of VPWR of its rail during the ramp, and 0 V means\
+        that it never left that band." "" \
+        [datasheet::table $headings $rows] "" \
+        "The DC figures below come from operating points with VPWR held at its final value, where a load\
+        row gives the load that moves the output 10 % at DC. Our cell's diode-held gates reach their DC\
+        levels only slowly after power-up. So where a reading above differs from its DC figure by more\
+        than 1 %, the time in brackets is when the output last comes within 1 % of its DC level, counted\
+        from the start of the ramp in a longer run with the same load connected from the start (for a load\
+        row, the DC load as a fixed load). \"not settled\" means that the output was still outside at the\
+        end of that run." "" \
+        [datasheet::table $headings $levels] ""]
 }
 
 # Page writing

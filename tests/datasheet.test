@@ -388,14 +388,14 @@ proc drive_case {name pattern replacement} {
     return $path
 }
 
-test datasheet-8.1 {tiehilo_1's Drive table has a row per figure, ours then conb_1 at each corner, and names the run} -body {
+test datasheet-8.1 {tiehilo_1's Drive tables have a row per figure, ours then conb_1 at each corner, and name the run} -body {
     lassign [drive_page case $cases/tie_drive.txt] code output page
     set section [string range $page [string first "\nDrive\n" $page] [string first "\nBench figures\n" $page]]
     list $code [row_after $page "HI at 10 uA load (V)"] [row_after $page "LO at 100 uA load (mV)"] \
         [row_after $page "VPWR at which LO comes within 10 % on power-up (V)"] \
         [string match "*conb_1 under a load current and while VPWR ramps up from 0 V in 1 us, from a hand-written case at commit 0000000.*" $page] \
         [llength [lsearch -all [split $section \n] "   \\* - *"]] [row_after $section figure]
-} -result {0 {1.7570 1.5100 1.7600 1.5200} {250 400 180 300} {0.58 0.70 0.52 0.64} 1 11 {{ours, tt_025C_1v80} {ours, ss_100C_1v60} {conb_1, tt_025C_1v80} {conb_1, ss_100C_1v60}}}
+} -result {0 {1.7570 1.5100 1.7600 1.5200} {250 400 180 300} {0.58 0.70 0.52 0.64} 1 20 {{ours, tt_025C_1v80} {ours, ss_100C_1v60} {conb_1, tt_025C_1v80} {conb_1, ss_100C_1v60}}}
 
 test datasheet-8.2 {no other cell's page has a Drive section, and one without tiehilo_1 reads no drive file} -body {
     set folder [scratch datasheet_drive_inv]
@@ -403,18 +403,22 @@ test datasheet-8.2 {no other cell's page has a Drive section, and one without ti
     list $code [string match "*\nDrive\n*" [char_file $folder/$inv.rst]]
 } -result {0 0}
 
-test datasheet-8.3 {an unknown or missing figure, a garbled line, another unit, cell or corner, a repeat or a missing file fails} -body {
+test datasheet-8.3 {an unknown or missing figure, a garbled line, DC or settle column, another unit, cell or corner, a repeat or a missing file fails} -body {
     set changes [list twice {^(hi_v_1ua scsparefab__tiehilo_1 ss_100C_1v60 .*)$} "\\1\n\\1"]
     lappend changes {*}{
         unknown {^hi_v_1ua scsparefab__tiehilo_1 tt_025C_1v80} {hi_v_2ua scsparefab__tiehilo_1 tt_025C_1v80}
         missing {^lo_powerup_vpwr_v sky130_fd_sc_hd__conb_1 ss_100C_1v60 .*$} {}
         garbled {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80) .*$} {\1 1.7570}
         number {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80) \S+} {\1 1.75.70}
-        unit {^(lo_mv_1ua scsparefab__tiehilo_1 tt_025C_1v80 \S+) mV$} {\1 V}
+        unit {^(lo_mv_1ua scsparefab__tiehilo_1 tt_025C_1v80 \S+ \S+) mV } {\1 V }
         cell {^hi_v_1ua sky130_fd_sc_hd__conb_1} {hi_v_1ua sky130_fd_sc_hd__conb_2}
         corner {^(hi_v_1ua scsparefab__tiehilo_1) tt_025C_1v80} {\1 ff_000C_1v95}
         run {^# run: .*$} {# ran}
-        heading {^figure cell corner value unit$} {figure cell corner value}
+        heading {^figure cell corner value dc unit settle$} {figure cell corner value unit}
+        old {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 \S+) \S+ (V) -$} {\1 \2}
+        dc {^(hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 \S+) \S+ } {\1 - }
+        settle {^(hi_v_10ua scsparefab__tiehilo_1 ss_100C_1v60 .* V) 6\.5 us$} {\1 6.5}
+        powerup {^(hi_powerup_vpwr_v scsparefab__tiehilo_1 tt_025C_1v80 \S+) - } {\1 0.6 }
     }
     set results {}
     foreach {name pattern replacement} $changes {
@@ -442,7 +446,7 @@ tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_
 0
 number
 1
-tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 1.75.70 V
+tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 1.75.70 1.7570 V -
 0
 unit
 1
@@ -462,12 +466,36 @@ tie_drive.txt: second line does not name the run
 0
 heading
 1
-tie_drive.txt: third line is not "figure cell corner value unit"
+tie_drive.txt: third line is not "figure cell corner value dc unit settle"
+0
+old
+1
+tie_drive.txt:8: cannot read this line: hi_v_10ua scsparefab__tiehilo_1 tt_025C_1v80 1.7570 V
+0
+dc
+1
+tie_drive.txt:8: the DC level of hi_v_10ua is -, not a number
+0
+settle
+1
+tie_drive.txt:10: the settle time of hi_v_10ua is "6.5", neither -, a time in us nor "not settled in N ms"
+0
+powerup
+1
+tie_drive.txt:36: hi_powerup_vpwr_v has no DC level or settle time, so both are -
 0
 absent
 1
 datasheet: error: cannot read tie drive figures tests/cases/datasheet/absent
 0}
+
+test datasheet-8.4 {tiehilo_1's DC table gives each DC figure, with its settle time where the file has one, and no power-up rows} -body {
+    lassign [drive_page dc $cases/tie_drive.txt] code output page
+    list $code [row_after $page "HI at 10 uA load, DC (V)"] [row_after $page "HI at 100 uA load, DC (V)"] \
+        [row_after $page "LO at 100 uA load, DC (mV)"] [row_after $page "load at which HI is 10 % from VPWR, DC (uA)"] \
+        [row_after $page "VPWR at which HI comes within 10 % on power-up, DC (V)"] \
+        [string match "*VPWR held at its final value*\"not settled\" means that the output was still outside*" $page]
+} -result {0 {1.7570 {1.5300 (6.5 us)} 1.7600 1.5200} {{1.0300 (not settled in 10 ms)} {0.9100 (250 us)} 1.4000 1.0000} {{170 (not settled in 10 ms)} {320 (260 us)} 180 300} {{75 (970 us)} 40 70 50} {} 1}
 
 # Comparison with rebuilt pages
 proc copied_pages {name} {
