@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. A fourth round (U1 to U5) came from measuring those repairs on clean clones, and found faults in parallel builds, in the unit tests' run time and writes, and in the tie and junction figures. U1, U3 and U4 are repaired so far. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. A fourth round (U1 to U5) came from measuring those repairs on clean clones, and found faults in parallel builds, in the unit tests' run time and writes, and in the tie and junction figures. U1 to U5 are repaired. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - array.test and decap.test ran ``signoff extract`` without ``--to``, so they rewrote ``build/extracted/scsparefab__decap_4.spice``. In parallel, decap-1.2 found no netlist while the extract ran, and in series the signoff stage then characterised decap_4 again and rebuilt the Liberty, the Verilog and the block, so sign-off judged views that the unit tests never saw (the CI log at 57921e4 shows both).
      - Tests write only under ``build/tests``, each test file in its own folder there. Every ``signoff extract`` and ``signoff sim`` in ``tests/`` has ``--to`` and ``--out`` in that folder. The tile check and the ECO's metal-only comparison write a report, so ``make all`` names files only and ``make -q all`` can tell whether anything changed.
      - The unit runner runs ``make -q all`` after the last test file and counts it as one test (``tests/runner.test`` shows a stale target failing the run).
+   * - U2
+     - high
+     - Comparing the tie drive figures at their written digits failed the untouched file (conb_1's 24040 uA is written from 24035), and the 1 % tolerance let a hand edit of 0.5 % (1.794 to 1.803 V) pass and a figure written as 0 come back as anything under 1 V.
+     - ``make tie-drive-check`` rounds each fresh figure as the writer does and allows one unit in the fourth significant digit of the committed figure. A committed 0 must come back as exactly 0, and "not settled" as "not settled".
+     - ``tests/tie.test`` (tie-7.x): the untouched file passes, the 0.5 % edit and a 1.1 % change fail, one unit passes and two fail in each column, the 24040 row passes against 24035, a 0 row fails against 1e-6 and passes against 0, and "not settled" against a number fails both ways.
    * - U3
      - medium
      - A thread-count test at the default (3) cannot fail while the flow hard-codes ``set_thread_count 3``. A lock test that starts its writer at once may find no lock yet and pass without ``locking disable``.
@@ -167,3 +172,8 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - The unit stage took 511 s in CI, one test file after another. margin.test alone took 123 s, and the tests called ``signoff``, which takes every core, so eight files in parallel could not finish in 150 s.
      - ``make unit`` runs the test files UNIT_JOBS at a time (by default ``nproc``), longest first by ``tests/durations``. margin.test's section that builds a project copy is its own file (``tests/margin_fault.test``), and every ``signoff`` call in ``tests/`` passes ``-j 1`` or ``-j 2``.
      - CI's unit stage time. ``tests/runner.test``: two files that pass only when run side by side, a file that stops without its totals line, a known miss that passes, a garbled or doubled line of either list, a missing durations file and a bad job count each fail the run.
+   * - U5
+     - medium
+     - A plain ``op`` in the tie drive bench takes the ramp's PWL value at t = 0 (0 V). With VPWR held, LO under 100 uA at ss needs 0.1 to 1 ms to settle (1.057 V at 3 us, 0.322 V at 10 ms), far past the bench's 3.3 us run, and a failed ``meas`` aborts the cell. The n-well junction figures also carried gmin's 1.8 aA at tt (inv_2 0.02506 against 0.02326 fA by hand).
+     - The drive benches give VPWR a ``dc`` value, so ``op`` takes each DC point at vdd while ``tran`` still ramps from 0 V. Where a 2 us reading and its DC point differ by more than 1 %, the settle benches give the time to come within 1 % of the DC level, from a 10 ms run whose step limit is lifted after 3.3 us, with breakpoints at 12 a decade. An output that does not come within 1 % by 10 ms is written as "not settled in 10 ms", and no settle figure comes from a ``meas`` that can fail. The junction generator and the decap benches take ``$gmin`` times the well's voltage off the source current.
+     - ``tests/tie.test`` (tie-8.x and tie-9.x: printouts with a missing settle bench, a bad settled flag, DC levels that disagree, missing and garbled columns; tie-5.2: the HI pfet's DC on-resistance against the DC drop). ``tests/nwell.test`` (nwell-5.x: inv_2's figure against js A + jsw P from the card within 1 % at tt and ss, which gmin's 1.8 aA breaks). ``make tie-drive-check`` and ``make datasheet-check`` in CI.

@@ -878,7 +878,7 @@ Every reading of conb_1 is within 1 % of its DC figure, and so are our HI at 1 u
      - not settled in 10 ms
      - 225 us
 
-The figures come from ``signoff sim signoff/scsparefab.toml tie_drive tie_drive_conb tie_drive_settle tie_drive_settle_conb --corner C -j 2`` at tt and ss, as ``make tie-drive`` runs it, on commit 1ac8acf with the bench changes not yet committed. ``make tie-drive-check`` reruns the benches in CI and rounds each figure as the file gives it. It allows one unit in the fourth significant digit of the committed figure, so conb_1's 24040 uA, written from 24035, comes back as itself. A committed 0 must come back as exactly 0 and "not settled" as "not settled". At tt, 25 C, the outputs take far longer than at ss, 100 C. A probe of the settle bench run on to 1 s at tt, which ``make tie-drive`` does not run, put HI at 100 uA within 1 % of its DC level at 25 ms, LO at 82, 84 and 105 ms for 1, 10 and 100 uA, and LO under its DC 10 % load at 106 ms.
+The figures come from ``make tie-drive`` at commit 3086df7, which runs ``signoff sim signoff/scsparefab.toml tie_drive tie_drive_conb tie_drive_settle tie_drive_settle_conb --corner C -j 2`` at tt and ss and wrote ``doc/datasheets/tie_drive.txt``. ``make tie-drive-check`` reruns the benches in CI and rounds each figure as the file gives it. It allows one unit in the fourth significant digit of the committed figure, so conb_1's 24040 uA, written from 24035, comes back as itself. A committed 0 must come back as exactly 0 and "not settled" as "not settled". At tt, 25 C, the outputs take far longer than at ss, 100 C. A probe of the settle bench run on to 1 s at tt, which ``make tie-drive`` does not run, put HI at 100 uA within 1 % of its DC level at 25 ms, LO at 82, 84 and 105 ms for 1, 10 and 100 uA, and LO under its DC 10 % load at 106 ms.
 
 HI at 100 uA is no level at all after power-up. The load is more than HI can source after power-up, so HI collapses onto the sink's fade-out near 0 V. At DC HI carries it at tt (1.031 V) but not at ss, where an operating point gave the pfet 81 uA with its gate at 0 V and HI at 57 mV. The DC figures overstate what a tie can drive after power-up, the 10 % loads by about 30 % at tt, and at tt the outputs take tens of milliseconds to reach them. Our tie outputs are therefore meant for gate inputs, which draw no DC current, and not for loads of tens of microamperes.
 
