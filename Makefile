@@ -1,6 +1,6 @@
 # scsparefab cell views and checks
 
-CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4
+CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__nor2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4
 
 export TMPDIR := /tmp
 export CELLS

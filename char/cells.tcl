@@ -47,6 +47,12 @@ namespace eval cells {
         pins {Y output A input B input VPWR power VGND ground VPB nwell VNB pwell}
         functions {Y "!(A&B)"}
     }
+    dict set entries scsparefab__nor2_1 {
+        kind logic
+        about "Y = !(A | B)"
+        pins {Y output A input B input VPWR power VGND ground VPB nwell VNB pwell}
+        functions {Y "!(A|B)"}
+    }
     dict set entries scsparefab__aoi21_1 {
         kind logic
         about "Y = !((A1 & A2) | B1)"

@@ -25,6 +25,7 @@ namespace eval datasheet {
         scsparefab__fill_2 {sky130_fd_sc_hd__fill_2 lef}
         scsparefab__inv_2 {sky130_fd_sc_hd__inv_2 liberty}
         scsparefab__nand2_1 {sky130_fd_sc_hd__nand2_1 liberty}
+        scsparefab__nor2_1 {sky130_fd_sc_hd__nor2_1 liberty}
         scsparefab__tiehilo_1 {sky130_fd_sc_hd__conb_1 liberty}
         scsparefab__aoi21_1 {sky130_fd_sc_hd__a21oi_1 liberty}
         scsparefab__decap_4 {sky130_fd_sc_hd__decap_4 liberty}
@@ -52,6 +53,10 @@ namespace eval datasheet {
         scsparefab__nand2_1 {
             "Two-input NAND"
             "The pull-down is two A-B stacks of unit nfets and the pull-up one unit pfet per input."
+        }
+        scsparefab__nor2_1 {
+            "Two-input NOR"
+            "The pull-down is one unit nfet per input and the pull-up two A-B stacks of unit pfets."
         }
         scsparefab__aoi21_1 {
             "AND-OR-invert"

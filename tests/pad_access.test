@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set pads {
     scsparefab__inv_2 {A}
     scsparefab__nand2_1 {A B}
+    scsparefab__nor2_1 {A B}
     scsparefab__aoi21_1 {A1 A2 B1}
     scsparefab__tiehilo_1 {HI LO}
 }
@@ -87,6 +88,21 @@ test pad_access-1.4 {every cell of the pad list is in the library} -body {
 test pad_access-1.3 {nand2_1 opens A to the right and B to both sides} -body {
     lsearch -all -inline $library_lines "pad_access: scsparefab__nand2_1 *"
 } -result {{pad_access: scsparefab__nand2_1 A: right 0.815 um} {pad_access: scsparefab__nand2_1 B: left 0.860 um, right 1.420 um}}
+
+# Hand values for nor2_1, in um, as above. A left: the line runs under A's
+# left pad, its centre at most 0.085 below the pad's lower edge (y 0.90), and
+# keeps half the channel from VPWR's left strip above (y 1.525), a channel of
+# 2 x (1.525 - 0.90) = 1.25. A right: the line leaves A's right pad at its
+# end (x 2.785 + 0.085 = 2.87) between the grown corners of VGND's right
+# strip at (2.67, 0.815) and VPWR's right strip at (2.75, 1.44), each 0.354
+# away at y 1.107, a channel of 0.878, which is 0.875 on the grid. B left: the
+# line passes under A's left pad between its grown corner at (0.81, 0.90) and
+# that of VGND's left strip at (1.23, 0.815), sqrt(0.42^2 + 0.085^2) = 0.4285
+# apart, a channel of 0.5985, which the 1 nm allowance past a corner makes
+# 0.600 on the grid. B is boxed in on the right by the Y riser.
+test pad_access-1.5 {nor2_1 opens A to both sides and B to the left} -body {
+    lsearch -all -inline $library_lines "pad_access: scsparefab__nor2_1 *"
+} -result {{pad_access: scsparefab__nor2_1 A: left 1.250 um, right 0.875 um} {pad_access: scsparefab__nor2_1 B: left 0.600 um}}
 
 # Small GDS cases, written by KLayout for the rest of this file
 set cases [scratch pad_access]

@@ -13,6 +13,7 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__fill_2 | rails and wells | 2 |
 | scsparefab__inv_2 | Y = !A | 4 |
 | scsparefab__nand2_1 | Y = !(A & B) | 7 |
+| scsparefab__nor2_1 | Y = !(A \| B) | 7 |
 | scsparefab__aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | scsparefab__tiehilo_1 | HI = 1, LO = 0 | 4 |
 | scsparefab__decap_4 | supply decoupling | 4 |
