@@ -207,9 +207,9 @@ test datasheet-3.2 {a cell missing from our Liberty or the kit's fails} -body {
 } -result {1 {datasheet: error: tests/cases/datasheet/other_cell.lib has no cell scsparefab__inv_2} 1 {datasheet: error: tests/cases/datasheet/good.lib has no cell sky130_fd_sc_hd__inv_2}}
 
 test datasheet-3.3 {a cell with no kit cell or opening in the generator fails} -body {
-    lassign [run tclsh scripts/datasheet.tcl pages [scratch datasheet_unknown] scsparefab__nor2_1] code output
+    lassign [run tclsh scripts/datasheet.tcl pages [scratch datasheet_unknown] scsparefab__absent_1] code output
     list $code $output
-} -result {1 {datasheet: error: scsparefab__nor2_1 has no entry in the kit_cells table of scripts/datasheet.tcl}}
+} -result {1 {datasheet: error: scsparefab__absent_1 has no entry in the kit_cells table of scripts/datasheet.tcl}}
 
 test datasheet-3.4 {a missing spec values file fails} -body {
     run tclsh scripts/datasheet.tcl bench $cases/absent.csv $cases/limits.toml 0000000 [scratch datasheet_bench]/bench.txt
