@@ -65,7 +65,7 @@ We draw to the kit's rules plus a margin of 0.02 um on every spacing rule and 0.
 
 Shapes that are not shared across the cell edge keep half of their spacing plus margin from it: diffusion 0.145 um, poly 0.115 um, li1 0.095 um.
 
-Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, every gate pad of inv_2 and nand2_1, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
+Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, every gate pad of inv_2, nand2_1 and nor2_1, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
 Margin check
 ~~~~~~~~~~~~
@@ -74,7 +74,7 @@ The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's 
 
 ``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Two measures are taken on the written GDS with KLayout, because Magic's rules cannot see them. ``scripts/contact_psdm.py`` measures the gap from each gate contact to PSDM against licon.9 plus margin (0.130 um), and ``scripts/contact_npc.py`` measures the NPC enclosure of each gate contact against 0.110 um, the 0.10 um by which Magic's tech grows NPC around a gate contact plus the enclosure margin. Each reports the least figure of a cell with its place, and a figure below its limit fails the check like any other violation. The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin whose row is missing from ``signoff/pending`` (the table lists none today). The script also holds its own list of the 36 rules that it raises, and stops on a table that lacks a row for one of them or holds a row for any other, so a deleted row can never quietly lower a margin to the kit's rule. Like every Magic script here, it stops when a cell name is read from two files, because Magic would keep the first file and check it in place of the second.
 
-The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 3298a39.
+The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 3298a39, and nor2_1's from the same command at commit 5725127.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,12 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - 0
      - 0.130
      - 0.110
+   * - nor2_1
+     - 0
+     - 0
+     - 0
+     - 0.130
+     - 0.110
    * - tiehilo_1
      - 0
      - 0
@@ -134,7 +140,7 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - 0.130
      - 0.110
 
-A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell).
+A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell). At commit 5725127, with nor2_1 drawn, the 324 pairs of the nine row cells had no violation (10 s), and neither had the 709 placed instances of the block built from those cells (5 s, with the build of the placement cell).
 
 The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
@@ -206,7 +212,7 @@ Contacts also keep half of their spacing plus margin from the left and right cel
 
 The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row of a cell checked in the run that matches no reported terminal fails as stale, and so does a row that names a cell the library does not hold. Rows of the library's other cells are listed as not judged, so that a run on one cell (for example inv_2 alone) passes.
 
-The table gives the result of ``make contact-check`` at commit e322431, which took 11 s.
+The table gives the result of ``make contact-check`` at commit e322431, which took 11 s, and nor2_1's from the same command at commit 5725127, where the tile and the array gave the same figures as before.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +243,11 @@ The table gives the result of ``make contact-check`` at commit e322431, which to
      - 3
      - 0
    * - scsparefab__nand2_1
+     - 11
+     - 29
+     - 3
+     - 0
+   * - scsparefab__nor2_1
      - 11
      - 29
      - 3
@@ -299,12 +310,12 @@ Every logic cell keeps to this vertical stack, which has no slack. The unit inve
      -
      - 2.605
 
-n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact at 0.635 to 0.815 um (see below). p strip contacts sit at 1.615 to 1.785 and 2.125 to 2.295 um, so that the li1 of a p strip keeps 0.19 um from a gate pad below it.
+n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact at 0.635 to 0.815 um (see below). p strip contacts sit at 1.615 to 1.785 and 2.125 to 2.295 um, so that the li1 of a p strip keeps 0.19 um from a gate pad below it. nor2_1's Y strip holds its two contacts side by side in the lower row, so that A's li1 can pass above it (see below).
 
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5, and nor2_1's at commit 37d3e9d. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +334,11 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - 3.22
      - 7
      - sky130_fd_sc_hd__nand2_1
+     - 1.38
+   * - scsparefab__nor2_1
+     - 3.22
+     - 7
+     - sky130_fd_sc_hd__nor2_1
      - 1.38
    * - scsparefab__aoi21_1
      - 3.68
@@ -355,7 +371,7 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - sky130_fd_sc_hd__fill_2
      - 0.92
 
-Our logic cells are wider than the kit's because the margins set the contacted poly pitch to 0.46 um, and because nand2_1 and aoi21_1 draw their double-width series devices as stacks of unit devices. aoi21_1 cannot be narrower than 8 sites, because its p row alone holds six contacted gates (3.32 um).
+Our logic cells are wider than the kit's because the margins set the contacted poly pitch to 0.46 um, and because nand2_1, nor2_1 and aoi21_1 draw their double-width series devices as stacks of unit devices. aoi21_1 cannot be narrower than 8 sites, because its p row alone holds six contacted gates (3.32 um).
 
 Timing and power
 ----------------
@@ -583,7 +599,7 @@ ngspice places gmin in parallel with every junction, so a source current carries
 
 ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. Apart from the bench, it checks inv_2's figure at tt and ss against js A + jsw P from the card at the corner's temperature on the cell's drawn n-well, within 1 %, on a fresh run of the generator and on the committed figures. gmin's 1.8 aA would put inv_2 7.8 % over at tt. On the figures below every ratio to the scaled bench current is 0.9998 to 1.0003, and inv_2's ratio to the hand value is 1.0001 at tt and 0.9999 at ss.
 
-The figures below come from ``make nwell-junction`` at commit b745fde, which wrote ``doc/datasheets/nwell_junction.txt``.
+The figures below come from ``make datasheets`` at commit 77cdb72, which wrote ``doc/datasheets/nwell_junction.txt``. Every cell but nor2_1 has the figures that ``make nwell-junction`` wrote at commit b745fde.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +630,11 @@ The figures below come from ``make nwell-junction`` at commit b745fde, which wro
      - 0.02326
      - 594.1
    * - scsparefab__nand2_1
+     - 5.7780
+     - 10.410
+     - 0.03345
+     - 834.1
+   * - scsparefab__nor2_1
      - 5.7780
      - 10.410
      - 0.03345
@@ -690,6 +711,161 @@ We tried to keep six sites, working each placement out as a sum of rules plus ma
      - the strap would cross the VPWR strips
 
 We did not try a met1 strap, because met1 inside the cell would take routing tracks and the ECO's pin sites, nor gate contacts outside the row at y 1.075 to 1.245 um, because the PSDM band starts at 1.375 um across the whole width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - layer
+   * - A, B
+     - input
+     - li1
+   * - Y
+     - output
+     - li1
+   * - VPWR, VGND
+     - supply
+     - met1
+   * - VPB, VNB
+     - well, substrate
+     - n-well, pwell label
+
+nor2_1
+~~~~~~
+
+Y = !(A | B). The pull-down is one unit nfet per input. The pull-up needs twice the unit width in a series stack of two, which we draw as two A-B stacks of unit pfets in parallel, each running VPWR, A, an internal node, B and Y. Netgen merges parallel devices but never series ones, so the CDL lists all six devices as drawn. From the drawn widths, the hand logical effort of either input is g = (1 + 2 gamma)/(1 + gamma) = (0.62 + 2 x 0.965)/(0.62 + 0.965) = 1.61, with gamma = 0.965/0.62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W / L (um)
+     - drain, gate, source
+   * - XMN0
+     - nfet_01v8
+     - 0.62 / 0.15
+     - Y, B, VGND
+   * - XMN1
+     - nfet_01v8
+     - 0.62 / 0.15
+     - Y, A, VGND
+   * - XMP0
+     - pfet_01v8_hvt
+     - 0.965 / 0.15
+     - sp0, A, VPWR
+   * - XMP1
+     - pfet_01v8_hvt
+     - 0.965 / 0.15
+     - Y, B, sp0
+   * - XMP2
+     - pfet_01v8_hvt
+     - 0.965 / 0.15
+     - Y, B, sp1
+   * - XMP3
+     - pfet_01v8_hvt
+     - 0.965 / 0.15
+     - sp1, A, VPWR
+
+The p diffusion runs VPWR, A, sp0, B, Y, B, sp1, A, VPWR from x 0.145 to 2.715 um, so that both devices next to Y are B and both next to VPWR are A. sp0 and sp1 carry no contact. The Y strip is 0.67 um wide and holds its two contacts side by side in the lower p contact row (y 1.615 to 1.785 um), which keeps its li1 low in the p row. The n diffusion sits in the right part of the cell and runs VGND, B, Y, A, VGND from x 1.265 to 2.635 um. Its Y strip is 0.49 um wide, too narrow for a second contact.
+
+Three gate pads sit in the contact row, each with two contacts. A's left pad (poly x 0.115 to 0.765 um) carries A's left pfet gate. B's pad (0.995 to 1.965 um) joins both B pfet gates under the Y strip and drops to B's nfet. A's right pad (2.195 to 2.845 um) carries A's right pfet gate and drops to A's nfet. B's poly lies between A's two pads from the p diffusion down to B's nfet, so A's pads cannot be joined in poly. They are joined on li1 by an arch over the p row: a riser up from each pad (x 0.555 to 0.725 and 2.135 to 2.305 um) and a bar at y 2.125 to 2.295 um between them, above the Y strip's li1 and inside the two VPWR strips. Y runs on li1 from its p strip down a riser at x 1.775 to 1.945 um, across B's pad poly, to the n output contact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - pad x (um)
+     - contacts
+     - opens to
+   * - A
+     - 0.175 to 0.725 and 2.135 to 2.785
+     - 2 per pad
+     - left (1.25 um) and right (0.875 um)
+   * - B
+     - 1.055 to 1.585
+     - 2
+     - left (0.60 um)
+   * - Y
+     - li1 riser at 1.775 to 1.945
+     -
+     - output
+
+The channels are those of ``tests/pad_access.test``. A leaves its left pad under the pad, where only the rail strip lies below, and its right pad past its end, between the right VGND and VPWR strips. B reaches the left side under A's left pad, where the lower left of the cell holds no n diffusion. The narrowest place is between A's pad and the left VGND strip. The Y riser closes B's right side.
+
+The cell is seven sites wide (3.22 um). Every li1 path from the p drain to the n drain crosses the contact row (y 1.075 to 1.245 um), so that row holds four li1 shapes side by side: three pads of 0.53 um and Y. Contacts of pads on two nets need 0.35 um between them (poly spacing plus the poly enclosure on each side), and Y beside a pad needs 0.19 um on each side of its own 0.17 um. With 0.175 um from each side edge to the outer contacts, the row needs at least 0.175 + 3 x 0.53 + 0.19 + 0.17 + 0.19 + 0.35 + 0.175 = 2.84 um, past the 2.76 um of six sites. As drawn, B's pad must span the 0.67 um Y strip, so the row needs 2.96 um (pads from 0.115 to 2.845 um and 0.115 um to each side edge), and the cell has 0.26 um to spare at its right edge. We worked each placement out as a sum of rules plus margin across the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - placement
+     - where it falls short
+   * - A's pads joined by a li1 U under the n output contact, as nand2_1 joins its B pads
+     - B's pad lies between A's pads inside the U, and the p row above it is closed by the VPWR strips, so B cannot reach a side
+   * - A's pads joined in poly through the n row, under B's pad
+     - B's nfet gate could then be reached only through a fourth pad, and four pads of two contacts alone need 3.52 um, past seven sites
+   * - VPWR in the middle of the p row (Y, B, sp0, A, VPWR, A, sp1, B, Y), A on one pad
+     - the two Y strips at the cell ends and B's two pads each need a join across the cell, and either join on li1 closes A or the other net in
+   * - the arch over a Y strip of 0.31 um with its contacts one above the other
+     - the arch's bar would sit 0.185 um below VPWR's rail strip, 0.005 um short of li.3 plus margin, because the lower contact cannot start below y 1.56 um (diffusion enclosure)
+   * - A's pads joined on met1, in six sites
+     - the contact row still holds three pads and Y, 2.84 um
+
+Joining A's pads on met1 would fit in seven sites, but met1 inside the cell would take routing tracks, and each pad would hang on one mcon, so we did not draw it.
+
+``signoff run signoff/scsparefab.toml -j 4`` at commit 37d3e9d passed drc, lvs (6 devices and 7 ports), abutment, lef, original, arcs, liberty, logic and rebuilt on the cell, and ``make margin-check``, ``make margin-check-pairs`` and ``make contact-check`` at commit 5725127 found no violation and no terminal with one contact where two fit. The table compares the cell with the kit's nor2_1 at tt, at an input slew of 0.05 ns and a load of 0.005 pF, from ``tclsh char/point.tcl`` at commit 37d3e9d on our tt Liberty and the kit's, as in the table under Timing and power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - rise (ps)
+     - fall (ps)
+     - rise transition (ps)
+     - fall transition (ps)
+     - input cap (fF)
+     - leakage (pW)
+     - area (um2)
+   * - scsparefab__nor2_1
+     - A
+     - 104.2
+     - 60.0
+     - 83.8
+     - 40.4
+     - 4.30
+     - 2.85
+     - 8.76
+   * -
+     - B
+     - 85.5
+     - 50.3
+     - 83.6
+     - 33.1
+     - 3.65
+     -
+     -
+   * - sky130_fd_sc_hd__nor2_1
+     - A
+     - 125.4
+     - 49.6
+     - 115.0
+     - 34.0
+     - 2.37
+     - 1.97
+     - 3.75
+   * -
+     - B
+     - 110.4
+     - 45.3
+     - 115.0
+     - 30.5
+     - 2.35
+     -
+     -
+
+Our output rises faster than the kit's because the two pfet stacks give twice the width of the kit's single stack of 1.0 um pfets. It falls slower, because our nfets are 0.62 um against the kit's 0.65 um and our output carries the drains of both pfet stacks on a wider Y strip. B is faster than A, because B's pfets sit next to Y and a rising output through A also charges sp0 and sp1. A's input capacitance is higher than B's, mostly from the wiring of its two pads and the arch (1.15 fF of extracted wiring capacitance against B's 0.54 fF).
 
 .. list-table::
    :header-rows: 1
@@ -1033,13 +1209,13 @@ The routed block shows that OpenROAD can place and route an ordinary design with
      - output
      - the constant 4'b1001
 
-Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
+Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1, nor2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
 
 The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit dc076d5. ``make block`` fails when a row cell has no instance.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit b15d965. ``make block`` fails when a row cell has no instance. abc takes nor2_1 without any change to the design or the mapping, and the block holds fewer logic cells than without it (183 against 206 at commit dc076d5).
 
 .. list-table::
    :header-rows: 1
@@ -1048,28 +1224,31 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
      - instances
      - from
    * - scsparefab__nand2_1
-     - 102
+     - 75
      - synthesis
    * - scsparefab__inv_2
-     - 85
+     - 55
+     - synthesis
+   * - scsparefab__nor2_1
+     - 39
      - synthesis
    * - scsparefab__aoi21_1
-     - 19
+     - 14
      - synthesis
    * - scsparefab__tiehilo_1
      - 2
      - tie insertion
    * - scsparefab__tap_1
-     - 48
+     - 46
      - tapcell
    * - scsparefab__decap_4
-     - 353
+     - 322
      - filler placement
    * - scsparefab__fill_2
-     - 83
+     - 81
      - filler placement
    * - scsparefab__fill_1
-     - 86
+     - 75
      - filler placement
 
 The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie and tap cells but not the fillers.
@@ -1080,15 +1259,15 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - figure
      - value
    * - die
-     - 72.3 x 72.3 um
+     - 70.3 x 70.3 um
    * - core
-     - 61.18 x 59.84 um (3661 um\ :sup:`2`, 22 rows)
+     - 59.34 x 57.12 um (3390 um\ :sup:`2`, 21 rows)
    * - cell area without fillers
-     - 1579 um\ :sup:`2`
+     - 1481 um\ :sup:`2`
    * - utilisation
-     - 43 %
+     - 44 %
 
-``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1875 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit dc076d5), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+``signoff run signoff/scsparefab.toml -j 4`` at commit 37d3e9d passed ``routed`` with all 12 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1710 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` on the sources of commit b15d965), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
