@@ -1,6 +1,6 @@
 # scsparefab cell views and checks
 
-CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4
+CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4 scsparefab__decap_8
 
 export TMPDIR := /tmp
 export CELLS
@@ -155,18 +155,19 @@ $(EXTRACTED) &: $(wildcard $(MAGS)) $(wildcard $(CDLS)) signoff/scsparefab.toml
 # One sub-make runs CHAR_JOBS ngspice processes at a time, whether or not
 # make itself was given -j. It is the only recipe that writes the results,
 # the Liberty and the Verilog.
-$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(wildcard char/*.tcl) benches/decap4.sp \
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(wildcard char/*.tcl) benches/decap4.sp benches/decap8.sp \
 	    signoff/scsparefab.toml signoff/scsparefab.limits.toml
 	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) CHAR_SUBMAKE=1 $(LIBERTY) $(VERILOG)
 else
 
 # One ngspice process per cell and corner
-# and one Liberty per corner. decap_4's leakage comes from its bench.
+# and one Liberty per corner. The decaps' leakage comes from their benches.
 define char_corner
 build/char/$(1)/%.result: build/extracted/%.spice char/char.tcl $(CHAR_COMMON)
 	tclsh char/char.tcl $$* $(1)
 
 build/char/$(1)/scsparefab__decap_4.result: benches/decap4.sp signoff/scsparefab.toml
+build/char/$(1)/scsparefab__decap_8.result: benches/decap8.sp signoff/scsparefab.toml
 
 build/lib/scsparefab__$(1).lib: $(CELLS:%=build/char/$(1)/%.result) $(LEF) char/liberty.tcl $(CHAR_COMMON)
 	tclsh char/liberty.tcl $(1) $$@

@@ -35,6 +35,13 @@ namespace eval cells {
         leakage_bench {benches/decap4.sp leak_fa}
         pins {VPWR power VGND ground VPB nwell VNB pwell}
     }
+    dict set entries scsparefab__decap_8 {
+        kind none
+        about "supply decoupling"
+        use decap
+        leakage_bench {benches/decap8.sp leak_fa}
+        pins {VPWR power VGND ground VPB nwell VNB pwell}
+    }
     dict set entries scsparefab__inv_2 {
         kind logic
         about "Y = !A"

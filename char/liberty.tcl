@@ -285,8 +285,8 @@ proc liberty::main {arguments} {
         "   holds the figures of the state with the longest delay at that point. Internal energy" \
         "   is the supply energy of the edge less leakage, and less the load's C*V^2 when the" \
         "   output rises. Leakage is that of the extracted netlist, which has no n-well junction," \
-        "   except for decap_4, whose netlist has no leakage path: its figure is the supply current" \
-        "   of its decap4 bench, junction included, times vdd. */"]
+        "   except for decap_4 and decap_8, whose netlists have no leakage path: each figure is the" \
+        "   supply current of the cell's own decap bench, junction included, times vdd. */"]
     lappend lines {*}[liberty::header $corner_name $corner]
     foreach cell [char::listed_cells] {
         set result [liberty::read_result [file join $results $cell.result] $cell $corner_name]

@@ -106,12 +106,12 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - Leakage limits taken from the kit's Liberty at ss are about 1000 times what the kit's combined models give, so decap and array limits of 100 pA and 400 nA could never fail.
      - Limits restated against our own ngspice figures in the locked specification (decap_4 2 pA, decap_8 4 pA, diode 10 pA, array 200 pA).
-     - Spec rows decap4_leakage and array_leakage at tt and ss. The decap_8 and diode rows are pending with their cells (``scsparefab:spec:decap8_leakage``, ``scsparefab:spec:diode_leakage``).
+     - Spec rows decap4_leakage, decap8_leakage and array_leakage at tt and ss. The diode row is pending with its cell (``scsparefab:spec:diode_leakage``).
    * - R17
      - low
      - Sign-off drops a deck's own ``.include`` of kit model files, and its combined library has no n-well diode, so a decap bench that includes that model card from the kit fails.
      - The n-well diode model comes in through ``[spice] include``, or a copy in ``tests/fixtures/`` with a 'tool:' row.
-     - The decap4 bench in every ``signoff run``, with the kit's ps2nw model card in ``[spice] include``. Sign-off loads it from the kit, so no copy and no 'tool:' row are needed.
+     - The decap4 and decap8 benches in every ``signoff run``, with the kit's ps2nw model card in ``[spice] include``. Sign-off loads it from the kit, so no copy and no 'tool:' row are needed.
    * - T1
      - medium
      - NPC encloses every gate contact by exactly 0.10 um, Magic has no npc rule, and the margin check does not measure it, so the unmet margin is stated but never measured.

@@ -28,6 +28,7 @@ namespace eval datasheet {
         scsparefab__tiehilo_1 {sky130_fd_sc_hd__conb_1 liberty}
         scsparefab__aoi21_1 {sky130_fd_sc_hd__a21oi_1 liberty}
         scsparefab__decap_4 {sky130_fd_sc_hd__decap_4 liberty}
+        scsparefab__decap_8 {sky130_fd_sc_hd__decap_8 liberty}
     }
 
     # Opening of each page: the kind of cell, then what it holds
@@ -65,12 +66,17 @@ namespace eval datasheet {
             "Supply decoupling capacitor"
             "It is an nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 0.96 um."
         }
+        scsparefab__decap_8 {
+            "Supply decoupling capacitor"
+            "It is an nfet with its gate on VPWR and a pfet with its gate on VGND, each with L = 2.44 um and two contacts on its gate."
+        }
     }
 
     # Cells whose Liberty leakage is a bench's supply current, which holds
     # the n-well junction already
     variable junction_in_liberty {
         scsparefab__decap_4 decap4
+        scsparefab__decap_8 decap8
     }
 
     # Rows of the tie cell's Drive table: words and unit

@@ -68,7 +68,7 @@ check_placement -verbose
 # goes missing.
 # The supply pins of the fillers are joined after they are placed, because
 # global_connect only joins the instances that exist when it runs.
-filler_placement [list ${prefix}decap_4 ${prefix}fill_2 ${prefix}fill_1]
+filler_placement [list ${prefix}decap_8 ${prefix}decap_4 ${prefix}fill_2 ${prefix}fill_1]
 global_connect
 check_placement -verbose
 

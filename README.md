@@ -16,6 +16,7 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | scsparefab__tiehilo_1 | HI = 1, LO = 0 | 4 |
 | scsparefab__decap_4 | supply decoupling | 4 |
+| scsparefab__decap_8 | supply decoupling | 8 |
 
 | block | contents | size |
 |---|---|---|
