@@ -246,23 +246,25 @@ test char-3.15 {a configuration without a [spice] table or with an unreadable in
         [string match "*include */nokit_diode.model.spice cannot be read" $two]
 } -result {1 1 1 1}
 
-# The built Liberty against sign-off's own run of the decap4 bench, as the
+# The built Liberty against sign-off's own run of each decap bench, as the
 # datasheets' bench figures record it
-test char-3.16 {decap_4's Liberty leakage is the decap4 bench's leak_fa times vdd} -body {
+test char-3.16 {each decap's Liberty leakage is its bench's leak_fa times vdd} -body {
     set figures [char::read_file doc/datasheets/bench_figures.txt]
     set wrong {}
-    foreach corner {tt_025C_1v80 ss_100C_1v60} {
-        if {![regexp -line "^decap4_leakage scsparefab__decap_4 $corner (\\S+) fA" $figures -> current]} {
-            lappend wrong "$corner: no decap4_leakage figure"
-            continue
-        }
-        set library [char::read_liberty build/lib/scsparefab__$corner.lib]
-        set power [char::liberty_attribute [char::liberty_cell [lindex $library 2] scsparefab__decap_4] \
-            cell_leakage_power]
-        set vdd [dict get [char::corner $corner] vdd]
-        set ratio [expr {$power / ($current * 1e-6 * $vdd)}]
-        if {$ratio < 0.99 || $ratio > 1.01} {
-            lappend wrong "$corner: $power nW against $current fA, ratio $ratio"
+    foreach {cell bench} {scsparefab__decap_4 decap4 scsparefab__decap_8 decap8} {
+        foreach corner {tt_025C_1v80 ss_100C_1v60} {
+            if {![regexp -line "^${bench}_leakage $cell $corner (\\S+) fA" $figures -> current]} {
+                lappend wrong "$cell $corner: no ${bench}_leakage figure"
+                continue
+            }
+            set library [char::read_liberty build/lib/scsparefab__$corner.lib]
+            set power [char::liberty_attribute [char::liberty_cell [lindex $library 2] $cell] \
+                cell_leakage_power]
+            set vdd [dict get [char::corner $corner] vdd]
+            set ratio [expr {$power / ($current * 1e-6 * $vdd)}]
+            if {$ratio < 0.99 || $ratio > 1.01} {
+                lappend wrong "$cell $corner: $power nW against $current fA, ratio $ratio"
+            }
         }
     }
     set wrong
