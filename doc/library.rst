@@ -65,7 +65,7 @@ We draw to the kit's rules plus a margin of 0.02 um on every spacing rule and 0.
 
 Shapes that are not shared across the cell edge keep half of their spacing plus margin from it: diffusion 0.145 um, poly 0.115 um, li1 0.095 um.
 
-Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, every gate pad of inv_2 and nand2_1, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
+Every contact is its own 0.17 um square, and every terminal with room for two contacts has two: each p source or drain strip, every gate pad of inv_2, nand2_1 and decap_8, each n-well tie and each rail connection of a cell two or more sites wide. An n strip of 0.62 um has room for one contact only, because two stacked along it need 0.63 um.
 
 Margin check
 ~~~~~~~~~~~~
@@ -74,7 +74,7 @@ The margins live in ``rules/margins.tcl``. Each row names a kit rule as Magic's 
 
 ``make margin-check`` runs ``scripts/margin_check.tcl`` in batch Magic. The script writes a copy of the kit's tech file to ``build/margin/sky130A.tech`` in which every DRC statement whose message names a table rule has its distance raised by the margin, and lists those lines in ``build/margin/raised.txt``. It loads the copy and runs Magic's full rule set on each cell placed between two tap_1 cells. The taps are needed because the full rules report nwell.4, LU.2 and LU.3 on any cell with no tap in reach, which is every cell but tap_1 on its own. Every error counts and fails the check, whether its rule is in the table or not. A count is one area of joined error tiles, so one spacing violation usually counts twice, once at each shape. The script also reports any licon or mcon area larger than one 0.17 um cut, because Magic fills such an area with cuts at exactly the kit's spacing, where no raised rule sees them. Two measures are taken on the written GDS with KLayout, because Magic's rules cannot see them. ``scripts/contact_psdm.py`` measures the gap from each gate contact to PSDM against licon.9 plus margin (0.130 um), and ``scripts/contact_npc.py`` measures the NPC enclosure of each gate contact against 0.110 um, the 0.10 um by which Magic's tech grows NPC around a gate contact plus the enclosure margin. Each reports the least figure of a cell with its place, and a figure below its limit fails the check like any other violation. The check stops with an error on a table rule or kit size that the tech file does not have, on a kit value that differs from the tech file's (for a size, from any of its width statements), and on an unmet margin whose row is missing from ``signoff/pending`` (the table lists none today). The script also holds its own list of the 36 rules that it raises, and stops on a table that lacks a row for one of them or holds a row for any other, so a deleted row can never quietly lower a margin to the kit's rule. Like every Magic script here, it stops when a cell name is read from two files, because Magic would keep the first file and check it in place of the second.
 
-The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 3298a39.
+The spare tile is checked in the same way, between two taps. ``make margin-check-blocks`` checks each tile copy of the ECO between taps, and the 4 x 4 array and the ECO array each alone, as blocks that hold their own taps. Every cell passes. The figures below are from ``make margin-check`` at commit 3298a39, and decap_8's from the same command at commit b76125a.
 
 .. list-table::
    :header-rows: 1
@@ -133,8 +133,14 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - 0
      - 0.130
      - 0.110
+   * - decap_8
+     - 0
+     - 0
+     - 0
+     - 0.130
+     - 0.110
 
-A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell).
+A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell). At commit b76125a the 324 pairs of the nine row cells and the 641 placed instances of the block with decap_8 had none either.
 
 The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
@@ -206,7 +212,7 @@ Contacts also keep half of their spacing plus margin from the left and right cel
 
 The check covers the regions as drawn. It does not look at li1 or met1 of other nets, so a terminal may be reported whose second contact has no room for its wiring. Nor does it enlarge a region, so a pad or tap that could be drawn larger is not reported. A reported terminal fails the check unless ``signoff/pending`` has its row, keyed ``plan:contact:CELL:KIND:NET@X,Y`` with the centre of the existing contact in um. A ``plan:contact:`` row of a cell checked in the run that matches no reported terminal fails as stale, and so does a row that names a cell the library does not hold. Rows of the library's other cells are listed as not judged, so that a run on one cell (for example inv_2 alone) passes.
 
-The table gives the result of ``make contact-check`` at commit e322431, which took 11 s.
+The table gives the result of ``make contact-check`` at commit e322431, which took 11 s, and decap_8's row that of the same command at commit b76125a.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +262,11 @@ The table gives the result of ``make contact-check`` at commit e322431, which to
      - 14
      - 2
      - 0
+   * - scsparefab__decap_8
+     - 6
+     - 26
+     - 0
+     - 0
    * - scsparefab__tile
      - 75
      - 197
@@ -304,7 +315,7 @@ n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact a
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5, and decap_8's in the run at commit a5b66f6. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +350,11 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - 4
      - sky130_fd_sc_hd__decap_4
      - 1.84
+   * - scsparefab__decap_8
+     - 3.68
+     - 8
+     - sky130_fd_sc_hd__decap_8
+     - 3.68
    * - scsparefab__tap_1
      - 0.46
      - 1
@@ -575,7 +591,7 @@ Other simulations ran on the machine during the run before. The run after had it
 Leakage and the n-well junction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, and ``make char`` at commit 6ed88b8 wrote 6.68e-8 nW and 9.51e-4 nW. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
+decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, and ``make char`` at commit 6ed88b8 wrote 6.68e-8 nW and 9.51e-4 nW. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). decap_8's netlist has no leakage path either, and its Liberty leakage is the supply current of its decap8 bench in the same way. ``make char`` on the sources of commit e549ffd wrote 1.16e-7 nW at tt (0.0646 fA, again with a residue, see decap_8 below) and 1.46e-3 nW at ss (914 fA). ``tests/char.test`` compares each decap's figure with sign-off's own run of its bench, as the datasheets' bench figures record it.
 
 Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does.
 
@@ -583,7 +599,7 @@ ngspice places gmin in parallel with every junction, so a source current carries
 
 ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. Apart from the bench, it checks inv_2's figure at tt and ss against js A + jsw P from the card at the corner's temperature on the cell's drawn n-well, within 1 %, on a fresh run of the generator and on the committed figures. gmin's 1.8 aA would put inv_2 7.8 % over at tt. On the figures below every ratio to the scaled bench current is 0.9998 to 1.0003, and inv_2's ratio to the hand value is 1.0001 at tt and 0.9999 at ss.
 
-The figures below come from ``make nwell-junction`` at commit b745fde, which wrote ``doc/datasheets/nwell_junction.txt``.
+The figures below come from ``make nwell-junction`` at commit b745fde, which wrote ``doc/datasheets/nwell_junction.txt``. decap_8's row comes from ``make datasheets`` at commit a5b66f6, which rewrote that file with the same figures for the other cells.
 
 .. list-table::
    :header-rows: 1
@@ -633,6 +649,11 @@ The figures below come from ``make nwell-junction`` at commit b745fde, which wro
      - 7.650
      - 0.02326
      - 594.1
+   * - scsparefab__decap_8
+     - 6.5163
+     - 11.330
+     - 0.03685
+     - 914.1
 
 In a row the wells of neighbouring cells merge, so the drawn perimeter of each cell overstates what a placed cell adds. At ss the sidewall term is most of the figure.
 
@@ -927,6 +948,77 @@ The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from th
 At tt the junction carries only 0.02326 fA, and the cell's own supply current (``i(vsupply)``) reads exactly 2^-56 A (1.3878e-17 A), a floating-point residue rather than a current. It read the same with abstol at its default and at 1e-21, in copies of the tt deck of that ``signoff sim`` run, printing ``i(vsupply)`` and run with ``ngspice -b``. ``leak_fa`` at tt is therefore 0.03713 fA, 1.60 times the junction, and not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). At ss the cell's own supply current, read as ``leak_fa`` less ``junction_fa``, is 6.94e-18 A (2^-57 A) beside 594 fA of junction. The n-well's own capacitance is not in the figure, as it is not in the kit's.
 
 
+decap_8
+~~~~~~~
+
+decap_8 is decap_4 drawn over eight sites. One nfet_01v8 has its gate on VPWR and one pfet_01v8_hvt its gate on VGND, each with L = 2.44 um at the template's widths (0.62 and 0.965 um). As in decap_4, each device has its diffusion on one side of its gate only, the n diffusion at the left end and the p diffusion at the right, and each gate's contact pad sits in the gate contact band beyond the end of the other device's gate. One long device of each type gives more capacitance than two decap_4-sized devices side by side, because the diffusion, the pads and the poly ends are paid for once.
+
+Unlike decap_4, each gate pad holds two contacts. A pad with two contacts is 0.65 um long against 0.29 um for one, and the other device's gate must keep 0.23 um of poly spacing from it, so the second contact costs each device 0.36 um of L. decap_4 cannot afford that and keep its 11.8 fF, but decap_8 can. With one contact per pad and decap_4's 0.88 um of overhead (L = 2.80 um) the same layout gave 36.89 fF at tt and 36.26 fF at ss, against 32.41 and 31.85 fF as drawn, and the specification asks for 30.8 fF. That one-contact layout was a probe, extracted with ``signoff extract`` and run on the decap8 bench with ``signoff sim`` before commit e549ffd, and it is not kept. The n diffusion under the longer p pad is 0.85 um long and holds four contacts, and the p strip holds two, so the contact check finds no terminal of decap_8 with a single contact. The LEF class is ``CORE SPACER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - scsparefab__decap_8
+     - sky130_fd_sc_hd__decap_8
+   * - nfet W / L (um)
+     - 0.62 / 2.44
+     - 0.55 / 2.89
+   * - pfet W / L (um)
+     - 0.965 / 2.44
+     - 0.87 / 2.89
+   * - gate area (um2)
+     - 3.867
+     - 4.104
+   * - capacitance tt / ss (fF), limit 30.8
+     - 32.41 / 31.85
+     - 34.82 / 34.24
+   * - leakage tt / ss (fA), limit 4000
+     - 0.0646 / 914.1
+     - 0.0368 / 914.1
+
+Our figures come from the decap8 bench (``benches/decap8.sp``) in ``signoff run signoff/scsparefab.toml`` at commit a5b66f6, the run of ``make datasheets``, and the kit's from ``signoff sim signoff/scsparefab.toml kit_decap4 kit_decap8`` at the same commit. The decap8 bench is the decap4 bench with decap_8 and its drawn n-well (4.06 x 1.605 um, so 6.5163 um2 and 11.33 um of perimeter). It sets gmin inside ``.control`` and takes gmin's current off as the decap4 bench does. The kit's bench (``benches/kit_decap8.sp``) holds the kit cell and the same n-well, which is the kit cell's own rectangle as well.
+
+The hand value of the capacitance at tt is 34.69 fF, of which 32.23 fF is gate area times Cox plus overlap and 2.46 fF is extracted wiring. The bench gives 0.934 of it, and 0.918 at ss against 34.68 fF. At ss the leakage equals the junction's js A + jsw P at 100 C on the drawn n-well (ratio 1.000). At tt the cell's own supply current reads exactly 2^-55 A (2.7756e-17 A) beside the junction's 0.03685 fA, so ``leak_fa`` is 0.0646 fA, 1.75 times the junction (known miss decap8-1.4, ``plan:bench:decap8_tt_leak``). This is the residue that decap_4 shows, and the kit's decap_8 on the same bench reads the junction alone. The hand values hold for the kit's cells too, on their own extracted netlists and drawn n-wells: at tt the kit's decap_8 gives 34.82 fF against 37.22 fF (0.935) and its decap_4 13.36 fF against 14.23 fF (0.939), and at ss both leak exactly their junction's current. ``tests/decap8.test`` runs all of these on a fresh extraction and bench run. It also requires that twice and half of decap_8's capacitance and leakage fail, and that a netlist with twice or half the gate length and a layout whose n-well has twice or half the width fail against the bench's figures. The hand values above are from ``tclsh tests/decap_hand.tcl`` on the netlists and figures of that test's run at commit b76125a.
+
+``signoff sim`` extracts a kit cell itself when ``build/extracted`` holds no netlist of it, so the kit benches need no ``signoff extract`` of their own. A kit bench can meet a missing netlist only when its cell is not in the kit, as after a typing error. Sign-off then refuses it and names the cell. Over all corners it stops with ``SIGNOFF ERROR: the schematic of CELL has no .subckt CELL`` (exit 2), at one corner the run fails with the same words (exit 1), and a name from neither library is refused as a bench that instantiates none of our cells. No figure is printed in any of these cases, and ``tests/decap8.test`` holds all three on copies of both kit benches.
+
+Decaps beside the kit's
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Both our decaps and the kit's decap_4 and decap_8 were run on the same benches at commit a5b66f6. Our figures are from ``signoff run signoff/scsparefab.toml`` (rows decap4_capacitance, decap4_leakage, decap8_capacitance and decap8_leakage, in the run of ``make datasheets``), and the kit's from ``signoff sim signoff/scsparefab.toml kit_decap4 kit_decap8``. The area is the cell's LEF size (width times 2.72 um), ours from sign-off's ``lef`` check in the same run and the kit's from ``sky130_fd_sc_hd.lef``. Capacitance per area is per um\ :sup:`2` of cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um\ :sup:`2`)
+     - capacitance tt / ss (fF)
+     - per area tt / ss (fF/um\ :sup:`2`)
+     - leakage tt / ss (fA)
+   * - scsparefab__decap_4
+     - 5.0048
+     - 13.44 / 13.22
+     - 2.685 / 2.641
+     - 0.0371 / 594.1
+   * - sky130_fd_sc_hd__decap_4
+     - 5.0048
+     - 13.36 / 13.15
+     - 2.670 / 2.627
+     - 0.0233 / 594.2
+   * - scsparefab__decap_8
+     - 10.0096
+     - 32.41 / 31.85
+     - 3.238 / 3.182
+     - 0.0646 / 914.1
+   * - sky130_fd_sc_hd__decap_8
+     - 10.0096
+     - 34.82 / 34.24
+     - 3.479 / 3.420
+     - 0.0368 / 914.1
+
+Our decap_4 matches the kit's, and our decap_8 gives 7 % less than the kit's because each of its gates carries a second contact (see decap_8 above). Per um\ :sup:`2` of cell, our decap_8 holds 21 % more than our decap_4, and the kit's decap_8 30 % more than the kit's decap_4. The leakage at ss is the n-well junction alone, and the n-wells are the same rectangles, so each pair agrees. At tt our cells read ngspice's residue beside the junction, and the kit's do not.
+
 tap_1
 ~~~~~
 
@@ -1035,11 +1127,11 @@ The routed block shows that OpenROAD can place and route an ordinary design with
 
 Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
 
-The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
+The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_8, decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit dc076d5. ``make block`` fails when a row cell has no instance.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit e549ffd, the first with decap_8 in the filler list. ``make block`` fails when a row cell has no instance.
 
 .. list-table::
    :header-rows: 1
@@ -1062,8 +1154,11 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
    * - scsparefab__tap_1
      - 48
      - tapcell
+   * - scsparefab__decap_8
+     - 137
+     - filler placement
    * - scsparefab__decap_4
-     - 353
+     - 79
      - filler placement
    * - scsparefab__fill_2
      - 83
@@ -1088,7 +1183,7 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - utilisation
      - 43 %
 
-``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1875 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit dc076d5), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+``signoff run signoff/scsparefab.toml`` at commit a5b66f6 passed ``routed`` with all 12 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1601 devices matched in LVS. Before decap_8 the block held 353 decap_4 and 1875 devices, at commit dc076d5. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` on the sources of commit e549ffd, as at commit dc076d5), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
