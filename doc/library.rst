@@ -146,7 +146,7 @@ The spare tile is checked in the same way, between two taps. ``make margin-check
      - 0.130
      - 0.110
 
-A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell). At commit 5725127, with nor2_1 drawn, the 324 pairs of the nine row cells had no violation (10 s), and neither had the 709 placed instances of the block built from those cells (5 s, with the build of the placement cell). At commit b76125a, on the branch that added decap_8 without nor2_1, the 324 pairs of those nine row cells and the 641 placed instances of that block had none either. PAIRS_AFTER_MERGE
+A junction can break a margin that neither cell breaks alone, so two more runs cover the junctions. ``make margin-check-pairs`` runs ``scripts/margin_pairs.tcl``, which places every ordered pair of our row cells side by side between two taps (tap, A, B, tap), each cell as drawn or mirrored about its vertical axis, and checks each flattened row with the raised rules. Rows mirrored top to bottom hold the same pairs under the rules' symmetry and are not built. Places are given from the junction of the pair. ``make margin-check-placement`` checks the routed block's placed cells. ``scripts/block_placement.tcl`` makes a flat Magic cell from the block's DEF with its components alone, dropping the nets, the special nets, the pins, the vias and the rows and tracks, and checks that no two instances overlap. The margin check then takes that cell as a block. The router's wires and the power grid's vias follow the kit's technology LEF, whose li1-to-met1 vias enclose mcon in met1 by exactly 0.03 and 0.06 um at the kit's 0.14 um met1 spacing, so routed metal is held to the kit's rules, by sign-off's ``routed`` check, and never to ours. At commit 3298a39 the 256 pairs of the eight row cells had no violation (11 s), and neither had the 778 placed instances of the block that ``make block`` built from the cells of commit dc076d5 (9 s, with the build of the placement cell). At commit 5725127, with nor2_1 drawn, the 324 pairs of the nine row cells had no violation (10 s), and neither had the 709 placed instances of the block built from those cells (5 s, with the build of the placement cell). At commit b76125a, on the branch that added decap_8 without nor2_1, the 324 pairs of those nine row cells and the 641 placed instances of that block had none either. At commit e3a5e5f, with both cells, the 400 pairs of the ten row cells had no violation, and neither had the 584 placed instances of the block.
 
 The margin fault (``tests/faults/margin.patch``) widens inv_2's A pad so that it ends 0.17 um from the Y strip, exactly li.3. Kit DRC in sign-off still passes on it, and the margin check fails on li.3. ``tests/margin.test`` applies the patch to a copy of the project and runs both, and sign-off's faults check runs the margin check on it again.
 
@@ -615,7 +615,7 @@ ngspice places gmin in parallel with every junction, so a source current carries
 
 ``tests/nwell.test`` scales the decap4 bench's junction current (``junction_fa``) to each cell by area and perimeter, with the split between the two terms from the card's js and jsw, and requires every figure to lie within 0.75 to 1.33 of it. Apart from the bench, it checks inv_2's figure at tt and ss against js A + jsw P from the card at the corner's temperature on the cell's drawn n-well, within 1 %, on a fresh run of the generator and on the committed figures. gmin's 1.8 aA would put inv_2 7.8 % over at tt. On the figures below every ratio to the scaled bench current is 0.9998 to 1.0003, and inv_2's ratio to the hand value is 1.0001 at tt and 0.9999 at ss.
 
-The figures below come from ``make datasheets`` at commit JUNCTION_RUN, which wrote ``doc/datasheets/nwell_junction.txt``. The cells drawn before nor2_1 and decap_8 have the figures that ``make nwell-junction`` wrote at commit b745fde.
+The figures below come from ``make datasheets`` at commit e3a5e5f, which wrote ``doc/datasheets/nwell_junction.txt``. The cells drawn before nor2_1 and decap_8 have the figures that ``make nwell-junction`` wrote at commit b745fde.
 
 .. list-table::
    :header-rows: 1
@@ -1351,7 +1351,7 @@ The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology 
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit BLOCK_RUN, the first with both nor2_1 and decap_8. ``make block`` fails when a row cell has no instance. abc takes nor2_1 without any change to the design or the mapping, and the block holds fewer logic cells than without it (183 against 206 at commit dc076d5). decap_8 is the first filler.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit e3a5e5f, the first with both nor2_1 and decap_8 (584 instances). ``make block`` fails when a row cell has no instance. abc takes nor2_1 without any change to the design or the mapping, and the block holds fewer logic cells than without it (183 against 206 at commit dc076d5). decap_8 is the first filler.
 
 .. list-table::
    :header-rows: 1
@@ -1378,10 +1378,10 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
      - 46
      - tapcell
    * - scsparefab__decap_8
-     - 137
+     - 125
      - filler placement
    * - scsparefab__decap_4
-     - DECAP4_COUNT
+     - 72
      - filler placement
    * - scsparefab__fill_2
      - 81
@@ -1406,7 +1406,7 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - utilisation
      - 44 %
 
-``signoff run signoff/scsparefab.toml`` at commit ROUTED_RUN passed ``routed`` with all ROUTED_ITEMS items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and ROUTED_DEVICES devices matched in LVS. The block held 1875 devices at commit dc076d5, 1710 with nor2_1 at commit 37d3e9d, and 1601 with decap_8 at commit a5b66f6 on its own branch. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` on the sources of commit BLOCK_RUN), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+``signoff run signoff/scsparefab.toml`` at commit e3a5e5f passed ``routed`` with all 13 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1460 devices matched in LVS. The block held 1875 devices at commit dc076d5, 1710 with nor2_1 at commit 37d3e9d, and 1601 with decap_8 at commit a5b66f6 on its own branch. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` on the sources of commit e3a5e5f), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
