@@ -1239,6 +1239,26 @@ Both our decaps and the kit's decap_4 and decap_8 were run on the same benches a
 
 Our decap_4 matches the kit's, and our decap_8 gives 7 % less than the kit's because each of its gates carries a second contact (see decap_8 above). Per um\ :sup:`2` of cell, our decap_8 holds 21 % more than our decap_4, and the kit's decap_8 30 % more than the kit's decap_4. The leakage at ss is the n-well junction alone, and the n-wells are the same rectangles, so each pair agrees. At tt our cells read ngspice's residue beside the junction, and the kit's do not.
 
+The tie cell is set against the kit's conb_1 on the tie bench (``benches/tie.sp`` and ``benches/tie_conb.sp``), where each output carries a resistor that draws 1 uA 50 mV from its rail and VPWR ramps up over 1 us with the loads connected. The levels are read 2 us after the ramp, from ``signoff sim signoff/scsparefab.toml tie tie_conb -j 2`` at commit b5d934e. Our figures there are those of the spec rows tie_hi_drop and tie_lo_level (at most 50 mV each), and the area is the LEF size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um\ :sup:`2`)
+     - HI below VPWR tt / ss (mV)
+     - LO tt / ss (mV)
+   * - scsparefab__tiehilo_1
+     - 5.0048
+     - 5.852 / 7.873
+     - 1.995 / 3.166
+   * - sky130_fd_sc_hd__conb_1
+     - 3.7536
+     - 0.00525 / 0.00687
+     - 0.00525 / 0.00687
+
+conb_1 ties its outputs through resistors of poly to the rails, so a 1 uA load moves it by a few uV, where our diode-held gates leave a few mV. Both sit far inside the 50 mV of the rows. The tiehilo_1 section above gives the drive of both cells up to 100 uA.
+
 tap_1
 ~~~~~
 
