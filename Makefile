@@ -347,6 +347,28 @@ tie-drive:
 tie-drive-check:
 	tclsh benches/tie_drive.tcl check doc/datasheets/tie_drive.txt
 
+# Logical effort fits
+# One ngspice process per cell, EFFORT_JOBS at a time, on the netlists of
+# make extract and on the kit's cells, which are extracted here. The table
+# names the commit of its run, so the run's inputs must be committed first.
+EFFORT_JOBS ?= $(shell nproc)
+$(call positive_count,EFFORT_JOBS)
+EFFORT_TABLE = effort/fits.txt
+
+.PHONY: effort-table effort-check
+
+effort-table: $(EXTRACTED)
+	@[ -z "$$(git status --porcelain -- cells effort/fit.tcl effort/effort.tcl char/common.tcl signoff/scsparefab.toml)" ] || { \
+	    echo "effort-table: cells/, effort/, char/common.tcl or signoff/scsparefab.toml differ from the last commit; commit them first"; \
+	    exit 1; }
+	tclsh effort/fit.tcl kit build/effort/kit
+	tclsh effort/fit.tcl table $(EFFORT_TABLE) --commit $$(git rev-parse --short HEAD) --jobs $(EFFORT_JOBS) \
+	    --out build/effort/table
+
+effort-check:
+	tclsh effort/fit.tcl kit build/effort/kit
+	tclsh effort/fit.tcl check $(EFFORT_TABLE) --jobs $(EFFORT_JOBS) --out build/effort/check
+
 datasheet-check:
 	@rm -rf build/datasheets/check
 	@status=0; \
@@ -364,7 +386,7 @@ datasheet-check:
 test:
 	@mkdir -p build
 	@failed=""; times=""; \
-	for stage in build margin-check contact-check char tile block array eco unit signoff datasheets tie-drive; do \
+	for stage in build margin-check contact-check char tile block array eco unit signoff datasheets tie-drive effort; do \
 	    start=$$(date +%s); \
 	    if [ $$stage = build ]; then \
 	        $(MAKE) --no-print-directory layout || failed="$$failed $$stage"; \
@@ -388,6 +410,8 @@ test:
 	        $(MAKE) --no-print-directory datasheet-check || failed="$$failed $$stage"; \
 	    elif [ $$stage = tie-drive ]; then \
 	        $(MAKE) --no-print-directory tie-drive-check || failed="$$failed $$stage"; \
+	    elif [ $$stage = effort ]; then \
+	        $(MAKE) --no-print-directory effort-check || failed="$$failed $$stage"; \
 	    else \
 	        $(MAKE) --no-print-directory signoff || failed="$$failed $$stage"; \
 	    fi; \

@@ -41,7 +41,7 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - medium
      - The effort-width fault patched in the .mag alone makes ``signoff extract`` refuse the layout, so the fit crashes instead of catching the fault.
      - The patch changes .mag and .cdl together, and a missing netlist stops the fit with its own error.
-     - Not built. ``plan:fault:effort_width``.
+     - ``[[fault]]`` effort_width in every ``signoff run``: its patch removes one A finger from both files, and its build extracts the copy's nand2_1 again before ``make effort-check``. ``tests/fit.test`` (a missing netlist of ours or the kit's stops the fit with the file's name before any deck is written).
    * - R7
      - medium
      - With decap cells as the only filler, gaps of one to three sites leave n-wells closer than 1.27 um.
@@ -177,3 +177,8 @@ The plan went through a design review before any cell was drawn, by reviewers wh
      - A plain ``op`` in the tie drive bench takes the ramp's PWL value at t = 0 (0 V). With VPWR held, LO under 100 uA at ss needs 0.1 to 1 ms to settle (1.057 V at 3 us, 0.322 V at 10 ms), far past the bench's 3.3 us run, and a failed ``meas`` aborts the cell. The n-well junction figures also carried gmin's 1.8 aA at tt (inv_2 0.02506 against 0.02326 fA by hand).
      - The drive benches give VPWR a ``dc`` value, so ``op`` takes each DC point at vdd while ``tran`` still ramps from 0 V. Where a 2 us reading and its DC point differ by more than 1 %, the settle benches give the time to come within 1 % of the DC level, from a 10 ms run whose step limit is lifted after 3.3 us, with breakpoints at 12 a decade. An output that does not come within 1 % by 10 ms is written as "not settled in 10 ms", and no settle figure comes from a ``meas`` that can fail. The junction generator and the decap benches take ``$gmin`` times the well's voltage off the source current.
      - ``tests/tie.test`` (tie-8.x and tie-9.x: printouts with a missing settle bench, a bad settled flag, DC levels that disagree, missing and garbled columns; tie-5.2: the HI pfet's DC on-resistance against the DC drop). ``tests/nwell.test`` (nwell-5.x: inv_2's figure against js A + jsw P from the card within 1 % at tt and ss, which gmin's 1.8 aA breaks). ``make tie-drive-check`` and ``make datasheet-check`` in CI.
+   * - R21
+     - medium
+     - Halving a unit series finger gives 0.31 um, below the smallest nfet_01v8 model bin (0.42 um), so ngspice stops with "could not find a valid modelname" and ``make effort-check`` crashes, which is no catch.
+     - The fault ``effort_width`` removes one of nand2_1's two unit A fingers (XMN2 and its gate) in the .mag and the .cdl, which halves A's series width with every device still a unit finger. The check compares the size of a change of each g and p, not its sign.
+     - ``[[fault]]`` effort_width in every ``signoff run``, caught by ``make effort-check``. Against the table of a run on commit 6779c2d, nand2_1's B g moved by +31.1 %, its B p by -14.7 % and its A p by +7.9 %, while A's g moved by -0.2 % (library guide, logical effort fits).

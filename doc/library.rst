@@ -1597,6 +1597,151 @@ The input capacitances are the document's 18 and 3, and the first gate's load of
 
 ``tests/effort.test`` checks both examples to the documents' digits, and D at N = 4 and the XOR's first input capacitance against hand calculations within 0.001, close enough that a factor of 2 in B or H, or a missing inverter's p, fails. It checks the best stage count where an added stage wins, where it loses and where the least lies between two higher delays, and a case on each side of every limit above. Each failing input named above is tried, a missing inv_2 CDL stops every use of our cells but not a path of textbook gates, and a CDL with p twice n gives the textbook g of 4/3 and 5/3.
 
+Logical effort fits
+-------------------
+
+``effort/fit.tcl`` measures g and p of every input of our spares in ngspice, on the netlists that ``signoff extract`` writes, and does the same for the kit's inv_2, nand2_1, nor2_1 and a21oi_1. The delay d of an input against its fanout h is fitted as d = tau (g h + p), the model of *CMOS logic gates and transistor sizing*, section "Logical effort". tau and the inverter's p come from inv_2, whose g is 1 by definition, so our figures are in units of our inv_2 and the kit's in units of the kit's inv_2. All runs are at tt_025C_1v80.
+
+Bench
+~~~~~
+
+Each input is measured at the middle of a chain at fanout h, for h = 1 to 6. An ideal ramp from 0 to 1.8 V in 100 ps drives a shaping stage, which is a copy of the same cell at the same input. The shaping stage drives the cell under test and h - 1 other copies, so the cell under test sees the edge of a gate at fanout h rather than the ramp. The cell under test drives h copies of its own input. Each of those h copies, and each of the shaping stage's h - 1 other copies, is loaded in turn by a capacitor of h times the input's capacitance, in place of the h gates that it would drive in a chain. That capacitance is the charge that one more copy of the input draws over a rising and a falling edge, divided by twice the 1.8 V swing, and a first transient of the same deck measures it while the ramp stays low.
+
+The other inputs are held where the input under test switches the output and, for B1 of aoi21_1, where one p device of A1 and A2 conducts in series with B1's, the case that the hand value assumes. The kit's cells take the same levels on the pins of the same names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - other inputs
+   * - inv_2 A
+     - none
+   * - nand2_1 A, B
+     - the other at 1
+   * - nor2_1 A, B
+     - the other at 0
+   * - aoi21_1 A1, A2
+     - the other of A1 and A2 at 1, B1 at 0
+   * - aoi21_1 B1
+     - A1 at 1, A2 at 0
+
+The ramp rises at 0.1 ns and falls at 1.6 ns, so each bench gives one rising and one falling output edge. Delays are taken at 50 % of VPWR from the input of the cell under test to its output, and its input edge at 20 and 80 %, the thresholds of the characteriser. That edge ran from 23 ps (inv_2 at h = 1, falling) to 397 ps (B1 of the kit's a21oi_1 at h = 6, rising). Each output must be within 1 % of its rail 50 ps before the second edge and at the end of the run (3.1 ns), or the run fails. At h = 6 nand2_1's B output was still 1.9 % short of VPWR 0.85 ns after its edge, which set the spacing of the edges. The decks take the characteriser's gmin of 1e-15 S, with reltol 1e-4 and a longest step of 10 ps.
+
+One ngspice process runs each cell, with every input and fanout of that cell in one deck, and ``EFFORT_JOBS`` processes run at a time (by default ``nproc``), the cells with most inputs first. Every deck sets ``num_threads=1``. The run folder holds the kit's ngspice settings (``libs.tech/combined/spinit``, copied as ``.spiceinit``, as the kit asks), because ngspice otherwise spends most of its time reading decks of this size: every device of a cell copies the kit's binned models. With them a deck of 144 aoi21_1 instances was read in 11 s instead of 66 s, and a deck of nand2_1's A at fanouts 1, 3 and 6 gave the same delays to every printed digit.
+
+The capacitors stand in for 161 gates per input over the six fanouts, because a deck of aoi21_1 with every gate drawn out (627 instances) took 295 s against 52 s for the 147 instances of the bench, each run beside the seven other cells' on a loaded machine. The shaping stage's other copies stay gates: with capacitors there too, the delays moved by up to 2.3 % from a chain with every gate drawn out, against 0.9 % with the gates, over inv_2 A, nand2_1 A and B and aoi21_1 A2 and B1 at h = 3 and 6 (probe runs on the netlists of commit 6779c2d).
+
+Fit
+~~~
+
+The mean of the rise and fall delays is fitted against h by least squares over the six fanouts. For each fit the worst point is the one farthest from the line, as a fraction of the line's delay at that fanout, and a fit whose worst point lies more than 3 % off stops the run with the cell and input named. The worst points of the table below are 1.48 % (our inv_2, at h = 1) and 1.52 % (the kit's inv_2), and every other input stays under 0.6 %. g is the slope over inv_2's slope tau, and p the line's delay at h = 0 over tau.
+
+Table
+~~~~~
+
+``make effort-table`` writes ``effort/fits.txt``, which names its generator and the commit of its run, so it refuses to run while ``cells/``, the fitter, the calculator, ``char/common.tcl`` or ``signoff/scsparefab.toml`` differ from the last commit. The table gives each input's fitted g and p, the hand g from the drawn widths (as ``tclsh effort/effort.tcl --cells`` prints it), the textbook g on an inverter of n 1 and p 2 (*CMOS logic gates and transistor sizing*, section "Logical effort", which gives none for an AOI21), and the kit's fitted g and p. The figures below come from ``tclsh effort/fit.tcl table`` on the work tree at commit 6779c2d, before the fitter was committed, and ``effort/fits.txt`` is the table of record. tau was 18.542 ps for our inv_2 and 18.092 ps for the kit's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - g
+     - p
+     - hand g
+     - textbook g
+     - kit cell
+     - kit g
+     - kit p
+   * - inv_2
+     - A
+     - 1.0000
+     - 0.7876
+     - 1.0000
+     - 1
+     - inv_2
+     - 1.0000
+     - 0.8266
+   * - nand2_1
+     - A
+     - 1.3670
+     - 1.2822
+     - 1.3912
+     - 4/3
+     - nand2_1
+     - 1.2845
+     - 1.4792
+   * - nand2_1
+     - B
+     - 1.6683
+     - 2.1078
+     - 1.3912
+     - 4/3
+     - nand2_1
+     - 1.2795
+     - 1.8232
+   * - nor2_1
+     - A
+     - 1.9113
+     - 2.4681
+     - 1.6088
+     - 5/3
+     - nor2_1
+     - 1.7039
+     - 2.4361
+   * - nor2_1
+     - B
+     - 1.5860
+     - 1.5476
+     - 1.6088
+     - 5/3
+     - nor2_1
+     - 1.6852
+     - 1.8246
+   * - aoi21_1
+     - A1
+     - 1.8126
+     - 2.9061
+     - 2.0000
+     - none
+     - a21oi_1
+     - 2.0304
+     - 3.2973
+   * - aoi21_1
+     - A2
+     - 1.9705
+     - 3.5337
+     - 2.0000
+     - none
+     - a21oi_1
+     - 1.9262
+     - 3.8332
+   * - aoi21_1
+     - B1
+     - 1.6007
+     - 2.5137
+     - 1.6088
+     - none
+     - a21oi_1
+     - 1.7261
+     - 2.5702
+
+These are comparisons, not pass marks. For a designer who sizes a path with our cells they mean the following.
+
+* The hand value holds for the input whose device sits next to the output in its series stack: nand2_1 A (1.367 against 1.391), nor2_1 B (1.586 against 1.609), aoi21_1 A1 (1.813 against 2.0, better than the hand value) and aoi21_1 B1 (1.601 against 1.609).
+* The other input of nand2_1 and of nor2_1 is about 20 % worse than the hand value (nand2_1 B 1.668, nor2_1 A 1.911). Its device sits at the rail end of the stack, so its edge must also charge or discharge the node inside the stack, and nand2_1's B draws 18 % more charge over an edge than A (an input capacitance of 4.12 against 3.49 fF in the bench). Put the latest signal of a path on nand2_1 A, nor2_1 B or aoi21_1 A1 and B1, and size with the fitted g of the input that the path uses, for example ``g=1.6683,p=2.1078`` for nand2_1 B in the effort calculator.
+* p is in units of tau, in which our inverter's own p is 0.79 rather than the textbook's 1, while the calculator's added inverters take p = 1. The inputs at the rail end of a stack carry the most (nand2_1 B 2.11, nor2_1 A 2.47, aoi21_1 A2 3.53).
+* The kit's nand2_1 keeps unit-width series devices, and its g is still lower than ours (1.28 on both inputs). Fitted apart, its falling output gives g 1.31 and ours 1.33 on A, so two stacked devices cost the kit's cell far less than the factor of 2 of the hand model, and doubling our series width buys a nand2_1 with 1.4 times the kit's input capacitance (3.49 against 2.48 fF on A), and so about 1.3 times its drive at a g 6 % higher, but not a lower g. The kit's nor2_1 and a21oi_1 lie within 12 % of ours on every input, on either side.
+
+Check
+~~~~~
+
+``make effort-check`` extracts the kit's four cells into ``build/effort/kit``, fits every row again into ``build/effort/check`` and compares g, p and the hand g of every row, and the kit's g and p, with ``effort/fits.txt``. Any figure more than 3 % off in either direction fails, with its cell, input and figure named, and so does a row missing on either side. A missing netlist, ours or the kit's, stops the run with the file's name before any ngspice process starts, and a missing table stops it before the fit. ``make test`` runs it as stage ``effort``, after ``tie-drive``. On the 8-core machine with little other work, the kit's extraction and the fit of every row took 45 s, and our aoi21_1's process alone 42 s. The other seven took 9 to 24 s each, and the eight 143 s together. Under sign-off ``nproc`` gives 1 (sign-off sets ``OMP_NUM_THREADS=1``), so a fault run fits one cell at a time, and ``signoff run --only faults -j 2`` of the probe configuration below, with five fault entries, took 337 s on a loaded machine.
+
+The fault ``effort_width`` (``tests/faults/effort_width.patch``) removes one of nand2_1's two unit A fingers, XMN2 and its gate, from the layout and the schematic, and keeps the drawn rules and the margins (kit DRC, abutment and ``make margin-check`` passed on a patched copy). Its build extracts the copy's nand2_1 again and its command is ``make effort-check``. In ``signoff run --only faults`` of a probe configuration that adds a copy of this entry whose check reads the table above, the check failed on three figures of nand2_1: B's g moved by +31.1 % (2.1868 against 1.6683), B's p by -14.7 % and A's p by +7.9 %. A's own g moved by only -0.2 % (1.3649), because its input capacitance fell by 28 % (2.53 against 3.49 fF) while its pull-down strength halved: fitted apart, its rising edge gave g 1.34 instead of 1.40 and its falling edge 1.41 instead of 1.33, and the mean hardly moved. The check compares the size of a change and not its sign, so the fault is caught on B's g, which sign-off looks for in the output (``says = "nand2_1 B: g"``).
+
+``tests/fit.test`` recovers g 1.6, p 2.1 and an inverter's p of 0.8 exactly from made-up delays, finds the worst point of a fit where it lies in both orders, passes a worst point 2.95 % off its line and fails one 3.05 % off, and fails a delay that does not grow with fanout. It fails a log with a garbled number, an extra word, a missing fanout or capacitance, a doubled line, an output 2 % short of its rail, a negative capacitance or an unknown input, and an empty log. Against a committed table it passes figures 2.9 % off in either direction and fails them 3.1 % off in either direction, and fails a missing or added row, a figure that is no number and a changed column list. A missing netlist of ours or the kit's and a missing table each stop the run with their own message, and a missing netlist of ours (nor2_1's, with every row asked for) stops it before any deck is written. It fits our inv_2 and nand2_1, counts h loads and h - 1 other copies in the deck at h = 1 and 6, and compares the fitted delay of nand2_1 A at h = 3 with a deck of that chain with every gate drawn out (``tests/cases/fit/direct.sp``) within 3 %. Last, it applies the fault's patch to a copy of nand2_1.
+
 Builds and tests
 ----------------
 
