@@ -1,6 +1,6 @@
 # scsparefab cell views and checks
 
-CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4
+CELLS = scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__inv_2 scsparefab__nand2_1 scsparefab__tiehilo_1 scsparefab__aoi21_1 scsparefab__decap_4 scsparefab__diode_2
 
 export TMPDIR := /tmp
 export CELLS
@@ -155,18 +155,21 @@ $(EXTRACTED) &: $(wildcard $(MAGS)) $(wildcard $(CDLS)) signoff/scsparefab.toml
 # One sub-make runs CHAR_JOBS ngspice processes at a time, whether or not
 # make itself was given -j. It is the only recipe that writes the results,
 # the Liberty and the Verilog.
-$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(wildcard char/*.tcl) benches/decap4.sp \
+$(LIBERTY) $(VERILOG) &: $(EXTRACTED) $(LEF) $(wildcard char/*.tcl) benches/decap4.sp benches/diode.sp \
 	    signoff/scsparefab.toml signoff/scsparefab.limits.toml
 	@$(MAKE) --no-print-directory -j$(CHAR_JOBS) CHAR_SUBMAKE=1 $(LIBERTY) $(VERILOG)
 else
 
 # One ngspice process per cell and corner
-# and one Liberty per corner. decap_4's leakage comes from its bench.
+# and one Liberty per corner. decap_4's and diode_2's leakage come from
+# their benches.
 define char_corner
 build/char/$(1)/%.result: build/extracted/%.spice char/char.tcl $(CHAR_COMMON)
 	tclsh char/char.tcl $$* $(1)
 
 build/char/$(1)/scsparefab__decap_4.result: benches/decap4.sp signoff/scsparefab.toml
+
+build/char/$(1)/scsparefab__diode_2.result: benches/diode.sp signoff/scsparefab.toml
 
 build/lib/scsparefab__$(1).lib: $(CELLS:%=build/char/$(1)/%.result) $(LEF) char/liberty.tcl $(CHAR_COMMON)
 	tclsh char/liberty.tcl $(1) $$@
@@ -183,7 +186,9 @@ endif
 
 # Routed block
 # Yosys maps onto the tt Liberty, OpenROAD places and routes on the built
-# LEF, and Magic writes the GDS with the .mag cells themselves.
+# LEF, and Magic writes the GDS with the .mag cells themselves. OpenROAD's
+# own line GRT-0012 gives the antenna violations on the global routes,
+# before the repair.
 BLOCK_DIR = build/block
 BLOCK = $(BLOCK_DIR)/parity_compare
 TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -200,7 +205,7 @@ $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v flow/block/place_route.tcl $(LEF) $(BLOC
 	@BLOCK_DIR=$(BLOCK_DIR) openroad -exit -no_init -threads $(ROUTE_THREADS) flow/block/place_route.tcl < /dev/null \
 	    > $(BLOCK_DIR)/place_route.log 2>&1 \
 	    || { echo "block: OpenROAD failed; its log is $(BLOCK_DIR)/place_route.log"; exit 1; }
-	@grep -E '^block:|utilization' $(BLOCK_DIR)/place_route.log
+	@grep -E '^block:|utilization|GRT-0012' $(BLOCK_DIR)/place_route.log
 
 $(BLOCK_DIR)/cells.txt: $(BLOCK).def flow/block/cell_count.tcl
 	tclsh flow/block/cell_count.tcl $< $(CELLS) | tee $@
@@ -308,11 +313,14 @@ signoff: all
 
 # Datasheets
 # The pages are written from the committed Liberty, LEF and CDL, the kit's
-# views and doc/datasheets/bench_figures.txt, which holds the spec figures of
-# a sign-off run. The bench figures name the commit of that run, so the run's
-# inputs must be committed first. The check reads the last run's values and
-# belongs after make signoff. It rebuilds the pages, compares them with the
-# committed ones and compares the committed bench figures with the run's.
+# views, doc/datasheets/bench_figures.txt, which holds the spec figures of
+# a sign-off run, and doc/datasheets/diode_figures.txt, which holds the
+# diode bench's figures of our diode_2 and the kit's from signoff sim. The
+# bench figures name the commit of that run, so the run's inputs must be
+# committed first. The check reads the last run's values and belongs after
+# make signoff. It rebuilds the pages, compares them with the committed
+# ones, compares the committed bench figures with the run's and runs the
+# diode benches again.
 SPEC_VALUES = build/signoff/scsparefab/spec/values.csv
 LIMITS = signoff/scsparefab.limits.toml
 
@@ -325,11 +333,13 @@ datasheets: signoff
 	    build/datasheets/bench_figures.txt
 	tclsh scripts/nwell_junction.tcl write build/datasheets/nwell_junction.txt $$(git rev-parse --short HEAD) \
 	    --work build/datasheets/nwell_junction $(CELLS)
+	tclsh benches/diode_figures.tcl write build/datasheets/diode_figures.txt
 	tclsh scripts/datasheet.tcl pages build/datasheets --bench build/datasheets/bench_figures.txt \
-	    --junction build/datasheets/nwell_junction.txt $(CELLS)
+	    --junction build/datasheets/nwell_junction.txt --diode build/datasheets/diode_figures.txt $(CELLS)
 	mkdir -p doc/datasheets
 	rm -f doc/datasheets/*.rst
-	cp build/datasheets/*.rst build/datasheets/bench_figures.txt build/datasheets/nwell_junction.txt doc/datasheets/
+	cp build/datasheets/*.rst build/datasheets/bench_figures.txt build/datasheets/nwell_junction.txt \
+	    build/datasheets/diode_figures.txt doc/datasheets/
 
 # n-well junction current of each cell's drawn n-well, for the datasheets
 nwell-junction:
@@ -356,6 +366,7 @@ datasheet-check:
 	tclsh scripts/datasheet.tcl pages build/datasheets/check $(CELLS) | tail -1 || status=1; \
 	tclsh scripts/datasheet.tcl compare doc/datasheets build/datasheets/check || status=1; \
 	tclsh scripts/datasheet.tcl check-bench doc/datasheets/bench_figures.txt $(SPEC_VALUES) $(LIMITS) || status=1; \
+	tclsh benches/diode_figures.tcl check doc/datasheets/diode_figures.txt || status=1; \
 	exit $$status
 
 # Every stage runs even after one fails, so the pending list and the

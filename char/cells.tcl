@@ -1,11 +1,12 @@
 # Cells of the library
-# kind is logic, constant or none. Pins are listed in the Verilog module's
-# order: outputs, then inputs, then supplies and bodies. A cell with a
-# leakage_bench takes its leakage from that bench deck's figure in fA,
-# because its netlist has no leakage path of its own. max_capacitance of a
-# tie output, in pF, is the largest load with which it still comes within
-# 10 % of its level before a 1 us VPWR ramp passes 1.6 V, at tt; the tie_drive
-# bench with its cload parameter measures it.
+# kind is logic, constant, input (inputs and no output) or none. Pins are
+# listed in the Verilog module's order: outputs, then inputs, then supplies
+# and bodies. A cell with a leakage_bench takes its leakage from that bench
+# deck's figure in fA, because its netlist has no leakage path of its own
+# between the supplies. max_capacitance of a tie output, in pF, is the
+# largest load with which it still comes within 10 % of its level before a
+# 1 us VPWR ramp passes 1.6 V, at tt; the tie_drive bench with its cload
+# parameter measures it.
 
 namespace eval cells {
     variable entries [dict create]
@@ -34,6 +35,12 @@ namespace eval cells {
         use decap
         leakage_bench {benches/decap4.sp leak_fa}
         pins {VPWR power VGND ground VPB nwell VNB pwell}
+    }
+    dict set entries scsparefab__diode_2 {
+        kind input
+        about "antenna diode on DIODE"
+        leakage_bench {benches/diode.sp leak_fa}
+        pins {DIODE input VPWR power VGND ground VPB nwell VNB pwell}
     }
     dict set entries scsparefab__inv_2 {
         kind logic

@@ -18,7 +18,8 @@ proc char::number {value} {
 }
 
 # One ngspice deck for every table point of the cell
-proc char::deck {cell corner netlist ports} {
+# A cell whose leakage comes from its bench leaves the states out.
+proc char::deck {cell corner netlist ports {states 1}} {
     set process [dict get $corner process]
     set vdd [dict get $corner vdd]
     set entry [char::entry $cell]
@@ -61,7 +62,7 @@ proc char::deck {cell corner netlist ports} {
 
     # Leakage of every input state
     set number 0
-    foreach state [char::states $inputs] {
+    foreach state [expr {$states ? [char::states $inputs] : {}}] {
         dict for {pin value} $state {
             set level [expr {$value ? $vdd : 0}]
             lappend lines "alter @[char::source $pin]\[pwl\] = \[ 0 $level 1e-9 $level 2e-9 $level \]"
@@ -71,6 +72,39 @@ proc char::deck {cell corner netlist ports} {
         lappend lines "echo \"leakage $number \$&power\""
         lappend lines "destroy all"
         incr number
+    }
+
+    # Input capacitance of a cell without outputs
+    # One ramp per edge at the capacitance slew, with the other inputs low,
+    # and the charge that the source delivers until 2 ns after the ramp.
+    if {$kind eq "input"} {
+        set swing [expr {($grid::slew_upper - $grid::slew_lower) / 100.0}]
+        set ramp [expr {$grid::capacitance_slew * 1e-9 / $swing}]
+        set ramp_end [char::number [expr {$char::start + $ramp}]]
+        set stop [char::number [expr {$char::start + $ramp + 2e-9}]]
+        set step [char::number [expr {$ramp / 100}]]
+        set longest [char::number [expr {($ramp + 2e-9) / 50}]]
+        set start [char::number $char::start]
+        lappend lines "option reltol=1e-5 trtol=0.25"
+        foreach pin $inputs {
+            foreach other $inputs {
+                lappend lines "alter @[char::source $other]\[pwl\] = \[ 0 0 1e-9 0 2e-9 0 \]"
+            }
+            foreach edge {rise fall} {
+                set from [expr {$edge eq "rise" ? 0 : $vdd}]
+                set to [expr {$edge eq "rise" ? $vdd : 0}]
+                lappend lines "alter @[char::source $pin]\[pwl\] = \[ 0 $from $start $from $ramp_end $to \]"
+                lappend lines "tran $step $stop 0 $longest"
+                lappend lines "let input_charge = 1e99"
+                lappend lines "meas tran input_charge INTEG i([char::source $pin]) FROM=$start"
+                lappend lines "if input_charge gt 1e98"
+                lappend lines "  echo \"measurement failed in case $pin $edge capacitance\""
+                lappend lines "  quit 1"
+                lappend lines "end"
+                lappend lines "echo \"capacitance $pin $edge \$&input_charge\""
+                lappend lines "destroy all"
+            }
+        }
     }
 
     if {$kind eq "logic"} {
@@ -203,6 +237,9 @@ proc char::results {cell corner text deck} {
     }
     dict set result leakage $whens
     dict set result leakage_average [expr {$sum / [llength $states]}]
+    if {$kind eq "input"} {
+        dict set result capacitance [char::capacitance_results $cell $corner $text $deck]
+    }
     if {$kind ne "logic"} {
         return $result
     }
@@ -311,6 +348,36 @@ proc char::results {cell corner text deck} {
     }
     dict set result capacitance $pins
     return $result
+}
+
+# Input capacitance in pF of a cell without outputs, as charge over swing
+proc char::capacitance_results {cell corner text deck} {
+    set vdd [dict get $corner vdd]
+    set found [dict create]
+    foreach {-> pin edge charge} [regexp -all -line -inline {^capacitance (\S+) (rise|fall) (\S+)$} $text] {
+        if {[dict exists $found $pin $edge]} {
+            error "$deck: capacitance of $pin at its $edge measured twice"
+        }
+        set charge [char::value $charge $deck]
+        set value [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
+        if {$value <= 0} {
+            error "$deck: $pin $edge: input charge [char::number $charge] C has the wrong sign"
+        }
+        dict set found $pin $edge $value
+    }
+    set pins {}
+    foreach pin [char::pins $cell input] {
+        foreach edge {rise fall} {
+            if {![dict exists $found $pin $edge]} {
+                error "$deck: no capacitance of $pin at its $edge"
+            }
+        }
+        lappend pins $pin [list rise [dict get $found $pin rise] fall [dict get $found $pin fall]]
+    }
+    if {[dict size $found] != [llength [char::pins $cell input]]} {
+        error "$deck: capacitance of pins that are no inputs: [join [dict keys $found] {, }]"
+    }
+    return $pins
 }
 
 # Where the run's time went, from ngspice's summary and the steps lines
@@ -474,20 +541,35 @@ proc char::main {arguments} {
     set log [file join $out $cell.spice.log]
     file delete -force [file join $out $cell.result]
     set entry [char::entry $cell]
-    if {[dict exists $entry leakage_bench]} {
-        lassign [dict get $entry leakage_bench] bench figure
-        char::write_file $deck [char::bench_deck $cell $corner $netlist $bench]
+    set bench [dict exists $entry leakage_bench]
+    if {$bench} {
+        lassign [dict get $entry leakage_bench] bench_deck figure
+        char::write_file $deck [char::bench_deck $cell $corner $netlist $bench_deck]
     } else {
         char::write_file $deck [char::deck $cell $corner $netlist $ports]
     }
     set started [clock milliseconds]
     set text [char::simulate $deck $log]
-    if {[dict exists $entry leakage_bench]} {
+    if {$bench} {
         set result [char::bench_results $cell $corner $text $deck $figure]
     } else {
         set result [char::results $cell $corner $text $deck]
     }
     set profile [char::profile $text $deck]
+
+    # A cell with inputs and a leakage bench gets its input capacitance from
+    # a second deck
+    if {$bench && [dict get $entry kind] eq "input"} {
+        set deck [file join $out $cell.capacitance.sp]
+        set log [file join $out $cell.capacitance.spice.log]
+        char::write_file $deck [char::deck $cell $corner $netlist $ports 0]
+        set text [char::simulate $deck $log]
+        dict set result capacitance [char::capacitance_results $cell $corner $text $deck]
+        set second [char::profile $text $deck]
+        foreach key {models analysis} {
+            dict set profile $key [expr {[dict get $profile $key] + [dict get $second $key]}]
+        }
+    }
     dict set result corner $corner_name
     set lines {}
     dict for {key value} $result {

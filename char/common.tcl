@@ -301,9 +301,9 @@ proc char::simulate {deck log} {
     set text [expr {[file exists $log] ? [char::read_file $log] : ""}]
     set problems {}
     foreach line [split $text \n] {
-        # The kit's n-well diode card sets IKR to 0, so ngspice turns off high
-        # injection, which a reverse-biased junction never reaches.
-        if {[regexp {^Warning: sky130_fd_pr__model__parasitic__diode_ps2nw: IKR too small - model effect disabled!$} $line]} {
+        # The kit's n-well and n+ diode cards set IKR to 0, so ngspice turns
+        # off high injection, which a reverse-biased junction never reaches.
+        if {[regexp {^Warning: (sky130_fd_pr__model__parasitic__diode_ps2nw|\S+:ndiode): IKR too small - model effect disabled!$} $line]} {
             continue
         }
         if {[regexp -nocase {error|fatal|failed|abort|too small|singular|cannot|not found|no such|unknown} $line]} {

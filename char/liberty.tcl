@@ -125,8 +125,12 @@ proc liberty::cell {cell result area} {
     # Leakage
     set leakage [dict get $result leakage]
     lappend lines "    cell_leakage_power : [liberty::number [dict get $result leakage_average]];"
+    # A bench's figure holds one state, with no when
     if {[llength [char::pins $cell input]] > 0} {
         dict for {when value} $leakage {
+            if {$when eq ""} {
+                continue
+            }
             lappend lines "    leakage_power () \{" \
                 "        when : \"$when\";" \
                 "        value : [liberty::number $value];" \
@@ -286,7 +290,9 @@ proc liberty::main {arguments} {
         "   is the supply energy of the edge less leakage, and less the load's C*V^2 when the" \
         "   output rises. Leakage is that of the extracted netlist, which has no n-well junction," \
         "   except for decap_4, whose netlist has no leakage path: its figure is the supply current" \
-        "   of its decap4 bench, junction included, times vdd. */"]
+        "   of its decap4 bench, junction included, times vdd. diode_2's is the reverse current of" \
+        "   its diode bench with DIODE at vdd, times vdd; with DIODE low its diode has no bias and" \
+        "   passes no current. */"]
     lappend lines {*}[liberty::header $corner_name $corner]
     foreach cell [char::listed_cells] {
         set result [liberty::read_result [file join $results $cell.result] $cell $corner_name]

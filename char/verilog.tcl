@@ -88,7 +88,7 @@ proc verilog::module {cell delays source corner slew load} {
     }
     lappend lines "`endif"
 
-    if {[dict get $entry kind] ne "none"} {
+    if {[llength [char::pins $cell output]] > 0} {
         lappend lines ""
         foreach pin [char::pins $cell output] {
             lappend lines "    assign $pin = [verilog::expression [char::function $cell $pin]];"

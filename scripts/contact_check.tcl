@@ -12,17 +12,18 @@ set grid 0.005
 # Layer families as Magic writes them
 # A contact type belongs to the layer below and to li1 or met1 above.
 set families {
-    ndiff {ndiff ndiffc}
-    pdiff {pdiff pdiffc}
-    ptap  {psubdiff psubdiffcont}
-    ntap  {nsubdiff nsubdiffcont}
-    poly  {poly polycont}
-    li1   {locali ndiffc pdiffc polycont psubdiffcont nsubdiffcont viali}
+    ndiff  {ndiff ndiffc}
+    pdiff  {pdiff pdiffc}
+    ndiode {ndiode ndiodec}
+    ptap   {psubdiff psubdiffcont}
+    ntap   {nsubdiff nsubdiffcont}
+    poly   {poly polycont}
+    li1    {locali ndiffc pdiffc ndiodec polycont psubdiffcont nsubdiffcont viali}
     met1  {metal1 viali via1}
 }
 set ngates {scnmos}
 set pgates {scpmos scpmoshvt}
-set licons {ndiffc pdiffc polycont psubdiffcont nsubdiffcont}
+set licons {ndiffc pdiffc ndiodec polycont psubdiffcont nsubdiffcont}
 set passive {nwell pwell}
 
 # Layers of the array that make no terminal
@@ -38,12 +39,13 @@ set bin_size 256
 
 # Terminal kinds: region family, contact type, words for the report
 set kinds {
-    ndiff {ndiff ndiffc {n strip}}
-    pdiff {pdiff pdiffc {p strip}}
-    ptap  {ptap psubdiffcont {substrate tie}}
-    ntap  {ntap nsubdiffcont {n-well tie}}
-    gate  {poly polycont {gate pad}}
-    mcon  {{} viali {li1-met1 connection}}
+    ndiff  {ndiff ndiffc {n strip}}
+    pdiff  {pdiff pdiffc {p strip}}
+    ndiode {ndiode ndiodec {diode}}
+    ptap   {ptap psubdiffcont {substrate tie}}
+    ntap   {ntap nsubdiffcont {n-well tie}}
+    gate   {poly polycont {gate pad}}
+    mcon   {{} viali {li1-met1 connection}}
 }
 
 # Margin table
@@ -606,6 +608,11 @@ proc kind_shapes {rects kind rules} {
             set all [dict get $rules diff_all]
             set one [dict get $rules diff_one]
         }
+        ndiode {
+            set enclosing [layer_rects $rects [dict get $::families ndiode]]
+            set all [dict get $rules diff_all]
+            set one [dict get $rules diff_one]
+        }
         ptap - ntap {
             set enclosing [layer_rects $rects [dict get $::families $kind]]
             set all 0
@@ -635,7 +642,8 @@ proc kind_shapes {rects kind rules} {
             }
         }
         ptap {
-            foreach shape [layer_rects $rects [concat [dict get $::families ndiff] $::ngates]] {
+            foreach shape [layer_rects $rects [concat [dict get $::families ndiff] \
+                    [dict get $::families ndiode] $::ngates]] {
                 lappend clear [list $shape [dict get $rules tap_butting] 0]
             }
         }
@@ -647,7 +655,7 @@ proc kind_shapes {rects kind rules} {
         gate {
             set pside [concat [dict get $::families pdiff] [dict get $::families ptap] $::pgates]
             foreach shape [layer_rects $rects [concat [dict get $::families ndiff] \
-                    [dict get $::families ntap] $::ngates]] {
+                    [dict get $::families ndiode] [dict get $::families ntap] $::ngates]] {
                 lappend clear [list $shape [dict get $rules gate_diff] 0]
             }
             foreach shape [layer_rects $rects $pside] {
@@ -812,7 +820,7 @@ proc check_cell {mag rules} {
     set counts [dict create terminals 0 contacts 0 single 0]
     set findings {}
     set singles {}
-    foreach kind {ndiff pdiff ptap ntap gate mcon} {
+    foreach kind {ndiff pdiff ndiode ptap ntap gate mcon} {
         lassign [dict get $::kinds $kind] family contact_type words
         set shapes [kind_shapes $rects $kind $rules]
         foreach terminal [terminals $rects $kind] {

@@ -7,7 +7,7 @@ set written 0
 set asked -1
 
 # Classes of this library
-set classes {CORE {CORE WELLTAP} {CORE SPACER}}
+set classes {CORE {CORE WELLTAP} {CORE SPACER} {CORE ANTENNACELL}}
 
 # Magic exits 0 after a Tcl error, so every error ends here with exit 1
 set status [catch {
@@ -31,7 +31,7 @@ set status [catch {
 
             set class [property LEFclass]
             if {[lsearch -exact $classes $class] < 0} {
-                error "$cell: LEFclass is \"$class\", not one of CORE, CORE WELLTAP, CORE SPACER"
+                error "$cell: LEFclass is \"$class\", not one of CORE, CORE WELLTAP, CORE SPACER, CORE ANTENNACELL"
             }
             set site [property LEFsite]
             if {$site ne "unithd"} {

@@ -112,7 +112,7 @@ test block-2.2 {a DEF instance whose .mag is not given is refused} -body {
     list $code [lines_with block_gds: $output] [file exists $folder/row_cells.gds]
 } -result [list 1 [list \
     {block_gds: error: Magic placed 7 instances, and the DEF lists 8} \
-    {block_gds: 7 of 7 cells loaded}] 0]
+    "block_gds: [expr {[llength [listed_cells]] - 1}] of [expr {[llength [listed_cells]] - 1}] cells loaded"] 0]
 
 test block-2.3 {a DEF instance of a kit cell is refused} -body {
     set folder [scratch block-foreign]

@@ -62,6 +62,19 @@ test contact-1.3 {an n strip of 0.63 um with two contacts is not} -body {
     findings strip_two
 } -result {0 {{contact_check: strip_two: 1 terminals, 2 contacts, 0 with one contact, 0 where two fit}}}
 
+# n+ diodes: the same 0.63 um, with no gate
+test contact-1.5 {a diode of 0.63 um with one contact is reported} -body {
+    findings diode_630
+} -result {1 {{contact_check: diode_630: 1 terminals, 1 contacts, 1 with one contact, 1 where two fit} {contact_check: diode_630: diode unnamed at (0.280, 0.300) um has 1 contact, and two fit with centres (0.280, 0.300) and (0.640, 0.300) um, 0.360 um apart in x where two need 0.360; not listed (plan:contact:diode_630:ndiode:unnamed@0.280,0.300)}}}
+
+test contact-1.6 {a diode one grid step narrower is not} -body {
+    findings diode_625
+} -result [quiet diode_625 1 {{diode unnamed at (0.280, 0.300) um has 1 contact, and room for one only: centres at most 0.355 um apart where two need 0.360}}]
+
+test contact-1.7 {a diode of 0.63 um with two contacts is not} -body {
+    findings diode_two
+} -result {0 {{contact_check: diode_two: 1 terminals, 2 contacts, 0 with one contact, 0 where two fit}}}
+
 test contact-1.4 {gates one grid step inside contact-to-gate spacing leave no room} -body {
     findings strip_narrow
 } -result [quiet strip_narrow 1 {{n strip unnamed at (0.740, 0.380) um has 1 contact, and no place for one at rule plus margin}}]

@@ -257,6 +257,11 @@ proc junction_current {card temperature area perimeter} {
             set model [assignments $line]
         }
     }
+    return [saturation_current $model $temperature $area $perimeter]
+}
+
+# js A + jsw P of a diode model's assignments at a temperature, in fA
+proc saturation_current {model temperature area perimeter} {
     set values [dict create]
     foreach key {js jsw n xti eg} {
         if {![dict exists $model $key]} {
@@ -271,13 +276,18 @@ proc junction_current {card temperature area perimeter} {
     } else {
         fail "the diode card has no tref or tnom"
     }
+    # ngspice's sidewall emission coefficient is 1 unless the card gives ns
+    set ns 1.0
+    if {[dict exists $model ns]} {
+        set ns [evaluate [dict get $model ns]]
+    }
     dict with values {}
     set boltzmann 8.617333e-5
     set t [expr {$temperature + 273.15}]
     set t0 [expr {$reference + 273.15}]
     set arrhenius [expr {$eg / $boltzmann * (1.0 / $t0 - 1.0 / $t)}]
     set bulk [expr {$js * $area * pow($t / $t0, $xti / $n) * exp($arrhenius / $n)}]
-    set side [expr {$jsw * $perimeter * pow($t / $t0, $xti) * exp($arrhenius)}]
+    set side [expr {$jsw * $perimeter * pow($t / $t0, $xti / $ns) * exp($arrhenius / $ns)}]
     return [expr {($bulk + $side) * 1e15}]
 }
 

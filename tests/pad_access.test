@@ -8,6 +8,7 @@ set pads {
     scsparefab__nand2_1 {A B}
     scsparefab__aoi21_1 {A1 A2 B1}
     scsparefab__tiehilo_1 {HI LO}
+    scsparefab__diode_2 {DIODE}
 }
 
 proc listed_pads {} {

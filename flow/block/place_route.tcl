@@ -42,6 +42,27 @@ tapcell -distance 14 -tapcell_master ${prefix}tap_1
 insert_tiecells ${prefix}tiehilo_1/HI -prefix tie_high_
 insert_tiecells ${prefix}tiehilo_1/LO -prefix tie_low_
 
+# A diode on every input port
+# The wiring that reaches a port at the top level is long, so each input
+# gets a diode_2 on its net, as shuttle blocks usually have. They go in
+# before global placement, which places each near its port and its gates.
+set block [ord::get_db_block]
+set diode [[ord::get_db] findMaster ${prefix}diode_2]
+if {$diode eq "NULL"} {
+    error "no LEF of ${prefix}diode_2"
+}
+set port_diodes 0
+foreach port [$block getBTerms] {
+    if {[$port getIoType] ne "INPUT"} {
+        continue
+    }
+    set name port_diode_[regsub -all {[^A-Za-z0-9_]} [$port getName] _]
+    set instance [odb::dbInst_create $block $diode $name]
+    [$instance findITerm DIODE] connect [$port getNet]
+    incr port_diodes
+}
+puts "block: $port_diodes port diodes"
+
 # Power grid
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -pin_pattern {^VPB$}
@@ -62,25 +83,34 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 
+# Global routing and antenna repair
+# The repair works on the global routes and places a diode_2 beside each
+# gate that it protects, so it comes before the fillers take the free sites.
+set_routing_layers -signal met1-met4
+set_global_routing_layer_adjustment met1-met4 0.2
+global_route
+set before [llength [$block getInsts]]
+repair_antennas ${prefix}diode_2 -diode_only -iterations 3
+puts "block: [expr {[llength [$block getInsts]] - $before}] diodes from antenna repair"
+check_placement -verbose
+
 # Fillers, largest first
-# Every row cell comes from synthesis, tapcell, tie insertion or these
-# fillers, so none is placed by hand. cell_count.tcl fails the build if one
-# goes missing.
-# The supply pins of the fillers are joined after they are placed, because
-# global_connect only joins the instances that exist when it runs.
+# Every row cell comes from synthesis, tapcell, tie insertion, the port
+# diodes, antenna repair or these fillers, so none is placed by hand.
+# cell_count.tcl fails the build if one goes missing.
+# The supply pins of the fillers and diodes are joined after they are
+# placed, because global_connect only joins the instances that exist when
+# it runs.
 filler_placement [list ${prefix}decap_4 ${prefix}fill_2 ${prefix}fill_1]
 global_connect
 check_placement -verbose
 
-# Routing
-set_routing_layers -signal met1-met4
-set_global_routing_layer_adjustment met1-met4 0.2
-global_route
+# Detailed routing
 detailed_route -or_seed 7 -output_drc $output/route_drc.rpt
 
-# Antennas
-# Sign-off does not judge antennas and there is no diode cell yet, so the
-# count is reported for the library guide and does not stop the flow.
+# Antennas on the routed wires
+# Sign-off does not judge antennas, so the count is reported for the
+# library guide and does not stop the flow.
 set antenna_nets [check_antennas -report_file $output/antenna.rpt]
 puts "block: $antenna_nets nets with antenna violations"
 

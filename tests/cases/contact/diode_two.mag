@@ -1,0 +1,12 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766232000
+<< ndiode >>
+rect 29 29 155 91
+<< ndiodec >>
+rect 39 43 73 77
+rect 111 43 145 77
+<< properties >>
+string FIXED_BBOX 0 0 184 544
+<< end >>

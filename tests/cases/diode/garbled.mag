@@ -1,0 +1,6 @@
+magic
+tech sky130A
+magscale 1 2
+<< ndiode >>
+rect 0 0 200
+<< end >>

@@ -1,0 +1,3 @@
+* Global parameters of the stand-in kit
+.param
++ case_cj_ratio = {case_cj/1e-15}

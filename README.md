@@ -16,6 +16,7 @@ The library guide is `doc/library.rst`, each cell has a datasheet in `doc/datash
 | scsparefab__aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | scsparefab__tiehilo_1 | HI = 1, LO = 0 | 4 |
 | scsparefab__decap_4 | supply decoupling | 4 |
+| scsparefab__diode_2 | antenna diode on DIODE | 2 |
 
 | block | contents | size |
 |---|---|---|
@@ -42,8 +43,8 @@ The cells still to come are listed in `signoff/pending`.
     make contact-check  # terminals with one contact where two would fit, in every cell, the tile and the array
     make unit           # the unit tests in tests/, UNIT_JOBS files at a time, then a check that make all is still up to date
     make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
-    make datasheets     # sign-off, then the n-well junction figures and one page per cell into doc/datasheets/
-    make datasheet-check  # after sign-off: committed pages, bench figures and junction figures against rebuilt ones
+    make datasheets     # sign-off, then the n-well junction and diode bench figures and one page per cell into doc/datasheets/
+    make datasheet-check  # after sign-off: committed pages, bench, junction and diode figures against rebuilt ones
     make tie-drive      # tiehilo_1 and conb_1 on the drive bench at tt and ss into doc/datasheets/tie_drive.txt
     make tie-drive-check  # the drive bench again, against the committed figures within 1 %
     make nwell-junction # the n-well junction figures alone into doc/datasheets/nwell_junction.txt
