@@ -268,7 +268,7 @@ test contact-9.1 {the tile and the array have no terminal with one contact where
     set lines [lines_with contact_check: $library_output]
     list $code [lsearch -all -inline -regexp $lines {^contact_check: scsparefab__(tile|array_4x4): \d+ terminals}] \
         [lindex $lines end]
-} -result {0 {{contact_check: scsparefab__tile: 75 terminals, 197 contacts, 31 with one contact, 0 where two fit} {contact_check: scsparefab__array_4x4: 1173 terminals, 2660 contacts, 496 with one contact, 0 where two fit}} {contact_check: 10 of 10 cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows}}
+} -result [list 0 {{contact_check: scsparefab__tile: 75 terminals, 197 contacts, 31 with one contact, 0 where two fit} {contact_check: scsparefab__array_4x4: 1173 terminals, 2660 contacts, 496 with one contact, 0 where two fit}} "contact_check: [expr {[llength [listed_cells]] + 2}] of [expr {[llength [listed_cells]] + 2}] cells checked, 0 listed and 0 unlisted terminals with one contact where two fit, 0 stale rows"]
 
 test contact-9.2 {terminals with no room for a second contact go to the report, counted per cell, and not to the log} -body {
     set lines [lines_with contact_check: $library_output]

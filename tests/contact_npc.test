@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set limit 0.110
 
 # Listed cells that draw no gate contact
-set no_contact {scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2}
+set no_contact {scsparefab__tap_1 scsparefab__fill_1 scsparefab__fill_2 scsparefab__diode_2}
 
 proc library_gds {} {
     lmap cell [listed_cells] {string cat build/gds/$cell.gds}
