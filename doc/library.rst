@@ -1,7 +1,7 @@
 Library guide
 =============
 
-scsparefab cells are drawn on the sky130_fd_sc_hd row, so they abut its cells in every flip and can be placed by OpenROAD on ``unithd`` sites beside them. Each layout is a ``.mag`` file placed shape by shape in Magic, and each schematic is a CDL written apart from it. All cells use ``nfet_01v8`` and ``pfet_01v8_hvt`` at L = 0.15 um.
+scsparefab cells are drawn on the sky130_fd_sc_hd row, so they abut its cells in every flip and can be placed by OpenROAD on ``unithd`` sites beside them. Each layout is a ``.mag`` file placed shape by shape in Magic, and each schematic is a CDL written apart from it. All cells use ``nfet_01v8`` and ``pfet_01v8_hvt`` at L = 0.15 um, and diode_2 holds an n+ diffusion diode (``diode_pw2nd_05v5``).
 
 Cell template
 -------------
@@ -198,6 +198,9 @@ Contact check
    * - n-well or substrate tie
      - tap diffusion
      - licon.7, licon.5b to diffusion of the other type, licon.2
+   * - diode
+     - n+ diode diffusion
+     - licon.5a, licon.5c, licon.2
    * - li1-met1 connection
      - overlap of li1 and met1
      - met1.4, met1.5, mcon.2 to other mcons
@@ -304,7 +307,7 @@ n strip contacts sit at y = 0.47 to 0.64 um, except the nand2_1 output contact a
 Cells
 -----
 
-Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5. The kit's widths are from ``sky130_fd_sc_hd.lef``.
+Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (check ``lef``, items ``CELL/size``) at commit dc076d5, and diode_2's at commit aa60285. The kit's widths are from ``sky130_fd_sc_hd.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +342,11 @@ Widths are the LEF sizes that ``signoff run signoff/scsparefab.toml`` reported (
      - 4
      - sky130_fd_sc_hd__decap_4
      - 1.84
+   * - scsparefab__diode_2
+     - 0.92
+     - 2
+     - sky130_fd_sc_hd__diode_2
+     - 0.92
    * - scsparefab__tap_1
      - 0.46
      - 1
@@ -577,7 +585,7 @@ Leakage and the n-well junction
 
 decap_4's netlist has no leakage path at all, so its Liberty leakage is the supply current of its decap4 bench at the corner times vdd, n-well junction included. ``make char`` at commit 8768ec1 wrote 7.0e-8 nW at tt (0.039 fA) and 9.5e-4 nW at ss (594 fA), with gmin's current still in the bench's figure. Without it the bench reads 0.03713 fA at tt and 594.14 fA at ss, and ``make char`` at commit 6ed88b8 wrote 6.68e-8 nW and 9.51e-4 nW. At tt the bench's figure holds ngspice's residue beside the junction (see decap_4 below). ``tests/char.test`` compares it with sign-off's own run of that bench, as the datasheets' bench figures record it.
 
-Every other cell's Liberty leakage is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does.
+Every other cell's Liberty leakage but diode_2's, which comes from its own bench (see diode_2 below), is that of its extracted netlist, which has no n-well junction. Sign-off re-simulates the leakage states on that netlist within a factor of 1.35, and at ss the junction would push aoi21_1 and nand2_1 past it (aoi21_1's least state would go from 3.14 to 4.60 pW, design review case R19). Each datasheet therefore states the junction's reverse current for the cell's drawn n-well at tt and ss beside the Liberty figure. ``scripts/nwell_junction.tcl`` takes the union of the cell's n-well rectangles from its ``.mag`` and runs the kit's ps2nw diode card reverse-biased at the corner's vdd and temperature with gmin 1e-18 S, as the decap4 bench does.
 
 ngspice places gmin in parallel with every junction, so a source current carries gmin times the applied voltage on top of the diode's own. At tt that is 1.8 aA, about 8 % of inv_2's figure and 14 % of tap_1's. The generator and the decap4 bench therefore take ``$gmin`` times the well's voltage off the source current in the deck. Both set gmin with ``option`` inside ``.control`` rather than with ``.option``, because ``$gmin`` returns the first ``.option gmin`` of a deck, and sign-off and the characteriser put their own 1e-15 S ahead of the bench's lines. With gmin at 1e-15 S instead, the generator's figures at tt were the same to seven digits.
 
@@ -927,6 +935,55 @@ The hand value of the capacitance at tt is 14.33 fF: gate area times Cox from th
 At tt the junction carries only 0.02326 fA, and the cell's own supply current (``i(vsupply)``) reads exactly 2^-56 A (1.3878e-17 A), a floating-point residue rather than a current. It read the same with abstol at its default and at 1e-21, in copies of the tt deck of that ``signoff sim`` run, printing ``i(vsupply)`` and run with ``ngspice -b``. ``leak_fa`` at tt is therefore 0.03713 fA, 1.60 times the junction, and not a junction figure (known miss decap-1.4, ``plan:bench:decap_tt_leak``). At ss the cell's own supply current, read as ``leak_fa`` less ``junction_fa``, is 6.94e-18 A (2^-57 A) beside 594 fA of junction. The n-well's own capacitance is not in the figure, as it is not in the kit's.
 
 
+diode_2
+~~~~~~~
+
+An n+ diffusion in the substrate, 0.63 x 0.735 um, is the cathode on DIODE, and the substrate (VNB) is the anode. It is drawn as Magic's ``ndiode``, which Magic extracts as ``sky130_fd_pr__diode_pw2nd_05v5``, the device of the kit's diode_2 in its SPICE netlist. The kit's CDL leaves that diode out, and ours holds it with the drawn area and perimeter (0.46305 um\ :sup:`2`, 2.73 um), which LVS matches. The LEF class is ``CORE ANTENNACELL``, as the kit's.
+
+The diffusion takes all that the template leaves in the lower half of two sites. It keeps 0.145 um from each side edge and from the bottom edge, half of diff/tap.3 plus margin, so that it clears a neighbour's diffusion and that of the flipped row below. Its top edge is at y = 0.88 um, where the NSDM band (to 1.015 um) still encloses it by 0.135 um (nsdm enclosure 0.125 plus margin), and the n-well above starts 0.425 um away, where diff/tap.9 with margin asks 0.36. Four contacts sit in a 2 x 2 grid at 0.19 um spacing, with 0.05 um of diffusion beside them in x and 0.075 um above the upper pair. The DIODE pin is one li1 rectangle from x = 0.095 to 0.825 um and y = 0.275 to 2.445 um, which keeps 0.095 um from the side edges and 0.19 um from the rails' li1, so a router reaches it from any track that crosses the cell. The cell has the template's rails, n-well and NSDM, PSDM and HVTP bands and no NPC band, as it has no poly. The kit's diffusion is 0.63 x 0.69 um (0.4347 um\ :sup:`2`, 2.64 um), and ``original`` finds ours different from all 1170 kit cells.
+
+Magic writes the pin's antenna figures from the diffusion that it drives, in the same form as the kit's LEF:
+
+.. code-block:: text
+
+   PIN DIODE
+     DIRECTION INPUT ;
+     USE SIGNAL ;
+     ANTENNAGATEAREA 0.463050 ;
+     ANTENNADIFFAREA 0.463050 ;
+
+OpenROAD's antenna checker counts ANTENNADIFFAREA as diffusion on the net. With one diode on a net, the kit's technology LEF then allows a side-area ratio of about 2800 on met1 to met5, against 400 without diffusion, and about 280 on li1, against 75.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - scsparefab__diode_2
+     - sky130_fd_sc_hd__diode_2
+   * - diode area (um2) and perimeter (um)
+     - 0.46305, 2.730
+     - 0.4347, 2.640
+   * - reverse current tt / ss (fA), limit 10000
+     - 1.544 / 5269
+     - 1.472 / 5079
+   * - js A + jsw P tt / ss (fA)
+     - 1.544 / 5270
+     - 1.473 / 5079
+   * - DIODE capacitance tt / ss (fF)
+     - 0.978 / 1.089
+     - 0.878 / 0.981 (kit Liberty)
+   * - Liberty leakage tt / ss (pW)
+     - 0.00278 / 8.43
+     - 0.00634 / 1.44 (kit Liberty)
+
+Our reverse current is row diode_leakage of ``signoff run signoff/scsparefab.toml`` at commit aa60285, and the kit's comes from ``signoff sim signoff/scsparefab.toml diode kit_diode``, which ``make datasheets`` ran at the same commit and wrote to ``doc/datasheets/diode_figures.txt``. The diode bench (``benches/diode.sp``, and ``benches/kit_diode.sp`` for the kit's cell) holds DIODE, VPWR and VPB at vdd and VGND and VNB at 0 V, and takes the current into DIODE. Like the decap4 bench, it sets gmin to 1e-18 S with ``option`` inside ``.control`` and takes gmin's current (``$gmin`` times DIODE's voltage, 1.8 aA at tt) off, so the figure is the junction's alone. A netlist without the diode leaves only gmin's current, which is negative once it is taken off, so the bench stops there and prints no figure.
+
+The hand values are js A + jsw P from the kit's ``sky130_fd_pr__diode_pw2nd_05v5`` card, with its temperature equations from tref = 30 C (xti 2, eg 1.05 eV, emission coefficient 1.29 for the bottom and 1 for the sidewall). ``tests/diode_hand.tcl`` reads the area and perimeter from the ``.mag`` as the union of the ``ndiode`` and ``ndiodec`` rectangles, for our cell and for the kit's. The hand values above are those that ``tclsh tests/diode_hand.tcl leakage`` printed for these bench figures, and ``tests/diode.test``, which makes the same check on a bench run of its own, passed in ``make unit`` at commit 36265fc. The bench agrees within 0.1 % at both corners. The bounds are 2 %, because at ss the sidewall carries 89 % of our current, so a diode of twice the area moves the figure by only 11 % there (48 % at tt). ``tests/diode.test`` runs the bench on our netlist with the diode's area doubled and halved and requires the hand check to refuse both at both corners. It also runs the bench on a missing netlist, on one cut off before its ``.ends`` and on one without the diode, each of which must fail.
+
+The characteriser treats diode_2 as a cell of kind ``input``, with one input and no output or function. Its Liberty leakage is the diode bench's current times vdd, which holds for DIODE high, as with DIODE low the junction has no bias. The DIODE capacitance is the charge that the source delivers over one 0.05 ns ramp per edge and 2 ns after it, divided by vdd. It is the junction's charge from 0 V to vdd of reverse bias plus DIODE's extracted wiring (0.425 fF). By hand, from the card's cj, mj, pb, cjsw, mjsw and php at the corner's temperature, the junction gives 0.552 fF at tt and 0.664 fF at ss, so the totals are 0.977 and 1.088 fF, against 0.978 and 1.089 fF in our Liberty (``tests/diode.test``). Sign-off's ``logic`` and ``arcs`` checks say that a cell without outputs has no logic and no arc to simulate, so neither of these Liberty figures is simulated again by sign-off, and the hand checks are what hold them. The Verilog model has the DIODE input and no logic. The n-well is fill_2's (2.0865 um\ :sup:`2`, 5.810 um), whose junction the datasheet gives beside the Liberty figure (0.01646 fA at tt, 434.1 fA at ss).
+
+``signoff run signoff/scsparefab.toml -j 3`` at commit aa60285 passed drc, abutment, lvs (1 device and 5 ports), pex, lef, original, liberty and the diode_leakage row on the cell. At commit df23a6f, ``make margin-check`` found no violation in diode_2, ``make margin-check-pairs`` none in 324 pairs, and ``make contact-check`` no terminal with one contact where two fit (the diode holds four contacts and each rail connection two).
+
 tap_1
 ~~~~~
 
@@ -1001,7 +1058,7 @@ The figures are the leakage states of ``lib/scsparefab__ss_100C_1v60.lib`` and `
 Datasheets
 ----------
 
-Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` runs sign-off and then rewrites the pages and the bench figures. It refuses to run while ``benches/``, ``cells/`` or ``signoff/`` hold uncommitted changes, because the bench figures name the commit of the run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off.
+Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` runs sign-off and then rewrites the pages and the bench figures, and ``doc/datasheets/diode_figures.txt`` with the diode bench's figures of diode_2 and the kit's diode_2 from ``signoff sim``, which diode_2's page shows side by side. It refuses to run while ``benches/``, ``cells/`` or ``signoff/`` hold uncommitted changes, because the bench figures name the commit of the run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off. It also runs the diode benches again and compares their figures, rounded as written, with the committed ones to one unit in the last digit.
 
 Routed block
 ------------
@@ -1035,11 +1092,11 @@ The routed block shows that OpenROAD can place and route an ordinary design with
 
 Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
 
-The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
+The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. Every input port gets a diode_2 on its net before global placement, as a shuttle block's ports usually do, because the top-level wiring that reaches them is long. Global placement puts each diode between its port and the gates that it feeds. After global routing, ``repair_antennas`` with ``-diode_only`` inserts a diode_2 beside the gate of any net that breaks the technology LEF's antenna ratios on the global routes. Only then are the gaps filled with decap_4, fill_2 and fill_1, largest first, because the repair needs free sites for its diodes. The fillers and diodes must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Detailed routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit dc076d5. ``make block`` fails when a row cell has no instance.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) at commit aa60285. ``make block`` fails when a row cell has no instance.
 
 .. list-table::
    :header-rows: 1
@@ -1062,17 +1119,20 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
    * - scsparefab__tap_1
      - 48
      - tapcell
+   * - scsparefab__diode_2
+     - 32
+     - one on each input port; antenna repair added none
    * - scsparefab__decap_4
-     - 353
+     - 332
      - filler placement
    * - scsparefab__fill_2
-     - 83
+     - 89
      - filler placement
    * - scsparefab__fill_1
-     - 86
+     - 94
      - filler placement
 
-The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie and tap cells but not the fillers.
+The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie, tap and diode cells but not the fillers.
 
 .. list-table::
    :header-rows: 1
@@ -1084,11 +1144,25 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - core
      - 61.18 x 59.84 um (3661 um\ :sup:`2`, 22 rows)
    * - cell area without fillers
-     - 1579 um\ :sup:`2`
+     - 1659 um\ :sup:`2`
    * - utilisation
-     - 43 %
+     - 45 %
 
-``signoff run signoff/scsparefab.toml`` at commit dc076d5 passed ``routed`` with all 11 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1875 devices matched in LVS. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` at commit dc076d5), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+``signoff run signoff/scsparefab.toml -j 3`` at commit aa60285 passed ``routed`` with all 12 items: every row cell used as now drawn, diode_2 included, no violation in Magic's or KLayout's DRC, and 1865 devices matched in LVS.
+
+Sign-off does not check antennas, so ``make block`` prints OpenROAD's counts. The repair's own count on the global routes (GRT-0012) is the count before repair, and ``check_antennas`` on the detailed routes is the count after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - antenna count
+     - nets
+   * - before repair, on the global routes, with the 32 port diodes
+     - 0
+   * - after repair, on the detailed routes
+     - 0 (and 0 pins)
+
+The counts are those of ``make block`` at commit aa60285. Without any diode, ``check_antennas`` also found no violation on the routed wires (``make block`` at commit dc076d5), so the block's own wires need no diode and the repair has nothing to do. To show that the repair works with our cell, ``tests/diode.test`` runs it on the block's placement with the technology LEF's side-area ratios cut a hundredfold (``tests/antenna_repair.tcl``). At commit df23a6f the first of its three passes found 114 nets in violation on the global routes, and the diode_2 count rose from 32 to 566 with no other cell added. With the kit's own ratios the same script adds nothing. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
