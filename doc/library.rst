@@ -1058,7 +1058,7 @@ The figures are the leakage states of ``lib/scsparefab__ss_100C_1v60.lib`` and `
 Datasheets
 ----------
 
-Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` runs sign-off and then rewrites the pages and the bench figures, and ``doc/datasheets/diode_figures.txt`` with the diode bench's figures of diode_2 and the kit's diode_2 from ``signoff sim``, which diode_2's page shows side by side. It refuses to run while ``benches/``, ``cells/`` or ``signoff/`` hold uncommitted changes, because the bench figures name the commit of the run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off. It also runs the diode benches again and compares their figures, rounded as written, with the committed ones to one unit in the last digit.
+Each cell has a one-page datasheet in ``doc/datasheets/`` with its pins, size, timing, leakage, bench figures and devices beside the matching sky130_fd_sc_hd cell. ``scripts/datasheet.tcl`` writes the pages from the committed Liberty, LEF and CDL, the kit's Liberty and LEF, and ``doc/datasheets/bench_figures.txt``, which holds the spec figures of a ``signoff run`` taken from its ``spec/values.csv``. Timing is read at an input transition of 0.1 ns and a load of 5 fF, which is an entry of our tables, and the kit's tables are interpolated there. ``make datasheets`` runs sign-off and then rewrites the pages and the bench figures, and ``doc/datasheets/diode_figures.txt`` with the diode bench's figures of diode_2 and the kit's diode_2 from ``signoff sim``, of which diode_2's page shows the kit's below its own. It refuses to run while ``benches/``, ``cells/`` or ``signoff/`` hold uncommitted changes, because the bench figures name the commit of the run. ``make datasheet-check`` rebuilds the pages and compares them with the committed ones, and compares the committed bench figures with those of the last run, so it must run after sign-off. It also runs the diode benches again and compares their figures, rounded as written, with the committed ones to one unit in the last digit.
 
 Routed block
 ------------
