@@ -350,10 +350,11 @@ test datasheet-7.3 {junction figures without the cell, without its corner, or ga
     set results {}
     foreach path [list $other $corner $garbled] {
         lassign [case_pages junction_bad --junction $path] code output page
-        lappend results $code [regsub {^datasheet: error: \S+/} $output ""] $page
+        set first [lindex [split $output \n] 0]
+        lappend results $code [regsub {\S+/(nwell_junction\.txt)} $first {\1}] $page
     }
     set results
-} -result {1 {nwell_junction.txt has no n-well figures of scsparefab__inv_2} {} 1 {nwell_junction.txt has no n-well current of scsparefab__inv_2 at tt_025C_1v80} {} 1 {nwell_junction.txt:4: cannot read this line: scsparefab__inv_2 3.5631 7.650 tt_025C_1v80} {}}
+} -result {1 {datasheet: scsparefab__inv_2: no page, as nwell_junction.txt has no n-well figures of scsparefab__inv_2} {} 1 {datasheet: scsparefab__inv_2: no page, as nwell_junction.txt has no n-well current of scsparefab__inv_2 at tt_025C_1v80} {} 1 {datasheet: error: nwell_junction.txt:4: cannot read this line: scsparefab__inv_2 3.5631 7.650 tt_025C_1v80} {}}
 
 test datasheet-7.4 {decap_4's page keeps the junction out of its Liberty figure, and aoi21_1's gives the reason and the committed figure} -body {
     set folder [scratch datasheet_junction_pages]
