@@ -1424,11 +1424,11 @@ The routed block shows that OpenROAD can place and route an ordinary design with
 
 Yosys (``flow/block/synth.ys``) maps the design onto the tt Liberty, where abc may use inv_2, nand2_1, nor2_1 and aoi21_1 but not tiehilo_1. abc's default script crashes on this library in its ``&nf`` mapper, so ``flow/block/abc.script`` ends with the classic ``map`` instead. The revision port stays a constant in the netlist, and OpenROAD ties it off.
 
-The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. After placement, the gaps are filled with decap_8, decap_4, fill_2 and fill_1, largest first. The fillers must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
+The OpenROAD script (``flow/block/place_route.tcl``) reads the kit's technology LEF and our built LEF. It floorplans at 40 % utilisation on ``unithd`` rows with a 5.44 um margin, places the pins on met2 and met3, and puts a tap_1 every 14 um as the kit's platform does. One tiehilo_1 drives bits 3 and 0 of ``revision`` from HI, and another drives bits 2 and 1 from LO. Each leaves its other output open. The power grid is the met1 rails with 1.6 um met4 straps at a 27.14 um pitch, which carry the VPWR and VGND pins. Every input port gets a diode_2 on its net before global placement, as a shuttle block's ports usually do, because the top-level wiring that reaches them is long. Global placement puts each diode between its port and the gates that it feeds. After global routing, ``repair_antennas`` with ``-diode_only`` inserts a diode_2 beside the gate of any net that breaks the technology LEF's antenna ratios on the global routes. Only then are the gaps filled with decap_8, decap_4, fill_2 and fill_1, largest first, because the repair needs free sites for its diodes. The fillers and diodes must be joined to the supplies after they are placed, because ``global_connect`` only reaches instances that exist when it runs. Detailed routing uses met1 to met4 and seed 7. OpenROAD runs on the ``ROUTE_THREADS`` threads that make gives it (3 by default), and no flow script sets its own count. Two runs give the same DEF. The DEF that the block's thread test (``tests/block.test``) routed on 2 threads was compared once with ``diff`` against the one routed on 3, when the test was added, and was the same.
 
 Magic writes the GDS from the DEF (``scripts/block_gds.tcl``) with our ``.mag`` cells, never with LEF abstracts. It refuses a DEF instance whose cell was not loaded from the given ``.mag`` files, because Magic quietly drops an unknown cell or takes a kit cell from the PDK's own path. Magic's hierarchical processing is turned off for this write. With it on, Magic added NSDM slivers 0.01 um high to the top cell, over the PSDM of some tap_1 instances at a row boundary, and KLayout's deck reported nine nsdm.1 and psdm.1 errors there. Our cells' implant bands abut without help, and the written GDS passes both decks.
 
-The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit e3a5e5f, the first with both nor2_1 and decap_8 (584 instances). ``make block`` fails when a row cell has no instance. abc takes nor2_1 without any change to the design or the mapping, and the block holds fewer logic cells than without it (183 against 206 at commit dc076d5). decap_8 is the first filler.
+The counts below are those of ``make block`` (``build/block/cells.txt``, from ``flow/block/cell_count.tcl``) on the sources of commit 286a2ad, the first with nor2_1, decap_8 and diode_2 (620 instances). ``make block`` fails when a row cell has no instance. abc takes nor2_1 without any change to the design or the mapping, and the block holds fewer logic cells than without it (183 against 206 at commit dc076d5).
 
 .. list-table::
    :header-rows: 1
@@ -1454,20 +1454,23 @@ The counts below are those of ``make block`` (``build/block/cells.txt``, from ``
    * - scsparefab__tap_1
      - 46
      - tapcell
+   * - scsparefab__diode_2
+     - 32
+     - one on each input port; antenna repair added none
    * - scsparefab__decap_8
-     - 125
+     - 112
      - filler placement
    * - scsparefab__decap_4
-     - 72
+     - 85
      - filler placement
    * - scsparefab__fill_2
-     - 81
+     - 65
      - filler placement
    * - scsparefab__fill_1
-     - 75
+     - 95
      - filler placement
 
-The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie and tap cells but not the fillers.
+The areas come from the same run (``build/block/place_route.log``). Utilisation is OpenROAD's ``report_design_area``, which counts the logic, tie, tap and diode cells but not the fillers.
 
 .. list-table::
    :header-rows: 1
@@ -1479,11 +1482,25 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - core
      - 59.34 x 57.12 um (3390 um\ :sup:`2`, 21 rows)
    * - cell area without fillers
-     - 1481 um\ :sup:`2`
+     - 1561 um\ :sup:`2`
    * - utilisation
-     - 44 %
+     - 46 %
 
-``signoff run signoff/scsparefab.toml`` at commit e3a5e5f passed ``routed`` with all 13 items: every row cell used as now drawn, no violation in Magic's or KLayout's DRC, and 1460 devices matched in LVS. The block held 1875 devices at commit dc076d5, 1710 with nor2_1 at commit 37d3e9d, and 1601 with decap_8 at commit a5b66f6 on its own branch. OpenROAD's ``check_antennas`` finds no antenna violation on the routed wires (``make block`` on the sources of commit e3a5e5f), so the block needs no diode. Sign-off does not check antennas. The block's timing and density are not checked, by sign-off or by us.
+ROUTED_SENTENCE
+
+Sign-off does not check antennas, so ``make block`` prints OpenROAD's counts. The repair's own count on the global routes (GRT-0012) is the count before repair, and ``check_antennas`` on the detailed routes is the count after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - antenna count
+     - nets
+   * - before repair, on the global routes, with the 32 port diodes
+     - 0
+   * - after repair, on the detailed routes
+     - 0 (and 0 pins)
+
+The counts are those of ``make block`` on the sources of commit 286a2ad, as they were at commit aa60285 before nor2_1 and decap_8 were merged. Without any diode, ``check_antennas`` also found no violation on the routed wires (``make block`` at commit dc076d5), so the block's own wires need no diode and the repair has nothing to do. To show that the repair works with our cell, ``tests/diode.test`` runs it on the block's placement with the technology LEF's side-area ratios cut a hundredfold (``tests/antenna_repair.tcl``). At commit df23a6f, before the merges, the first of its three passes found 114 nets in violation on the global routes, and the diode_2 count rose from 32 to 566 with no other cell added. With the kit's own ratios the same script adds nothing. The block's timing and density are not checked, by sign-off or by us.
 
 Metal-only ECO
 --------------
