@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19 and R22. A fourth round (U1 to U5) came from measuring those repairs on clean clones, and found faults in parallel builds, in the unit tests' run time and writes, and in the tie and junction figures. U1 to U5 are repaired. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
+The plan went through a design review before any cell was drawn, by reviewers who had no part in it and were given only the requirements and the plan. Each finding below came with a failing case, and the plan was changed as stated. A second round (S1 to S3, then R13 to R17) came from a second reading of the plan and from short probes on the first drawn cells, and changed the tie cell, the ECO step, the PSDM band and the supply limits. A third round (T1 to T5, then R18 to R22) came from measuring the tile, the array, the ECO and the routed block from outside the project. The rows of the third round that are repaired so far are T1 to T5, R18, R19, R21 and R22. A fourth round (U1 to U5) came from measuring those repairs on clean clones, and found faults in parallel builds, in the unit tests' run time and writes, and in the tie and junction figures. U1 to U5 are repaired. Where the part that covers a row is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

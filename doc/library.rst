@@ -1713,7 +1713,7 @@ The mean of the rise and fall delays is fitted against h by least squares over t
 Table
 ~~~~~
 
-``make effort-table`` writes ``effort/fits.txt``, which names its generator and the commit of its run, so it refuses to run while ``cells/``, the fitter, the calculator, ``char/common.tcl`` or ``signoff/scsparefab.toml`` differ from the last commit. The table gives each input's fitted g and p, the hand g from the drawn widths (as ``tclsh effort/effort.tcl --cells`` prints it), the textbook g on an inverter of n 1 and p 2 (*CMOS logic gates and transistor sizing*, section "Logical effort", which gives none for an AOI21), and the kit's fitted g and p. The figures below come from ``tclsh effort/fit.tcl table`` on the work tree at commit 6779c2d, before the fitter was committed, and ``effort/fits.txt`` is the table of record. tau was 18.542 ps for our inv_2 and 18.092 ps for the kit's.
+``make effort-table`` writes ``effort/fits.txt``, which names its generator and the commit of its run, so it refuses to run while ``cells/``, the fitter, the calculator, ``char/common.tcl`` or ``signoff/scsparefab.toml`` differ from the last commit. The table gives each input's fitted g and p, the hand g from the drawn widths (as ``tclsh effort/effort.tcl --cells`` prints it), the textbook g on an inverter of n 1 and p 2 (*CMOS logic gates and transistor sizing*, section "Logical effort", which gives none for an AOI21), and the kit's fitted g and p. The figures below are those of ``effort/fits.txt``, which ``make effort-table`` wrote at commit 9ec88eb. A run of ``tclsh effort/fit.tcl table`` on the work tree at commit 6779c2d, before the fitter was committed, gave the same figures. tau was 18.542 ps for our inv_2 and 18.092 ps for the kit's.
 
 .. list-table::
    :header-rows: 1
