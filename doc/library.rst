@@ -1486,7 +1486,7 @@ The areas come from the same run (``build/block/place_route.log``). Utilisation 
    * - utilisation
      - 46 %
 
-ROUTED_SENTENCE
+``signoff run signoff/scsparefab.toml`` at commit c232035, in ``make datasheets``, passed ``routed`` with all 14 items: every row cell used as now drawn, diode_2 included, no violation in Magic's or KLayout's DRC, and 1492 devices matched in LVS. The block held 1875 devices at commit dc076d5, before nor2_1, decap_8 and diode_2.
 
 Sign-off does not check antennas, so ``make block`` prints OpenROAD's counts. The repair's own count on the global routes (GRT-0012) is the count before repair, and ``check_antennas`` on the detailed routes is the count after it.
 
