@@ -44,12 +44,15 @@ The cells still to come are listed in `signoff/pending`.
     make margin-check-placement  # the routed block's placed cells, without its routing
     make contact-check  # terminals with one contact where two would fit, in every cell, the tile and the array
     make unit           # the unit tests in tests/, UNIT_JOBS files at a time, then a check that make all is still up to date
-    make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive and the pending list
+    make test           # build, both yield checks, characterisation, the tile, the block, the array, the ECO, unit tests, sign-off, the datasheets, the tie drive, the effort fits and the pending list
     make datasheets     # sign-off, then the n-well junction and diode bench figures and one page per cell into doc/datasheets/
     make datasheet-check  # after sign-off: committed pages, bench, junction and diode figures against rebuilt ones
     make tie-drive      # tiehilo_1 and conb_1 on the drive bench at tt and ss into doc/datasheets/tie_drive.txt
     make tie-drive-check  # the drive bench again, against the committed figures within 1 %
     make nwell-junction # the n-well junction figures alone into doc/datasheets/nwell_junction.txt
+    make effort-table   # logical effort fits of every spare input, ours and the kit's, into effort/fits.txt
+    make effort-check   # the fits again, against the committed table within 3 %
+    tclsh effort/effort.tcl --cin 4 --cload 192 nand2 nor2 inv   # the logical effort calculator (--help for its forms)
 
 `make views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where they are committed, and sign-off compares each committed view with the rebuilt one. CI runs `.ci/run`, which installs what is missing and calls `make test`, which prints the time of each stage.
 
@@ -57,7 +60,7 @@ The cells still to come are listed in `signoff/pending`.
 
 The project needs Magic, Netgen, ngspice 45, KLayout with its Python module, Tcl with tcllib, Yosys and OpenROAD (for the routed block), and the sky130A PDK under `$PDK_ROOT`. `PYTHON_EXE` names the Python interpreter that has KLayout's module (`klayout.db`), which the tile, ECO and margin steps and the unit tests use to read GDS. It defaults to `python3`, and make stops at once when it cannot import the module.
 
-`make` and `make test` run characterisation as `nproc` ngspice processes at a time, each on one thread, OpenROAD on 3 threads, and the unit test files `nproc` at a time. `make CHAR_JOBS=2 ROUTE_THREADS=1 UNIT_JOBS=2` limits all three, and each must be a positive whole number. `make -jN` gives the same views as `make`. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
+`make` and `make test` run characterisation as `nproc` ngspice processes at a time, each on one thread, OpenROAD on 3 threads, and the unit test files `nproc` at a time. The effort fits run `EFFORT_JOBS` ngspice processes at a time, also `nproc` by default. `make CHAR_JOBS=2 ROUTE_THREADS=1 UNIT_JOBS=2 EFFORT_JOBS=2` limits all four, and each must be a positive whole number. `make -jN` gives the same views as `make`. Sign-off is the command `signoff`, which must be installed on the machine. It is configured in `signoff/scsparefab.toml`, which includes the locked specification `signoff/scsparefab.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list, and is not signed off.
 
 ## Open items
 
