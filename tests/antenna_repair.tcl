@@ -12,7 +12,7 @@ read_def $::env(DEF)
 # Fillers and routes out, as before the repair in the flow
 set block [ord::get_db_block]
 foreach instance [$block getInsts] {
-    if {[[$instance getMaster] getName] in {scsparefab__decap_4 scsparefab__fill_1 scsparefab__fill_2}} {
+    if {[[$instance getMaster] getName] in {scsparefab__decap_8 scsparefab__decap_4 scsparefab__fill_1 scsparefab__fill_2}} {
         odb::dbInst_destroy $instance
     }
 }
