@@ -1,7 +1,10 @@
 # Reverse current of our diode_2 and the kit's from signoff sim:
 # tclsh benches/diode_figures.tcl write OUTPUT | check COMMITTED [PRINTOUT]
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval diode_figures {
+    namespace import ::figures::significant ::figures::last_digit
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/scsparefab.toml
     variable runs build/diode_figures
@@ -19,56 +22,13 @@ namespace eval diode_figures {
     }
 }
 
-proc diode_figures::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# A plain decimal number; Tcl's own test also takes NaN and Inf
-proc diode_figures::is_number {text} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
-# Four significant digits, trailing zeros kept and no exponent
-proc diode_figures::significant {value} {
-    set rounded [format %.4g $value]
-    if {$rounded == 0} {
-        return 0
-    }
-    set decimals [expr {3 - int(floor(log10(abs($rounded))))}]
-    return [format %.*f [expr {max($decimals, 0)}] $rounded]
-}
-
-# One unit in the fourth significant digit of a written figure
-proc diode_figures::last_digit {value} {
-    if {$value == 0} {
-        return 0
-    }
-    expr {pow(10, floor(log10(abs($value))) - 3)}
-}
-
 # Both benches at both corners, with the printout kept beside the run
 proc diode_figures::simulate {folder} {
     variable config
     variable benches
     file mkdir $folder
-    set printout [file join $folder printout.txt]
-    file delete $printout
     set command [list signoff sim $config {*}[dict keys $benches] -j 2 --out [file join $folder sim]]
-    puts "diode_figures: [join $command]"
-    if {[catch {exec {*}$command < /dev/null 2>@1} output]} {
-        error "signoff sim failed: $output"
-    }
-    set channel [open $printout w]
-    puts $channel "# Printout kept by benches/diode_figures.tcl of: [join $command]"
-    puts $channel $output
-    close $channel
-    return $printout
+    return [figures::simulate diode_figures $command [file join $folder printout.txt] "signoff sim failed"]
 }
 
 # Figures of a kept printout, as {figure cell corner} -> value
@@ -76,13 +36,9 @@ proc diode_figures::collect {path} {
     variable benches
     variable corners
     variable figures
-    set lines [split [read_text $path] \n]
-    if {![string match "# Printout kept by benches/diode_figures.tcl of: signoff sim *" [lindex $lines 0]]} {
-        error "$path:1: not a printout kept by benches/diode_figures.tcl"
-    }
     set values [dict create]
     set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line [figures::printout diode_figures $path] {
         incr number
         if {![regexp {^(\S+) (\S+): (.*)$} $line -> bench corner rest] || ![dict exists $benches $bench]} {
             continue
@@ -97,7 +53,7 @@ proc diode_figures::collect {path} {
             if {![dict exists $figures $name]} {
                 continue
             }
-            if {![is_number $value]} {
+            if {![char::is_number $value]} {
                 error "$path:$number: $name of $bench at $corner is $value, not a number"
             }
             set key [list $name [dict get $benches $bench] $corner]
@@ -145,55 +101,21 @@ proc diode_figures::read_figures {path} {
     variable figures
     variable corners
     variable benches
-    set lines [split [string trimright [read_text $path] \n] \n]
-    if {[lindex $lines 0] ne $title} {
-        error "$path:1: not the generator's title line"
-    }
-    if {![regexp {^# run: (signoff sim .* at commit [0-9a-f]{7,40})$} [lindex $lines 1] -> run]} {
-        error "$path:2: does not name the run and its commit"
-    }
-    if {[lindex $lines 2] ne $columns} {
-        error "$path:3: not \"$columns\""
-    }
+    set cells [dict values $benches]
+    lassign [figures::table $path $title {signoff sim .*} $columns] run lines
     set values [dict create]
     set number 3
-    foreach line [lrange $lines 3 end] {
+    foreach line $lines {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 5} {
-            error "$path:$number: cannot read this line: $line"
-        }
-        lassign $words name cell corner value unit
-        if {![dict exists $figures $name]} {
-            error "$path:$number: extra figure $name"
-        }
-        if {$cell ni [dict values $benches]} {
-            error "$path:$number: unknown cell $cell"
-        }
-        if {$corner ni $corners} {
-            error "$path:$number: unknown corner $corner"
-        }
-        if {![is_number $value]} {
+        lassign [char::fields $path $number $line 5] name cell corner value unit
+        set key [list $name $cell $corner]
+        figures::known $path $number $key $figures $cells $corners
+        if {![char::is_number $value]} {
             error "$path:$number: $value is not a number"
         }
-        if {$unit ne [dict get $figures $name]} {
-            error "$path:$number: $name is in [dict get $figures $name], not $unit"
-        }
-        set key [list $name $cell $corner]
-        if {[dict exists $values $key]} {
-            error "$path:$number: $name of $cell at $corner is given twice"
-        }
-        dict set values $key $value
+        set values [figures::add $values $path $number $key $unit $value $figures]
     }
-    dict for {name unit} $figures {
-        foreach cell [dict values $benches] {
-            foreach corner $corners {
-                if {![dict exists $values [list $name $cell $corner]]} {
-                    error "$path has no $name of $cell at $corner"
-                }
-            }
-        }
-    }
+    figures::complete $path $values $figures $cells $corners
     return [list $run $values]
 }
 
@@ -214,32 +136,20 @@ proc diode_figures::compare {committed values} {
 proc diode_figures::main {arguments} {
     variable root
     variable runs
-    set usage "usage: tclsh benches/diode_figures.tcl write OUTPUT | check COMMITTED \[PRINTOUT\]"
-    lassign $arguments form path printout
-    set path [file normalize $path]
-    if {$printout ne ""} {
-        set printout [file normalize $printout]
-    }
+    lassign [figures::arguments $arguments \
+        "usage: tclsh benches/diode_figures.tcl write OUTPUT | check COMMITTED \[PRINTOUT\]"] form path printout
     cd $root
 
     switch -- $form {
         write {
-            if {[llength $arguments] != 2} {
-                error $usage
-            }
             set values [collect [simulate $runs]]
-            if {[catch {exec git rev-parse --short HEAD} commit]} {
-                error "cannot read the commit: $commit"
-            }
+            set commit [figures::commit]
             set channel [open $path w]
             puts -nonewline $channel [format_figures $values $commit]
             close $channel
             puts "diode_figures: wrote $path, [dict size $values] figures"
         }
         check {
-            if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-                error $usage
-            }
             set committed [lindex [read_figures $path] 1]
             if {$printout eq ""} {
                 set printout [simulate $runs]
@@ -249,9 +159,6 @@ proc diode_figures::main {arguments} {
                 error "[llength $misses] of [dict size $committed] figures differ from $path:\n[join $misses \n]"
             }
             puts "diode_figures: [dict size $committed] figures of $printout as in $path"
-        }
-        default {
-            error $usage
         }
     }
 }

@@ -1,6 +1,9 @@
 # Tie drive figures from signoff sim: tclsh benches/tie_drive.tcl write OUTPUT | check COMMITTED [RUNS]
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval tie_drive {
+    namespace import ::figures::significant ::figures::last_digit
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/scsparefab.toml
     variable runs build/tie_drive
@@ -45,16 +48,6 @@ namespace eval tie_drive {
     }
 }
 
-proc tie_drive::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Tcl reads nan and inf as doubles
 proc tie_drive::finite {value} {
     if {![string is double -strict $value]} {
@@ -91,13 +84,9 @@ proc tie_drive::read_printout {path corner} {
     variable benches
     variable settle_benches
     set every [dict merge $benches $settle_benches]
-    set lines [split [read_text $path] \n]
-    if {![string match "# Printout kept by benches/tie_drive.tcl of: signoff sim *" [lindex $lines 0]]} {
-        error "$path:1: not a printout kept by benches/tie_drive.tcl"
-    }
     set values [dict create]
     set number 1
-    foreach line [lrange $lines 1 end] {
+    foreach line [figures::printout tie_drive $path] {
         incr number
         if {[string trim $line] eq "" || [string match "Not a sign-off.*" $line]} {
             continue
@@ -208,29 +197,10 @@ proc tie_drive::simulate {folder} {
     variable corners
     file mkdir $folder
     dict for {corner run} $corners {
-        set printout [file join $folder $run.txt]
-        file delete $printout
         set command [list signoff sim $config {*}[dict keys $benches] {*}[dict keys $settle_benches] \
             --corner $corner -j 2 --out [file join $folder $run]]
-        puts "tie_drive: [join $command]"
-        if {[catch {exec {*}$command < /dev/null 2>@1} output]} {
-            error "signoff sim at $corner failed: $output"
-        }
-        set channel [open $printout w]
-        puts $channel "# Printout kept by benches/tie_drive.tcl of: [join $command]"
-        puts $channel $output
-        close $channel
+        figures::simulate tie_drive $command [file join $folder $run.txt] "signoff sim at $corner failed"
     }
-}
-
-# Four significant digits, trailing zeros kept and no exponent
-proc tie_drive::significant {value} {
-    set rounded [format %.4g $value]
-    if {$rounded == 0} {
-        return 0
-    }
-    set decimals [expr {3 - int(floor(log10(abs($rounded))))}]
-    return [format %.*f [expr {max($decimals, 0)}] $rounded]
 }
 
 # A row's dc and settle columns as written
@@ -277,32 +247,17 @@ proc tie_drive::read_figures {path} {
     variable settling
     variable corners
     variable benches
-    set lines [split [string trimright [read_text $path] \n] \n]
-    if {[lindex $lines 0] ne $title} {
-        error "$path:1: not the generator's title line"
-    }
-    if {![regexp {^# run: make tie-drive at commit [0-9a-f]{7,40}$} [lindex $lines 1]]} {
-        error "$path:2: does not name the run and its commit"
-    }
-    if {[lindex $lines 2] ne $columns} {
-        error "$path:3: not \"$columns\""
-    }
+    set cells [dict values $benches]
+    set lines [lindex [figures::table $path $title {make tie-drive} $columns] 1]
     set rows [dict create]
     set number 3
-    foreach line [lrange $lines 3 end] {
+    foreach line $lines {
         incr number
         if {![regexp {^(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S.*)$} $line -> name cell corner value dc unit settle]} {
             error "$path:$number: cannot read this line: $line"
         }
-        if {![dict exists $figures $name]} {
-            error "$path:$number: extra figure $name"
-        }
-        if {$cell ni [dict values $benches]} {
-            error "$path:$number: unknown cell $cell"
-        }
-        if {![dict exists $corners $corner]} {
-            error "$path:$number: unknown corner $corner"
-        }
+        set key [list $name $cell $corner]
+        figures::known $path $number $key $figures $cells [dict keys $corners]
         if {![finite $value]} {
             error "$path:$number: $value is not a number"
         }
@@ -319,36 +274,16 @@ proc tie_drive::read_figures {path} {
         } elseif {$dc ne "-" || $settle ne "-"} {
             error "$path:$number: $name has no DC level or settle time, so both are -"
         }
-        if {$unit ne [dict get $figures $name]} {
-            error "$path:$number: $name is in [dict get $figures $name], not $unit"
-        }
-        set key [list $name $cell $corner]
-        if {[dict exists $rows $key]} {
-            error "$path:$number: $name of $cell at $corner is given twice"
-        }
-        dict set rows $key [list $value $dc $settle]
+        set rows [figures::add $rows $path $number $key $unit [list $value $dc $settle] $figures]
     }
-    dict for {name unit} $figures {
-        foreach cell [dict values $benches] {
-            foreach corner [dict keys $corners] {
-                if {![dict exists $rows [list $name $cell $corner]]} {
-                    error "$path has no $name of $cell at $corner"
-                }
-            }
-        }
-    }
+    figures::complete $path $rows $figures $cells [dict keys $corners]
     return $rows
 }
 
 # Whether a fresh figure, rounded as written, is within one unit in the
 # fourth significant digit of the committed one. A committed 0 takes only 0.
 proc tie_drive::agrees {committed fresh} {
-    set rounded [significant $fresh]
-    if {$committed == 0} {
-        return [expr {$rounded == 0}]
-    }
-    set unit [expr {10.0 ** (int(floor(log10(abs($committed)))) - 3)}]
-    expr {abs($rounded - $committed) <= $unit * (1 + 1e-9)}
+    expr {abs([significant $fresh] - $committed) <= [last_digit $committed] * (1 + 1e-9)}
 }
 
 # Columns of committed rows that the fresh rows do not match, one line each
@@ -385,33 +320,21 @@ proc tie_drive::compare {committed rows} {
 proc tie_drive::main {arguments} {
     variable root
     variable runs
-    set usage "usage: tclsh benches/tie_drive.tcl write OUTPUT | check COMMITTED \[RUNS\]"
-    lassign $arguments form path folder
-    set path [file normalize $path]
-    if {$folder ne ""} {
-        set folder [file normalize $folder]
-    }
+    lassign [figures::arguments $arguments \
+        "usage: tclsh benches/tie_drive.tcl write OUTPUT | check COMMITTED \[RUNS\]"] form path folder
     cd $root
 
     switch -- $form {
         write {
-            if {[llength $arguments] != 2} {
-                error $usage
-            }
             simulate $runs
             set rows [collect $runs]
-            if {[catch {exec git rev-parse --short HEAD} commit]} {
-                error "cannot read the commit: $commit"
-            }
+            set commit [figures::commit]
             set channel [open $path w]
             puts -nonewline $channel [format_figures $rows $commit]
             close $channel
             puts "tie_drive: wrote $path, [dict size $rows] rows"
         }
         check {
-            if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-                error $usage
-            }
             set committed [read_figures $path]
             if {$folder eq ""} {
                 set folder $runs
@@ -423,9 +346,6 @@ proc tie_drive::main {arguments} {
                     digit:\n[join $misses \n]"
             }
             puts "tie_drive: [dict size $committed] rows of $folder agree with $path"
-        }
-        default {
-            error $usage
         }
     }
 }

@@ -352,6 +352,15 @@ proc char::read_file {path} {
     return $text
 }
 
+# Words of a table's line, which must have COUNT of them
+proc char::fields {path number line count} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] != $count} {
+        error "$path:$number: cannot read this line: $line"
+    }
+    return $words
+}
+
 proc char::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path.part w]

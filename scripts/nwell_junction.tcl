@@ -366,10 +366,7 @@ proc junction::read_figures {path} {
     set number 3
     foreach line [lrange $lines 3 end] {
         incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 5} {
-            error "$path:$number: cannot read this line: $line"
-        }
+        set words [char::fields $path $number $line 5]
         lassign $words cell area perimeter corner current
         if {$area eq "none" && $perimeter eq "none" && $current eq "none"} {
         } elseif {[char::is_number $area] && [char::is_number $perimeter] && [char::is_number $current]
