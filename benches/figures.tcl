@@ -58,13 +58,14 @@ proc figures::printout {name path} {
 
 # Committed figures files
 
-# The run and the rows of a figures file, after its title, run and column lines
-proc figures::table {path title run columns} {
+# The run and the rows of a figures file, after its title, run and column
+# lines. COMMAND is a pattern of the command on the run line.
+proc figures::table {path title command columns} {
     set lines [split [string trimright [read_text $path] \n] \n]
     if {[lindex $lines 0] ne $title} {
         error "$path:1: not the generator's title line"
     }
-    if {![regexp "^# run: ($run at commit \[0-9a-f\]{7,40})\$" [lindex $lines 1] -> run]} {
+    if {![regexp "^# run: ($command at commit \[0-9a-f\]{7,40})\$" [lindex $lines 1] -> run]} {
         error "$path:2: does not name the run and its commit"
     }
     if {[lindex $lines 2] ne $columns} {
