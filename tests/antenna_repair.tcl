@@ -9,10 +9,11 @@ foreach cell $::env(CELLS) {
 read_liberty build/lib/scsparefab__tt_025C_1v80.lib
 read_def $::env(DEF)
 
-# Fillers and routes out, as before the repair in the flow
+# Fillers (LEF class CORE SPACER) and routes out, as before the repair in
+# the flow
 set block [ord::get_db_block]
 foreach instance [$block getInsts] {
-    if {[[$instance getMaster] getName] in {scsparefab__decap_8 scsparefab__decap_4 scsparefab__fill_1 scsparefab__fill_2}} {
+    if {[[$instance getMaster] getType] eq "CORE_SPACER"} {
         odb::dbInst_destroy $instance
     }
 }
